@@ -1,0 +1,43 @@
+* ------------------------------------------------------------------
+* ac.sp   mid-band gain and band corners, both ranges
+* ------------------------------------------------------------------
+
+.include cells/channel.spice
+.include benches/fixture.inc
+
+* electrodes, 1 V differential
+vcm       cm   0  {vdd/2}
+vp        ep   cm dc 0 ac 0.5
+vn        em   cm dc 0 ac -0.5
+relec_p   ep   inp 800k
+relec_n   em   inn 800k
+
+* static controls, ADC in track
+ven       en_drive    0 {vdd}
+ren       en_drive    en 1k
+vrange    range_drive 0 {vdd}
+rrange    range_drive range 1k
+vclk      clk   0 {vdd}
+vclk_b    clk_b 0 0
+
+.control
+save v(out) v(xdut.out1) v(vref)
+set wr_singlescale
+set wr_vecnames
+
+* high range
+op
+let out1_offset_high_mv = (v(xdut.out1) - v(vref))*1e3
+echo "out1_offset_high_mv = $&out1_offset_high_mv"
+ac dec 20 0.1 1meg
+wrdata ac_high.txt v(out)
+
+* low range
+alter vrange dc=0
+op
+let out1_offset_low_mv = (v(xdut.out1) - v(vref))*1e3
+echo "out1_offset_low_mv = $&out1_offset_low_mv"
+ac dec 20 0.1 1meg
+wrdata ac_low.txt v(out)
+.endc
+.end

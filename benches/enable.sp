@@ -1,0 +1,54 @@
+* ------------------------------------------------------------------
+* enable.sp   output settling after en rises, both ranges
+* ------------------------------------------------------------------
+
+.include cells/channel.spice
+.include benches/fixture.inc
+
+* electrodes at rest
+vcm       cm   0  {vdd/2}
+relec_p   cm   inp 800k
+relec_n   cm   inn 800k
+
+* en rises at 0; ven_hold lifts it for the target operating point only
+ven       en_pulse    0 pulse(0 {vdd} 0 20n 20n 1 2)
+ven_hold  en_drive    en_pulse 0
+ren       en_drive    en 1k
+vrange    range_drive 0 {vdd}
+rrange    range_drive range 1k
+vclk      clk   0 {vdd}
+vclk_b    clk_b 0 0
+
+.options method=gear
+
+.control
+save v(out) v(xdut.out1) v(xdut.aa_out) v(vref) v(vdd)
+set wr_singlescale
+set wr_vecnames
+
+* targets from the enabled operating point
+op
+let vdd_now = v(vdd)
+set vdd_level = "$&vdd_now"
+alter ven_hold dc=$vdd_level
+op
+let shift_high = v(out) - v(xdut.aa_out)
+let vref_op = v(vref)
+echo "vref = $&vref_op" > enable_targets.txt
+echo "shift_high = $&shift_high" >> enable_targets.txt
+alter vrange dc=0
+op
+let shift_low = v(out) - v(xdut.aa_out)
+echo "shift_low = $&shift_low" >> enable_targets.txt
+alter ven_hold dc=0
+
+* low range
+tran 2u 20m 0 10u
+wrdata enable_low.txt v(out) v(xdut.out1)
+
+* high range
+alter vrange dc=$vdd_level
+tran 2u 20m 0 10u
+wrdata enable_high.txt v(out) v(xdut.out1)
+.endc
+.end

@@ -1,0 +1,140 @@
+* ------------------------------------------------------------------
+* stability.sp   first-stage and antialias loop gains, two injections
+* ------------------------------------------------------------------
+
+.include cells/channel.spice
+
+* The blocks are wired as in channel.spice, with each loop opened by a
+* series source (voltage injection) and a shunt source (current injection).
+xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_gate vdd 0 bias
+xset      en range ibias_settle settle_free settle_b_free vdd 0 settle
+xfs       inp inn vref fs_a fs_b range settle settle_b pr_gate ibias_tail ibias_sink vdd 0 first_stage
+xaa       fs_a aa_fb aa_out ibias_aa vdd 0 antialias
+xbuf      aa_out out ibias_buf vdd 0 buffer
+cw1       fs_a 0 30f
+cw2       aa_out 0 20f
+cw3       settle 0 20f
+cw4       settle_b 0 20f
+
+* loop openings
+vfs       fs_b  fs_a   dc 0 ac 0
+ifs       0     fs_b   dc 0 ac 0
+vaa       aa_fb aa_out dc 0 ac 0
+iaa       0     aa_fb  dc 0 ac 0
+
+* supplies and references
+vsupply   vdd        0    {vdd}
+vref_src  vref_drive 0    {vdd/2}
+rvref     vref_drive vref 10k
+viref_sup iref_sup   0    {vdd}
+iref      iref_sup   iref 1u
+
+* ADC load in track
+xadc_n    out clk   adc 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadc_p    out clk_b adc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadc_c    adc 0     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+vclk      clk   0 {vdd}
+vclk_b    clk_b 0 0
+
+* electrodes at rest
+vcm       cm   0  {vdd/2}
+relec_p   cm   inp 800k
+relec_n   cm   inn 800k
+
+* controls; settle is driven here so that both of its states can be held
+ven       en_drive    0 {vdd}
+ren       en_drive    en 1k
+vrange    range_drive 0 {vdd}
+rrange    range_drive range 1k
+vsettle   settle      0 0
+vsettle_b settle_b    0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vdd_now = v(vdd)
+set vdd_level = "$&vdd_now"
+
+* first stage, high range
+alter vfs acmag=1
+alter ifs acmag=0
+ac dec 20 1 100meg
+set vplot = $curplot
+alter vfs acmag=0
+alter ifs acmag=1
+ac dec 20 1 100meg
+let va_v   = {$vplot}.v(fs_a)
+let vb_v   = {$vplot}.v(fs_b)
+let iab_i  = -i(vfs)
+let iinj_i = 0*i(vfs) + 1
+wrdata loop_high.txt va_v vb_v iab_i iinj_i
+alter ifs acmag=0
+
+alter vrange dc=0
+* first stage, low range
+alter vfs acmag=1
+alter ifs acmag=0
+ac dec 20 1 100meg
+set vplot = $curplot
+alter vfs acmag=0
+alter ifs acmag=1
+ac dec 20 1 100meg
+let va_v   = {$vplot}.v(fs_a)
+let vb_v   = {$vplot}.v(fs_b)
+let iab_i  = -i(vfs)
+let iinj_i = 0*i(vfs) + 1
+wrdata loop_low.txt va_v vb_v iab_i iinj_i
+alter ifs acmag=0
+
+alter vsettle dc=$vdd_level
+alter vsettle_b dc=0
+* settle high, low range
+alter vfs acmag=1
+alter ifs acmag=0
+ac dec 20 1 100meg
+set vplot = $curplot
+alter vfs acmag=0
+alter ifs acmag=1
+ac dec 20 1 100meg
+let va_v   = {$vplot}.v(fs_a)
+let vb_v   = {$vplot}.v(fs_b)
+let iab_i  = -i(vfs)
+let iinj_i = 0*i(vfs) + 1
+wrdata loop_settle_low.txt va_v vb_v iab_i iinj_i
+alter ifs acmag=0
+
+alter vrange dc=$vdd_level
+* settle high, high range
+alter vfs acmag=1
+alter ifs acmag=0
+ac dec 20 1 100meg
+set vplot = $curplot
+alter vfs acmag=0
+alter ifs acmag=1
+ac dec 20 1 100meg
+let va_v   = {$vplot}.v(fs_a)
+let vb_v   = {$vplot}.v(fs_b)
+let iab_i  = -i(vfs)
+let iinj_i = 0*i(vfs) + 1
+wrdata loop_settle_high.txt va_v vb_v iab_i iinj_i
+alter ifs acmag=0
+
+alter vsettle dc=0
+alter vsettle_b dc=$vdd_level
+* antialias follower
+alter vaa acmag=1
+alter iaa acmag=0
+ac dec 20 1 100meg
+set vplot = $curplot
+alter vaa acmag=0
+alter iaa acmag=1
+ac dec 20 1 100meg
+let va_v   = {$vplot}.v(aa_out)
+let vb_v   = {$vplot}.v(aa_fb)
+let iab_i  = -i(vaa)
+let iinj_i = 0*i(vaa) + 1
+wrdata loop_antialias.txt va_v vb_v iab_i iinj_i
+alter iaa acmag=0
+.endc
+.end

@@ -1,0 +1,106 @@
+* ------------------------------------------------------------------
+* ota.spice   folded-cascode OTA with range-switched load
+* ------------------------------------------------------------------
+.subckt ota in_p in_n out1 range settle vref ibias_tail ibias_sink vdd vss
+
+* tail diode
+XPtd   ibias_tail ibias_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ one tail unit, 0.5 uA high
+Cvtp   ibias_tail vdd 20f                                                                             $ wire estimate
+
+* tail
+XPt1   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6   $ eight units, 4 uA high
+XPt2   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
+XPt3   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
+XPt4   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
+XPt5   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
+XPt6   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
+XPt7   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
+XPt8   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
+Ctail  tail vss  100f                                                                                 $ pair well to substrate, estimate
+
+* input pair
+* Wells on the tail node remove body effect; 400 um by 1 um keeps the pair
+* near weak inversion and gives the gate area that 1/f needs.
+XM1    fold_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=64 pd=12 ps=53   $ 2 uA high, 0.5 uA low
+XM2    fold_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=64 pd=12 ps=53
+
+* sink diode
+XNsd   ibias_sink ibias_sink sdd vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ one sink unit, 0.5 uA high
+XRsd1  sdd  sd1  vss  sky130_fd_pr__res_high_po w=0.35 l=100                                       $ six units for the unit current
+XRsd2  sd1  sd2  vss  sky130_fd_pr__res_high_po w=0.35 l=100
+XRsd3  sd2  sd3  vss  sky130_fd_pr__res_high_po w=0.35 l=100
+XRsd4  sd3  sd4  vss  sky130_fd_pr__res_high_po w=0.35 l=100
+XRsd5  sd4  sd5  vss  sky130_fd_pr__res_high_po w=0.35 l=100
+XRsd6  sd5  vss  vss  sky130_fd_pr__res_high_po w=0.35 l=100
+Cvsn   ibias_sink vss 20f                                                                                  $ wire estimate
+
+* degenerated sinks
+* Six units a side carry 3 uA high, 1 uA above the pair's share, so mirror
+* errors cannot starve a folded branch.  100 kOhm drops 0.3 V and divides
+* the sinks' noise current by 1 + gm*R, near 4 in the high range.
+XNs1a  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6            $ sink unit, 32 um2 for 1/f
+XNs1b  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNs1c  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNs1d  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNs1e  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNs1f  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XRs1   sp   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=100                                       $ 100 kOhm degeneration
+XNs2a  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNs2b  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNs2c  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNs2d  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNs2e  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XNs2f  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XRs2   sn   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=100
+Cfold1 fold_p vss 30f                                                                                 $ wire estimate
+Cfold2 fold_n vss 30f
+
+* nMOS cascodes
+* Gates share the sink diode; the lvt cascode's lower Vgs leaves the
+* sinks about 0.2 V of drain-source voltage with no extra bias branch.
+XNc1   mir  ibias_sink fold_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt and wide, low Vgs
+XNc2   out1 ibias_sink fold_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* cascoded pMOS mirror
+XPm1   pm1  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6      $ low gm/Id for low noise
+XPm2   pm2  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XPc1   mir  mir  pm1  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ self-biased cascode, wide for low Vsg
+XPc2   out1 mir  pm2  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+Cmir   mir  vss  20f                                                                                  $ wire estimate
+Cout1  out1 vss  50f                                                                                  $ wire estimate
+
+* load segments
+* One segment is fixed; three join out1 in the high range only, so C_L
+* scales by 4 with the bias.  A segment that is off is parked at vref.
+* All four stay on while settle is high, since the unity-gain settle loop
+* in the low range has too little phase margin with one segment.
+XGn1   seg_b range  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ seg_b = NOR(range, settle)
+XGn2   seg_b settle vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XGp1   gx    range  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3   $ series pair, twice the width
+XGp2   seg_b settle gx   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XGn3   seg   seg_b  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ seg, minimum inverter
+XGp3   seg   seg_b  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+Cseg   seg   vss  10f                                                                                 $ wire estimate
+Csegb  seg_b vss  10f
+XCL0   out1 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  $ about 1 pF, sets the upper corner
+XCL1   seg1 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCL2   seg2 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCL3   seg3 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Cbp0   out1 vss  20f                                                                                  $ plate parasitics, estimate
+Cbp1   seg1 vss  20f
+Cbp2   seg2 vss  20f
+Cbp3   seg3 vss  20f
+XSn1   out1 seg   seg1 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ minimum, 10 kOhm is ample
+XSp1   out1 seg_b seg1 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSn2   out1 seg   seg2 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSp2   out1 seg_b seg2 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSn3   out1 seg   seg3 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSp3   out1 seg_b seg3 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKn1   vref seg_b seg1 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ park switches
+XKp1   vref seg   seg1 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKn2   vref seg_b seg2 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKp2   vref seg   seg2 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKn3   vref seg_b seg3 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XKp3   vref seg   seg3 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+.ends ota

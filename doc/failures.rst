@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause, the fix and the run that showed it.
+Every run named here is on the schematic.
+
+1. Replica without vref
+-----------------------
+
+pr_gate sat at 0 V and the first stage gave 21 dB at 1 kHz in the first
+scratch ac run of bias and first_stage at tt.  The bias block had no vref
+port, so the pseudo-resistor replica's source floated.  vref was added to the
+ports of bias.
+
+2. Replica current 19 times too high
+------------------------------------
+
+The replica carried 1.9 nA instead of 100 pA in the same scratch run.  The
+divider mirrored between devices of unlike W and L (10/2.5 against 0.42/10.5),
+which differ by several times in subthreshold.  Every ratio in the divider is
+now a whole number of fingers of one geometry, and the replica carries
+120 pA at tt.
+
+3. Sink flicker noise
+---------------------
+
+The sinks gave 41% of the high-range output noise and the low range read
+6.6 uV rms (scratch .noise of the first stage at tt, per-device summary).
+Units of 4/2 um had too little gate area for the kit's nMOS flicker
+coefficient.  Units of 8/4 um cut the sinks to 24% (high) and 53% (low) of a
+smaller total, and the noise bench now reads 2.66 and 5.12 uV rms at tt.
+
+4. Folded branch starved under mismatch
+---------------------------------------
+
+Mismatch sample 22 of ``signoff sim signoff/channel.toml ac --corner tt``
+read -39 dB at 1 kHz with out1 66 mV off vref.  The sinks carried 2.5 uA
+against 2 uA of pair current a side, a 25% margin that the mismatch of two
+separate bias paths used up, so the p-side folded branch cut off and the
+self-biased pMOS mirror stayed in its zero-current state.  The sinks now carry
+3 uA a side (1 uA folded branches) and the bias units are 4/4 um.  All 30
+samples at every corner now read 39.4 to 40.1 dB.
+
+5. Slow recovery after enable
+-----------------------------
+
+``signoff sim signoff/channel.toml enable --corner tt`` read 3.9 ms.  After
+the settle pulse out1 dipped 15 mV and recovered over about 5 ms.  The wells
+of the pseudo-resistors had charged to 1.69 V while the channel was off, and
+pr_gate took about 2 ms to settle because 100 pA charged 2 pF of replica
+gate, so the well charge leaked into in_n after the pulse.  pr_gate is now
+pulled to vss while settle is high, and the pseudo-resistor and replica
+devices are 0.42/1 um instead of 0.5/5 um, which cuts the gate capacitance
+by six.  The same run now reads 0.48 ms.
+
+6. Settle loop margin in the low range
+--------------------------------------
+
+``signoff sim signoff/channel.toml stability --corner ss_cold`` read
+52.5 degrees for the unity-gain settle loop in the low range, crossing at
+420 kHz with one load segment, near the folded branches' poles.  All four
+load segments now stay on out1 while settle is high (a NOR of range and
+settle drives the segment switches).  The same run reads 85.0 degrees.

@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------
+# enable.py   output settling time after enable
+# ------------------------------------------------------------------
+
+import os
+
+import numpy as np
+
+from petalyn.data import (DataError, print_figures, read_columns, read_values,
+                          run_main, signoff_dir)
+
+
+def window_mean(t, v, window):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start = t[-1] - window
+    if start < t[0]:
+        raise DataError(f"run of {t[-1] - t[0]:g} s is shorter than the {window:g} s window")
+
+    # Time-weighted, since the transient steps are uneven
+    inside = t > start
+    times = np.concatenate(([start], t[inside]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside]))
+    return float(np.trapezoid(values, times) / window)
+
+
+def settle_time(t, out, out1, vref, shift, band=10e-3, window=1e-3, level_tol=50e-3):
+    t = np.asarray(t, dtype=float)
+    out = np.asarray(out, dtype=float)
+    run_length = float(t[-1] - t[0])
+
+    # Settled at the wrong level counts as never settled
+    final = window_mean(t, out, window)
+    if abs(final - (vref + shift)) > level_tol:
+        return run_length
+    if abs(window_mean(t, out1, window) - vref) > level_tol:
+        return run_length
+
+    deviation = out - final
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == len(t) - 1:
+        return run_length
+
+    edge = band if deviation[last] > 0 else -band
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - t[0])
+
+
+# ------------------------------------------------------------------ main
+
+OUT1 = "v(xdut.out1)"
+
+
+def _range_settle(path, vref, shift, window=1e-3):
+    table = read_columns(path, ["time", "v(out)", OUT1])
+    try:
+        settle = settle_time(table["time"], table["v(out)"], table[OUT1], vref, shift)
+        out_error = window_mean(table["time"], table["v(out)"], window) - (vref + shift)
+        out1_error = window_mean(table["time"], table[OUT1], window) - vref
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
+    return settle, abs(out_error), abs(out1_error)
+
+
+def main():
+    folder = signoff_dir()
+    targets = read_values(os.path.join(folder, "enable_targets.txt"),
+                          ["vref", "shift_high", "shift_low"])
+    high = _range_settle(os.path.join(folder, "enable_high.txt"),
+                         targets["vref"], targets["shift_high"])
+    low = _range_settle(os.path.join(folder, "enable_low.txt"),
+                        targets["vref"], targets["shift_low"])
+    print_figures({
+        "settle_high_ms":         high[0] * 1e3,
+        "settle_low_ms":          low[0] * 1e3,
+        "out_level_high_mv":      high[1] * 1e3,
+        "out_level_low_mv":       low[1] * 1e3,
+        "out1_level_high_mv":     high[2] * 1e3,
+        "out1_level_low_mv":      low[2] * 1e3,
+    })
+
+
+if __name__ == "__main__":
+    run_main(main)

@@ -1,0 +1,50 @@
+# Petalyn
+
+Petalyn is a two-range neural recording channel for SKY130 (sky130A, 1.8 V devices), designed at transistor level in hand-written SPICE. A capacitively coupled first stage gives 40 dB over the spike band, a gm-C antialias stage and a source follower drive the sampling capacitor of the channel's ADC, and one range pin scales the first stage's bias current and its MIM load capacitance together by 4. The upper corner therefore stays put while the high range buys lower noise with more current. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
+```
+ inp --[Cin]--+---------------+
+              | first_stage   |-- out1 --> antialias --> buffer --> out --> ADC
+ inn --[Cin]--+ (input_network|
+              |  + ota, C_L)  |
+ vref ------->+---------------+
+                 ^   ^   ^
+ iref --> bias --+---+---|----------------------+------------+
+ range, en --> settle ---+ (settle, settle_b)
+```
+
+## Results
+
+The figures below come from `signoff run signoff/channel.toml` on the schematic (no block is drawn yet), with the worst value over tt, ss_cold and ff_hot and, for gain and CMRR, over 30 mismatch samples at each corner. Supply current is judged at tt, as the specification states it.
+
+| row | limit | worst (schematic) | where |
+|---|---|---|---|
+| mid-band gain, high range | 39 to 41 dB | 39.54 dB (range 39.54 to 39.92) | ss_cold, sample 29 |
+| mid-band gain, low range | 39 to 41 dB | 39.66 dB (range 39.66 to 40.02) | ff_hot, sample 29 |
+| input noise 300 Hz to 5 kHz, high range | at most 5 uV rms | 2.91 uV rms | ff_hot |
+| input noise 300 Hz to 5 kHz, low range | at most 10 uV rms | 5.93 uV rms | ff_hot |
+| upper corner, high range | 5 to 12 kHz | 7.34 kHz | ss_cold |
+| upper corner, low range | 5 to 12 kHz | 9.76 kHz | ff_hot |
+| upper corner spread | at most 15% | 7.6% | ff_hot |
+| CMRR at 1 kHz, high and low range | at least 50 dB | 73.0 and 72.8 dB | ff_hot, sample 9 |
+| supply current, high range | at most 15 uA | 8.25 uA | tt |
+| supply current, low range | at most 6 uA | 2.89 uA | tt |
+| phase margin, first stage high and low, antialias | at least 60 deg | 122.9, 111.1, 86.0 deg | ff_hot |
+| settling after enable, high and low range | at most 5 ms | 0.48, 0.49 ms | tt |
+| spike gain through the channel, high and low range | 38 to 41 dB | 39.78 to 39.98 dB | all corners |
+| NEF, high range (stretch) | at most 3.5 | 3.99, unmet | ss_cold |
+| lower corner (stretch) | under 100 Hz | 58 Hz | ff_hot |
+| model noise agreement | at most 15% | not built | |
+
+Gain, noise and CMRR are to be judged on the extracted first stage, and the layout does not exist yet, so these figures are schematic figures. Everything that is not met or not built stands in [signoff/pending](signoff/pending).
+
+## Use
+
+The sign-off command `signoff` is a tool that this project needs. It is installed on the design machine and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+
+```
+make          # spike run of the whole channel at tt, figures and doc/spike_tt.png
+make check    # pytest on the measurements, then signoff run on each configuration
+```
+
+`.ci/run` installs the Python packages of requirements.txt in a fresh virtual environment, runs `make check` and prints signoff/pending. It needs ngspice 45 and `signoff` on the PATH and the kit under `$PDK_ROOT`.
