@@ -10,14 +10,10 @@
 * its units.  Top plates face in_p and in_n.
 XCinp  in_p inp  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 mult=106 m=106                         $ 106 units, 10.6 pF
 XCinn  in_n inn  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 mult=106 m=106
-Cbpp   inp  vss  150f                                                                              $ bottom plate to substrate, estimate
-Cbpn   inn  vss  150f
 
 * feedback capacitors
 XCfp   in_p vref sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92                                          $ one unit, 100 fF
 XCfn   in_n out1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-Cgp    in_p vss  20f                                                                               $ gate wiring, estimate
-Cgn    in_n vss  20f
 
 * pseudo-resistors
 * Two devices in series with their well on the midpoint stay symmetric for
@@ -26,8 +22,6 @@ XRp1   vref pr_gate midp midp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12
 XRp2   in_p pr_gate midp midp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XRn1   out1 pr_gate midn midn sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XRn2   in_n pr_gate midn midn sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-Cmidp  midp vss  5f                                                                                $ well to substrate, estimate
-Cmidn  midn vss  5f
 
 * settle switches
 XSpn   vref settle   in_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum for low charge injection

@@ -5,7 +5,6 @@
 
 * tail diode
 XPtd   ibias_tail ibias_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ one tail unit, 0.5 uA high
-Cvtp   ibias_tail vdd 20f                                                                             $ wire estimate
 
 * tail
 XPt1   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6   $ eight units, 4 uA high
@@ -16,7 +15,6 @@ XPt5   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 
 XPt6   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
 XPt7   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
 XPt8   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
-Ctail  tail vss  100f                                                                                 $ pair well to substrate, estimate
 
 * input pair
 * Wells on the tail node remove body effect; 400 um by 1 um keeps the pair
@@ -32,7 +30,6 @@ XRsd3  sd2  sd3  vss  sky130_fd_pr__res_high_po w=0.35 l=100
 XRsd4  sd3  sd4  vss  sky130_fd_pr__res_high_po w=0.35 l=100
 XRsd5  sd4  sd5  vss  sky130_fd_pr__res_high_po w=0.35 l=100
 XRsd6  sd5  vss  vss  sky130_fd_pr__res_high_po w=0.35 l=100
-Cvsn   ibias_sink vss 20f                                                                                  $ wire estimate
 
 * degenerated sinks
 * Six units a side carry 3 uA high, 1 uA above the pair's share, so mirror
@@ -52,8 +49,6 @@ XNs2d  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 
 XNs2e  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNs2f  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XRs2   sn   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=100
-Cfold1 fold_p vss 30f                                                                                 $ wire estimate
-Cfold2 fold_n vss 30f
 
 * nMOS cascodes
 * Gates share the sink diode; the lvt cascode's lower Vgs leaves the
@@ -66,8 +61,6 @@ XPm1   pm1  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 p
 XPm2   pm2  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XPc1   mir  mir  pm1  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ self-biased cascode, wide for low Vsg
 XPc2   out1 mir  pm2  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-Cmir   mir  vss  20f                                                                                  $ wire estimate
-Cout1  out1 vss  50f                                                                                  $ wire estimate
 
 * load segments
 * One segment is fixed; three join out1 in the high range only, so C_L
@@ -80,16 +73,10 @@ XGp1   gx    range  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 XGp2   seg_b settle gx   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XGn3   seg   seg_b  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ seg, minimum inverter
 XGp3   seg   seg_b  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-Cseg   seg   vss  10f                                                                                 $ wire estimate
-Csegb  seg_b vss  10f
 XCL0   out1 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                  $ about 1 pF, sets the upper corner
 XCL1   seg1 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCL2   seg2 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCL3   seg3 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Cbp0   out1 vss  20f                                                                                  $ plate parasitics, estimate
-Cbp1   seg1 vss  20f
-Cbp2   seg2 vss  20f
-Cbp3   seg3 vss  20f
 XSn1   out1 seg   seg1 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ minimum, 10 kOhm is ample
 XSp1   out1 seg_b seg1 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XSn2   out1 seg   seg2 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

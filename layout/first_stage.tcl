@@ -1,0 +1,751 @@
+# ------------------------------------------------------------------
+# first_stage.tcl   first stage layout, input network and OTA
+# ------------------------------------------------------------------
+
+set top      first_stage
+set outdir   build/layout
+set celldir  $outdir/cells
+file mkdir $celldir
+
+# ---------------------------------------------------------------- sizes
+# One row per schematic device.  w is the total width as in the
+# schematic; nf fingers share it.
+
+#  name     model                 w     l     nf  d           g           s           b
+set sizes {
+   XPtd     pfet_01v8_lvt         4     2     1   ibias_tail  ibias_tail  vdd         vdd
+   XPt      pfet_01v8_lvt         4     2     1   tail        ibias_tail  vdd         vdd
+   XM1      pfet_01v8_lvt         400   1     20  fold_p      in_p        tail        tail
+   XM2      pfet_01v8_lvt         400   1     20  fold_n      in_n        tail        tail
+   XNsd     nfet_01v8             8     4     1   ibias_sink  ibias_sink  sdd         vss
+   XNs1     nfet_01v8             8     4     1   fold_p      ibias_sink  sp          vss
+   XNs2     nfet_01v8             8     4     1   fold_n      ibias_sink  sn          vss
+   XNc1     nfet_01v8_lvt         8     0.5   1   mir         ibias_sink  fold_p      vss
+   XNc2     nfet_01v8_lvt         8     0.5   1   out1        ibias_sink  fold_n      vss
+   XPm1     pfet_01v8_lvt         1     8     1   pm1         mir         vdd         vdd
+   XPm2     pfet_01v8_lvt         1     8     1   pm2         mir         vdd         vdd
+   XPc1     pfet_01v8_lvt         8     0.5   1   mir         mir         pm1         vdd
+   XPc2     pfet_01v8_lvt         8     0.5   1   out1        mir         pm2         vdd
+   XGn1     nfet_01v8             0.42  0.15  1   seg_b       range       vss         vss
+   XGn2     nfet_01v8             0.42  0.15  1   seg_b       settle      vss         vss
+   XGp1     pfet_01v8             0.84  0.15  1   gx          range       vdd         vdd
+   XGp2     pfet_01v8             0.84  0.15  1   seg_b       settle      gx          vdd
+   XGn3     nfet_01v8             0.42  0.15  1   seg         seg_b       vss         vss
+   XGp3     pfet_01v8             0.84  0.15  1   seg         seg_b       vdd         vdd
+   XSn1     nfet_01v8             0.42  0.15  1   out1        seg         seg1        vss
+   XSp1     pfet_01v8             0.42  0.15  1   out1        seg_b       seg1        vdd
+   XSn2     nfet_01v8             0.42  0.15  1   out1        seg         seg2        vss
+   XSp2     pfet_01v8             0.42  0.15  1   out1        seg_b       seg2        vdd
+   XSn3     nfet_01v8             0.42  0.15  1   out1        seg         seg3        vss
+   XSp3     pfet_01v8             0.42  0.15  1   out1        seg_b       seg3        vdd
+   XKn1     nfet_01v8             0.42  0.15  1   vref        seg_b       seg1        vss
+   XKp1     pfet_01v8             0.42  0.15  1   vref        seg         seg1        vdd
+   XKn2     nfet_01v8             0.42  0.15  1   vref        seg_b       seg2        vss
+   XKp2     pfet_01v8             0.42  0.15  1   vref        seg         seg2        vdd
+   XKn3     nfet_01v8             0.42  0.15  1   vref        seg_b       seg3        vss
+   XKp3     pfet_01v8             0.42  0.15  1   vref        seg         seg3        vdd
+   XSpn     nfet_01v8             0.42  0.15  1   vref        settle      in_p        vss
+   XSpp     pfet_01v8             0.42  0.15  1   vref        settle_b    in_p        vdd
+   XSnn     nfet_01v8             0.42  0.15  1   fb          settle      in_n        vss
+   XSnp     pfet_01v8             0.42  0.15  1   fb          settle_b    in_n        vdd
+   XRp1     pfet_01v8             0.42  1     1   vref        pr_gate     midp        midp
+   XRp2     pfet_01v8             0.42  1     1   in_p        pr_gate     midp        midp
+   XRn1     pfet_01v8             0.42  1     1   fb          pr_gate     midn        midn
+   XRn2     pfet_01v8             0.42  1     1   in_n        pr_gate     midn        midn
+   XSg      nfet_01v8             0.42  0.15  1   pr_gate     settle      vss         vss
+}
+
+#  name     model                 w     l     a           b           body
+set resistors {
+   XRsd1    res_high_po_0p35      0.35  100   sdd         sd1         vss
+   XRsd2    res_high_po_0p35      0.35  100   sd1         sd2         vss
+   XRsd3    res_high_po_0p35      0.35  100   sd2         sd3         vss
+   XRsd4    res_high_po_0p35      0.35  100   sd3         sd4         vss
+   XRsd5    res_high_po_0p35      0.35  100   sd4         sd5         vss
+   XRsd6    res_high_po_0p35      0.35  100   sd5         vss         vss
+   XRs1     res_high_po_0p35      0.35  100   sp          vss         vss
+   XRs2     res_high_po_0p35      0.35  100   sn          vss         vss
+}
+
+# capacitor units: input 106 a side, feedback one a side, load segments
+set cin_units   106
+set cap_unit    6.92
+set load_unit   22
+
+foreach {name model w l nf d g s b} $sizes {
+    dict set device $name [list $model $w $l $nf $d $g $s $b]
+}
+foreach {name model w l a b body} $resistors {
+    dict set device $name [list $model $w $l 1 $a $body $b $body]
+}
+
+# ---------------------------------------------------------------- drawing primitives
+
+proc snapv {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snapv [expr {min($x1, $x2)}]]
+    set xb [snapv [expr {max($x1, $x2)}]]
+    set ya [snapv [expr {min($y1, $y2)}]]
+    set yb [snapv [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# horizontal and vertical wires, centred on the given line
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc via1 {x y} { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
+proc via2 {x y} { square metal2 $x $y 0.38; square metal3 $x $y 0.5;  square via2 $x $y 0.28 }
+proc via3 {x y} { square metal3 $x $y 0.5;  square metal4 $x $y 0.5;  square via3 $x $y 0.32 }
+proc via4 {x y} { square metal4 $x $y 1.18; square metal5 $x $y 1.6;  square via4 $x $y 1.18 }
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [snapv $x1]um [snapv $y1]um [snapv $x2]um [snapv $y2]um
+    label $name c $layer
+    port make
+}
+
+# ---------------------------------------------------------------- kit cells
+# Each generated cell is written once and read back, so that the
+# placement below works from the generator's own geometry.
+
+set made [dict create]
+
+proc make_cell {gen params} {
+    global made celldir top
+    set key "$gen $params"
+    if {[dict exists $made $key]} { return [dict get $made $key] }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$gen {*}$params]
+    load $cell
+    writeall force $cell
+    file rename -force $cell.mag $celldir/$cell.mag
+    load $top
+    set shapes [read_shapes $celldir/$cell.mag]
+    dict set made $key [list $cell $shapes]
+    return [list $cell $shapes]
+}
+
+proc read_shapes {path} {
+    set scale 0.01
+    set layer ""
+    set shapes [dict create]
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set scale [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list [expr {$a * $scale}] [expr {$b * $scale}] \
+                                             [expr {$c * $scale}] [expr {$d * $scale}]]
+        } elseif {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict set shapes bbox [list [expr {$a * $scale}] [expr {$b * $scale}] \
+                                       [expr {$c * $scale}] [expr {$d * $scale}]]
+        }
+    }
+    close $handle
+    return $shapes
+}
+
+proc place {cell name x y} {
+    global top
+    load $top
+    getcell $cell child 0 0 parent [snapv $x]um [snapv $y]um
+    identify $name
+}
+
+# ---------------------------------------------------------------- routing model
+# Devices stand in two rows either side of one channel.  Each terminal is
+# taken on metal 2 to its own vertical metal 3 riser, and every riser ends
+# on its net's metal 2 track in the channel.
+
+set pitch      0.8
+set risers     {}
+set landings   {}
+
+proc riser {net x y} {
+    global risers
+    lappend risers [list $net [snapv $x] [snapv $y]]
+}
+
+# row A sits above the channel with gates up, row B below with gates down
+proc row_edge {row} {
+    global edge_a edge_b
+    if {$row eq "A"} { return [list $edge_a 1] }
+    return [list $edge_b -1]
+}
+
+# bars, nearer the channel for the first terminal
+proc bar_y {row index} {
+    lassign [row_edge $row] edge s
+    if {$index == 1} { return [expr {$edge - $s * 1.6}] }
+    return [expr {$edge - $s * 0.8}]
+}
+
+proc strips_of {shapes} {
+    set strips {}
+    foreach layer {ndiffc pdiffc xpolycontact} {
+        if {[dict exists $shapes $layer]} {
+            foreach r [dict get $shapes $layer] { lappend strips $r }
+        }
+    }
+    return $strips
+}
+
+# A MOS device or a unit of one, left edge at x.  Risers stand at
+# evenly spaced slots for body, source, gate and drain.  body is 1 for
+# a slot of its own, left for one in the margin before an abutted
+# group, 0 for a unit whose ring is shared.
+proc mos {name row x nets params {gap 2.0} {body 1}} {
+    global pitch
+    lassign [row_edge $row] edge s
+    lassign $nets d g src b
+    lassign $params gen w l nf
+    if {$s > 0} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
+    lassign [make_cell $gen [list w $w l $l nf $nf guard 1 {*}$contacts \
+                 viagl 100 viagr 0 viagt 0 viagb 0]] cell shapes
+    lassign [dict get $shapes bbox] bx1 by1 bx2 by2
+    set half_w $bx2
+    set half_h $by2
+    set slots [expr {$body eq "1" ? 4 : 3}]
+    set width [expr {max(2 * $half_w + $gap, $slots * $pitch + 0.4)}]
+    set xc [expr {$x + $width / 2.0}]
+    set yc [expr {$edge + $s * $half_h}]
+    place $cell $name $xc $yc
+
+    set slot_x {}
+    for {set k 0} {$k < $slots} {incr k} {
+        lappend slot_x [expr {$x + 0.6 + ($width - 1.2) * $k / ($slots - 1.0)}]
+    }
+    if {$body eq "1"} {
+        lassign $slot_x xb x1 xg x2
+    } else {
+        lassign $slot_x x1 xg x2
+        set xb [expr {$x - 0.5}]
+    }
+
+    # source and drain strips down to their bars
+    set strips [lsort -real -index 0 [strips_of $shapes]]
+    set index 0
+    set span1 [list $x1 $x1]
+    set span2 [list $x2 $x2]
+    foreach r $strips {
+        lassign $r sx1 sy1 sx2 sy2
+        set sx [expr {$xc + ($sx1 + $sx2) / 2.0}]
+        if {$index % 2 == 0} { set t 1 } else { set t 2 }
+        set by [bar_y $row $t]
+        if {$s > 0} { set from [expr {$yc + $sy1}] } else { set from [expr {$yc + $sy2}] }
+        vwire metal1 $sx $from $by 0.23
+        via1 $sx $by
+        if {$t == 1} {
+            set span1 [list [expr {min([lindex $span1 0], $sx)}] [expr {max([lindex $span1 1], $sx)}]]
+        } else {
+            set span2 [list [expr {min([lindex $span2 0], $sx)}] [expr {max([lindex $span2 1], $sx)}]]
+        }
+        incr index
+    }
+    foreach t {1 2} span [list $span1 $span2] xr [list $x1 $x2] net [list $src $d] {
+        set by [bar_y $row $t]
+        hwire metal2 $by [expr {[lindex $span 0] - 0.16}] [expr {[lindex $span 1] + 0.16}] 0.32
+        via2 $xr $by
+        riser $net $xr $by
+    }
+
+    # gate contacts joined on metal 1, then over to the gate slot
+    set pads [lsort -real -index 0 [dict get $shapes polycont]]
+    lassign [lindex $pads 0] px1 py1 px2 py2
+    lassign [lindex $pads end] qx1 qy1 qx2 qy2
+    set gy [expr {$yc + ($py1 + $py2) / 2.0}]
+    rect metal1 [expr {$xc + $px1 - 0.06}] [expr {$gy - 0.115}] [expr {$xc + $qx2 + 0.06}] [expr {$gy + 0.115}]
+    set gx [expr {$xc + ($px1 + $px2) / 2.0}]
+    set vy [expr {$gy + $s * 0.07}]
+    via1 $gx $vy
+    hwire metal2 $vy [expr {min($gx, $xg) - 0.16}] [expr {max($gx, $xg) + 0.16}] 0.32
+    via2 $xg $vy
+    riser $g $xg $vy
+
+    # guard ring, left side
+    if {$body ne "0"} {
+        set rx [expr {$xc - $half_w}]
+        via1 $rx $yc
+        hwire metal2 $yc [expr {min($rx, $xb) - 0.16}] [expr {max($rx, $xb) + 0.16}] 0.32
+        via2 $xb $yc
+        riser $b $xb $yc
+    }
+    return [expr {$x + $width}]
+}
+
+# one schematic device, or one unit of it with its own instance name
+proc device {name row x {gap 2.0} {body 1} {inst ""} {fingers 0} {nets ""}} {
+    global device
+    lassign [dict get $device $name] model w l nf d g s b
+    if {$fingers > 0} {
+        set w [expr {$w / double($nf)}]
+        set nf $fingers
+    } else {
+        set w [expr {$w / double($nf)}]
+    }
+    if {$inst eq ""} { set inst $name }
+    if {$nets eq ""} { set nets [list $d $g $s $b] }
+    return [mos $inst $row $x $nets [list $model $w $l $nf] $gap $body]
+}
+
+# high-po resistor standing in the row, body tap on its guard ring
+proc resistor {name row x {gap 1.4}} {
+    global device pitch
+    lassign [row_edge $row] edge s
+    lassign [dict get $device $name] model w l nf a body b
+    lassign [make_cell $model [list w $w l $l guard 1 viagl 100 viagr 0 viagt 0 viagb 0]] cell shapes
+    lassign [dict get $shapes bbox] bx1 by1 bx2 by2
+    set width [expr {max(2 * $bx2 + $gap, 3 * $pitch + 0.4)}]
+    set xc [expr {$x + $width / 2.0}]
+    set yc [expr {$edge + $s * $by2}]
+    place $cell $name $xc $yc
+    set slot_x {}
+    for {set k 0} {$k < 3} {incr k} {
+        lappend slot_x [expr {$x + 0.6 + ($width - 1.2) * $k / 2.0}]
+    }
+    lassign $slot_x xb xn xf
+
+    set heads [lsort -real -index 1 [dict get $shapes xpolycontact]]
+    if {$s > 0} {
+        set near [lindex $heads 0]
+        set far  [lindex $heads end]
+    } else {
+        set near [lindex $heads end]
+        set far  [lindex $heads 0]
+    }
+
+    # near head on its bar
+    lassign $near hx1 hy1 hx2 hy2
+    set by [bar_y $row 1]
+    if {$s > 0} { set from [expr {$yc + $hy1 + 0.2}] } else { set from [expr {$yc + $hy2 - 0.2}] }
+    vwire metal1 $xc $from $by 0.25
+    via1 $xc $by
+    hwire metal2 $by [expr {min($xc, $xn) - 0.16}] [expr {max($xc, $xn) + 0.16}] 0.32
+    via2 $xn $by
+    riser $a $xn $by
+
+    # far head over the body
+    lassign $far hx1 hy1 hx2 hy2
+    set fy [expr {$yc + ($hy1 + $hy2) / 2.0}]
+    via1 $xc $fy
+    hwire metal2 $fy [expr {min($xc, $xf) - 0.16}] [expr {max($xc, $xf) + 0.16}] 0.32
+    via2 $xf $fy
+    riser $b $xf $fy
+
+    # guard ring
+    set rx [expr {$xc - $bx2}]
+    via1 $rx $yc
+    hwire metal2 $yc [expr {min($rx, $xb) - 0.16}] [expr {max($rx, $xb) + 0.16}] 0.32
+    via2 $xb $yc
+    riser $body $xb $yc
+    return [expr {$x + $width}]
+}
+
+# ---------------------------------------------------------------- channel tracks
+# Top to bottom.  Row A uses the upper tracks and row B the lower ones,
+# so risers of the two rows never meet.  Nets of both rows have a track
+# in each half, joined at the left end.  in_p and in_n sit between
+# shields, with fb and out1 well away from them.
+
+set track_order {
+    vdd in_p vss in_n vss midp midn pr_gate vref settle settle_b fb
+    range seg seg_b gx seg1 seg2 seg3 tail fold_p fold_n out1
+    tail fold_p fold_n out1 mir pm1 pm2 ibias_tail ibias_sink
+    sdd sd1 sd2 sd3 sd4 sd5 sp sn vss vdd
+}
+set full_length {vdd vss}
+set row_start 6.0
+
+set track_y {}
+set index 0
+foreach net $track_order {
+    dict lappend track_y $net [expr {-0.6 - $pitch * $index}]
+    incr index
+}
+set channel_bottom [expr {-(0.6 + $pitch * ($index - 1)) - 0.6}]
+set edge_a 2.2
+set edge_b [expr {$channel_bottom - 2.2}]
+
+cellname create $top
+load $top
+
+# ---------------------------------------------------------------- row A
+# input network mirrored about the pair, then the segment logic
+
+set x $row_start
+set x [device XRp1 A $x]
+set x [device XRp2 A $x]
+set x [device XSpp A $x]
+set x [device XSpn A $x]
+
+# pair, interdigitated in units of two fingers, a dummy at each end
+set pair_order {A B B A A B B A A B B A A B B A A B B A}
+set x [expr {$x + 1.0}]
+set dummy [list tail tail tail tail]
+set x [device XM1 A $x 0 left XMd_1 2 $dummy]
+set units [dict create A 0 B 0]
+foreach side $pair_order {
+    dict incr units $side
+    set name [expr {$side eq "A" ? "XM1" : "XM2"}]
+    set x [device $name A $x 0 0 ${name}_[dict get $units $side] 2]
+}
+set x [device XM1 A $x 0 0 XMd_2 2 $dummy]
+set x [expr {$x + 1.0}]
+
+set x [device XSnn A $x]
+set x [device XSnp A $x]
+set x [device XRn2 A $x]
+set x [device XRn1 A $x]
+set x [device XSg  A $x]
+
+foreach name {XGn1 XGn2 XGn3 XGp1 XGp2 XGp3} {
+    set x [device $name A $x]
+}
+foreach name {XSn1 XKn1 XSn2 XKn2 XSn3 XKn3 XSp1 XKp1 XSp2 XKp2 XSp3 XKp3} {
+    set x [device $name A $x]
+}
+set end_a $x
+
+# ---------------------------------------------------------------- row B
+# tail units about their diode, sinks of both sides about theirs
+
+set x $row_start
+set x [expr {$x + 1.0}]
+set tail_order {XPt XPt XPt XPt XPtd XPt XPt XPt XPt}
+set count 0
+set first left
+foreach name $tail_order {
+    if {$name eq "XPt"} {
+        incr count
+        set inst XPt$count
+    } else {
+        set inst $name
+    }
+    set x [device $name B $x 0 $first $inst]
+    set first 0
+}
+set x [expr {$x + 2.0}]
+
+set sink_order {1 2 1 2 1 2 d 2 1 2 1 2 1}
+set units [dict create 1 0 2 0]
+set first left
+foreach side $sink_order {
+    if {$side eq "d"} {
+        set x [device XNsd B $x 0 $first]
+    } else {
+        dict incr units $side
+        set letter [string index "abcdef" [expr {[dict get $units $side] - 1}]]
+        set x [device XNs$side B $x 0 $first XNs$side$letter]
+    }
+    set first 0
+}
+set x [expr {$x + 1.0}]
+
+foreach name {XNc1 XNc2} {
+    set x [device $name B $x]
+}
+foreach name {XRsd1 XRsd2 XRsd3 XRs1 XRs2 XRsd4 XRsd5 XRsd6} {
+    set x [resistor $name B $x]
+}
+foreach name {XPc1 XPc2} {
+    set x [device $name B $x]
+}
+
+# mirror halves crossed, one shared well
+set x [expr {$x + 1.0}]
+set first left
+foreach {name half} {XPm1 a XPm2 a XPm2 b XPm1 b} {
+    lassign [dict get $device $name] model w l nf d g s b
+    set x [mos $name$half B $x [list $d $g $s $b] [list $model [expr {$w / 2.0}] $l 1] 0 $first]
+    set first 0
+}
+set x [expr {$x + 1.0}]
+set end_b $x
+
+set x_end [expr {max($end_a, $end_b) + 1.0}]
+
+# ---------------------------------------------------------------- input capacitor array
+# Columns of 15 units on a 9.98 by 8.52 um pitch, ordered so that both
+# sides share a centroid.  The centre column holds both feedback units,
+# one more input unit a side and dummies, with wider gaps either side for
+# its wiring.  A ring of dummy units surrounds the array.
+
+set px        9.98
+set py        8.52
+set rows      15
+set widen     2.0
+set a_columns {-7 -4 -3 1 2 5 6}
+set b_columns {-6 -5 -2 -1 3 4 7}
+
+set channel_mid [expr {$channel_bottom / 2.0}]
+set ay        $channel_mid
+set ax        [expr {-26.0 - 16 * $px - 2 * $widen - 4.39}]
+
+proc col_x {c} {
+    global ax px widen
+    set x [expr {$ax + $c * $px}]
+    if {$c >= 8} { set x [expr {$x + $widen}] }
+    if {$c >= 9} { set x [expr {$x + $widen}] }
+    return $x
+}
+proc row_y {r} {
+    global ay py
+    return [expr {$ay + ($r - 8) * $py}]
+}
+
+lassign [make_cell cap_mim_m3_1 [list w $cap_unit l $cap_unit]] unit_cell
+lassign [make_cell cap_mim_m3_1 [list w $cap_unit l $cap_unit nx 1 ny $rows tconnect 1 bconnect 1]] column_cell
+
+set edge_top [expr {$ay + $rows * $py / 2.0}]
+set edge_bot [expr {$ay - $rows * $py / 2.0}]
+set y_ring_top [row_y 16]
+set y_ring_bot [row_y 0]
+
+# levels of the buses above and below the array
+set y_strap   5.3
+set y_bottoms 75.0
+set y_tops    78.5
+set y_turn    81.5
+
+# input columns, tops and bottoms lifted to metal 5 between array and ring
+foreach offset $a_columns {
+    set c [expr {8 + $offset}]
+    set x [col_x $c]
+    place $column_cell XCinp_c$c $x $ay
+    via4 [expr {$x - 0.73}] $edge_top
+    via4 [expr {$x + 4.13}] [expr {$edge_top - 0.3}]
+    vwire metal5 [expr {$x - 0.73}] $edge_top [expr {$ay + $y_tops + 0.8}] 1.6
+    vwire metal5 [expr {$x + 4.13}] [expr {$edge_top - 0.3}] [expr {$ay + $y_bottoms}] 1.6
+    via4 [expr {$x + 4.13}] [expr {$ay + $y_bottoms}]
+    via3 [expr {$x + 4.13}] [expr {$ay + $y_bottoms}]
+}
+foreach offset $b_columns {
+    set c [expr {8 + $offset}]
+    set x [col_x $c]
+    place $column_cell XCinn_c$c $x $ay
+    via4 [expr {$x - 0.73}] $edge_bot
+    via4 [expr {$x + 4.13}] [expr {$edge_bot + 0.3}]
+    vwire metal5 [expr {$x - 0.73}] $edge_bot [expr {$ay - $y_tops - 0.8}] 1.6
+    vwire metal5 [expr {$x + 4.13}] [expr {$edge_bot + 0.3}] [expr {$ay - $y_bottoms}] 1.6
+    via4 [expr {$x + 4.13}] [expr {$ay - $y_bottoms}]
+    via3 [expr {$x + 4.13}] [expr {$ay - $y_bottoms}]
+}
+
+# centre column
+set xc [col_x 8]
+set centre {6 XCfn 7 XCinn_c8 9 XCinp_c8 10 XCfp}
+for {set r 1} {$r <= $rows} {incr r} {
+    if {$r == 8} continue
+    if {[dict exists $centre $r]} {
+        place $unit_cell [dict get $centre $r] $xc [row_y $r]
+    } else {
+        place $unit_cell XCdum_8_$r $xc [row_y $r]
+    }
+}
+
+# centre column wiring: tops to the left gap, bottoms to the right gap
+set x_left  [expr {$xc - 5.795}]
+set x_near  [expr {$xc + 5.09}]
+set x_far   [expr {$xc + 6.59}]
+foreach {upper lower dir} {10 9 1 6 7 -1} {
+    set y_up [row_y $upper]
+    set y_lo [row_y $lower]
+    vwire metal4 [expr {$xc - 0.73}] [expr {min($y_up, $y_lo) + 3.0}] [expr {max($y_up, $y_lo) - 3.0}] 0.52
+    hwire metal4 $y_up [expr {$x_left - 0.5}] [expr {$xc - 3.8}] 1.0
+    vwire metal4 $x_left [expr {$y_up - $dir * 0.5}] [expr {$ay + $dir * ($y_tops + 0.6)}] 1.0
+    hwire metal4 $y_up [expr {$xc + 3.87}] [expr {$x_near + 0.3}] 0.6
+    vwire metal4 $x_near [expr {$y_up - $dir * 0.3}] [expr {$ay + $dir * ($y_turn + 0.3)}] 0.6
+    hwire metal4 $y_lo [expr {$xc + 3.87}] [expr {$x_far + 0.3}] 0.6
+    vwire metal4 $x_far [expr {$y_lo - $dir * 0.3}] [expr {$ay + $dir * ($y_bottoms + 0.25)}] 0.6
+    via4 $x_left [expr {$ay + $dir * $y_tops}]
+    via3 $x_far [expr {$ay + $dir * $y_bottoms}]
+}
+
+# dummy ring: side columns shorted at their ends into the corner units,
+# and every unit of the rows above and below dropped onto a metal 3
+# strap.  Plates are joined on metal 4 only, since metal 3 of this cell
+# near a plate counts as unrelated to it.
+foreach c {0 16} {
+    set x [col_x $c]
+    place $column_cell XCdum_c$c $x $ay
+    foreach edge [list $edge_top $edge_bot] s {1 -1} {
+        rect metal4 [expr {$x - 0.99}] [expr {$edge - $s * 0.45}] [expr {$x + 4.39}] [expr {$edge + $s * 0.15}]
+        rect metal4 [expr {$x + 3.87}] $edge [expr {$x + 4.39}] [expr {$edge + $s * 0.8}]
+    }
+}
+for {set c 0} {$c <= 16} {incr c} {
+    set x [col_x $c]
+    foreach r {0 16} s {-1 1} {
+        set y [row_y $r]
+        place $unit_cell XCdum_${c}_$r $x $y
+        foreach jx [list [expr {$x - 0.73}] [expr {$x + 4.13}]] {
+            vwire metal4 $jx [expr {$y + $s * 3.0}] [expr {$y + $s * ($y_strap + 0.25)}] 0.52
+            via3 $jx [expr {$y + $s * $y_strap}]
+        }
+    }
+}
+foreach y [list [expr {$y_ring_top + $y_strap}] [expr {$y_ring_bot - $y_strap}]] {
+    hwire metal3 $y [expr {[col_x 0] - 1.23}] [expr {[col_x 16] + 4.63}] 0.5
+}
+
+# centre dummies chained into the ring
+foreach {from to} {0 5 11 16} {
+    for {set r $from} {$r < $to} {incr r} {
+        set y [expr {[row_y $r] + $py / 2.0}]
+        foreach jx [list [expr {$xc - 0.73}] [expr {$xc + 4.13}]] {
+            vwire metal4 $jx [expr {$y - 1.3}] [expr {$y + 1.3}] 0.52
+        }
+    }
+}
+
+# buses: bottoms on metal 3, tops on metal 5
+set bus_left [expr {[col_x 1] - 2.0}]
+set bus_right [expr {[col_x 15] + 4.9}]
+hwire metal3 [expr {$ay + $y_bottoms}] $bus_left $bus_right 1.0
+hwire metal3 [expr {$ay - $y_bottoms}] $bus_left $bus_right 1.0
+port_label inp metal3 $bus_left [expr {$ay + $y_bottoms - 0.5}] [expr {$bus_left + 1.0}] [expr {$ay + $y_bottoms + 0.5}]
+port_label inn metal3 $bus_left [expr {$ay - $y_bottoms - 0.5}] [expr {$bus_left + 1.0}] [expr {$ay - $y_bottoms + 0.5}]
+
+set x_p  -9.0
+set x_n  -12.5
+set x_v  -5.5
+set x_f  -3.5
+hwire metal5 [expr {$ay + $y_tops}] $bus_left [expr {$x_p + 0.8}] 1.6
+hwire metal5 [expr {$ay - $y_tops}] $bus_left [expr {$x_n + 0.8}] 1.6
+hwire metal4 [expr {$ay + $y_turn}] [expr {$x_near - 0.3}] [expr {$x_v + 0.3}] 0.6
+hwire metal4 [expr {$ay - $y_turn}] [expr {$x_near - 0.3}] [expr {$x_f + 0.3}] 0.6
+
+# down to the channel
+proc land {net x from layer} {
+    global track_y landings
+    set ty [lindex [dict get $track_y $net] 0]
+    if {$layer eq "metal5"} {
+        vwire metal5 $x $from $ty 1.6
+        via4 $x $ty
+    } else {
+        vwire metal4 $x $from $ty 0.6
+    }
+    via3 $x $ty
+    via2 $x $ty
+    lappend landings [list $net $x $ty]
+}
+land in_p $x_p [expr {$ay + $y_tops}] metal5
+land in_n $x_n [expr {$ay - $y_tops}] metal5
+land vref $x_v [expr {$ay + $y_turn}] metal4
+land fb   $x_f [expr {$ay - $y_turn}] metal4
+
+# ring to the first shield
+set vss_y [lindex [dict get $track_y vss] 0]
+hwire metal3 $vss_y [expr {[col_x 16] + 4.0}] -14.5 0.5
+via2 -14.5 $vss_y
+lappend landings [list vss -14.5 $vss_y]
+
+# ---------------------------------------------------------------- load segments
+# Four units stacked above row A at the channel's right end.  Each top
+# runs down on its own metal 4 line, nearer units closer to the stack.
+
+set load_nets {out1 seg1 seg2 seg3}
+set load_x [expr {$x_end + 22.0}]
+set load_y0 [expr {$edge_a + 40.0}]
+lassign [make_cell cap_mim_m3_1 [list w $load_unit l $load_unit]] load_cell
+set k 0
+foreach net $load_nets {
+    set y [expr {$load_y0 + $k * 23.6}]
+    place $load_cell XCL$k $load_x $y
+    set lx [expr {$load_x - 14.0 - 1.2 * $k}]
+    hwire metal4 $y [expr {$lx - 0.3}] [expr {$load_x - 11.3}] 1.0
+    land $net $lx [expr {$y + 0.5}] metal4
+    if {$k > 0} {
+        rect metal3 [expr {$load_x - 11.93}] [expr {$y - 12.5}] [expr {$load_x + 11.93}] [expr {$y - 11.1}]
+    }
+    incr k
+}
+set vss_y [lindex [dict get $track_y vss] end]
+vwire metal3 [expr {$load_x + 6.0}] $vss_y [expr {$load_y0 - 11.0}] 1.0
+via2 [expr {$load_x + 6.0}] $vss_y
+lappend landings [list vss [expr {$load_x + 6.0}] $vss_y]
+
+# ---------------------------------------------------------------- risers and tracks
+
+set extent [dict create]
+proc widen_extent {key x} {
+    global extent
+    if {[dict exists $extent $key]} {
+        lassign [dict get $extent $key] lo hi
+        dict set extent $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set extent $key [list $x $x]
+    }
+}
+
+foreach r $risers {
+    lassign $r net x y
+    set best ""
+    foreach ty [dict get $track_y $net] {
+        if {$best eq "" || abs($ty - $y) < abs($best - $y)} { set best $ty }
+    }
+    vwire metal3 $x $y $best 0.5
+    via2 $x $best
+    widen_extent "$net $best" $x
+}
+foreach l $landings {
+    lassign $l net x ty
+    widen_extent "$net $ty" $x
+}
+
+# nets with more than one track, joined on metal 4 before the rows start
+set join_x 0.6
+foreach net [dict keys $track_y] {
+    set ys [dict get $track_y $net]
+    if {[llength $ys] < 2} continue
+    foreach ty $ys {
+        via2 $join_x $ty
+        via3 $join_x $ty
+        widen_extent "$net $ty" $join_x
+    }
+    vwire metal4 $join_x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.5
+    set join_x [expr {$join_x + $pitch}]
+}
+
+set ports {vref out1 fb range settle settle_b pr_gate ibias_tail ibias_sink vdd vss}
+set port_x [expr {$x_end + 1.0}]
+foreach net $ports {
+    widen_extent "$net [lindex [dict get $track_y $net] 0]" [expr {$port_x + 1.0}]
+}
+
+foreach key [dict keys $extent] {
+    lassign $key net ty
+    lassign [dict get $extent $key] lo hi
+    if {$net in $full_length} {
+        set lo [expr {min($lo, -16.0)}]
+        set hi [expr {max($hi, $port_x + 1.0)}]
+    }
+    hwire metal2 $ty [expr {$lo - 0.4}] [expr {$hi + 0.4}] 0.4
+}
+
+foreach net $ports {
+    set ty [lindex [dict get $track_y $net] 0]
+    port_label $net metal2 $port_x [expr {$ty - 0.2}] [expr {$port_x + 1.0}] [expr {$ty + 0.2}]
+}
+
+# ---------------------------------------------------------------- output
+
+select top cell
+puts "first_stage bbox [box values]"
+gds write $outdir/$top.gds
+quit -noprompt
