@@ -6,9 +6,9 @@
 
 * The blocks are wired as in channel.spice, with the first stage on its
 * own supply source so that its current for the NEF can be read.
-xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_gate vdd 0 bias
+xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias vdd 0 bias
 xset      en range ibias_settle settle settle_b vdd 0 settle
-xfs       inp inn vref out1 out1 range settle settle_b pr_gate ibias_tail ibias_sink vdd_fs 0 first_stage
+xfs       inp inn vref out1 out1 range settle settle_b pr_bias ibias_tail ibias_sink vdd_fs 0 first_stage
 xaa       out1 aa_out aa_out ibias_aa vdd 0 antialias
 xbuf      aa_out out ibias_buf vdd 0 buffer
 cw1       out1 0 30f

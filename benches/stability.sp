@@ -6,9 +6,9 @@
 
 * The blocks are wired as in channel.spice, with each loop opened by a
 * series source (voltage injection) and a shunt source (current injection).
-xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_gate vdd 0 bias
+xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias vdd 0 bias
 xset      en range ibias_settle settle_free settle_b_free vdd 0 settle
-xfs       inp inn vref fs_a fs_b range settle settle_b pr_gate ibias_tail ibias_sink vdd 0 first_stage
+xfs       inp inn vref fs_a fs_b range settle settle_b pr_bias ibias_tail ibias_sink vdd 0 first_stage
 xaa       fs_a aa_fb aa_out ibias_aa vdd 0 antialias
 xbuf      aa_out out ibias_buf vdd 0 buffer
 cw1       fs_a 0 30f

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * bias.spice   reference mirrors, range scaling, pseudo-resistor replica
 * ------------------------------------------------------------------
-.subckt bias iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_gate vdd vss
+.subckt bias iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias vdd vss
 
 * control inverters
 XIen_n en_b  en    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4     $ minimum logic
@@ -60,16 +60,27 @@ XNnd   vnd   vnd   vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=4 nf=25 ad=1.8 as=1.
 XNoff2 vnd   en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
 XNset  ibias_settle vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=0.29 pd=1.2 ps=2.6 $ 2 fingers, 10 nA
 
-* pseudo-resistor replica
-* 10 nA is divided by 100 in two tenfold steps, then 100 pA flows through
-* a replica of one pseudo-resistor device 100 times as wide, source on vref.
+* pseudo-resistor replica loop
+* 10 nA is divided by 100 in two tenfold steps, and the 100 pA is forced
+* through a replica of the element devices, 50 in parallel with their source
+* on vref, so each element device carries 2 pA at the same Vsg.  A follower
+* like those of the elements sets that Vsg; the loop trims the followers'
+* sink current through pr_bias.
 XNrd   vgr   vnd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=0.29 pd=1.2 ps=2.6     $ 2 fingers, 10 nA
 XPrd   vgr   vgr   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=10 ad=0.73 as=0.87 pd=6 ps=7        $ 10 fingers of 0.5/4
 XProff vgr   en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
 XPro   vnr   vgr   vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 1 nA
 XNrn   vnr   vnr   vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=10 ad=0.73 as=0.87 pd=6 ps=7        $ 10 fingers of 0.5/4
-XNno   pr_gate vnr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 100 pA
-XPrep  pr_gate pr_gate vref vref sky130_fd_pr__pfet_01v8 w=42 l=1 nf=100 ad=6.1 as=6.2 pd=58 ps=59 $ 100 fingers of 0.42/1
-Cprg   pr_gate vss 50f                                                                              $ runs to both pseudo-resistor pairs
+XNno   rep_e vnr   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 100 pA
+XPrep  rep_e rep_g vref vref sky130_fd_pr__pfet_01v8 w=21 l=1 nf=50 ad=3.1 as=3.2 pd=30 ps=31    $ 50 element devices
+XNfr   vdd   vref  rep_g rep_g sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ matches the element followers
+XNsr   rep_g pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ matches the element sinks
+XPc    pr_bias vgr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=4 ad=0.3 as=0.44 pd=2.6 ps=3.6     $ 4 fingers, 4 nA
+XNsd   pr_bias pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sink diode
+XNx    pr_bias rep_e vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ steals from the diode as rep_e rises
+XCe    rep_e vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                           $ dominant pole of the loop
+XNeoff rep_e en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ starts the loop from full sink current
+Crg    rep_g vss   10f                                                                              $ wire estimate
+Cprb   pr_bias vss 50f                                                                              $ runs to every element sink
 
 .ends bias

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * input_network.spice   coupling capacitors, pseudo-resistors, settle switches
 * ------------------------------------------------------------------
-.subckt input_network inp inn vref out1 in_p in_n pr_gate settle settle_b vdd vss
+.subckt input_network inp inn vref out1 in_p in_n pr_bias settle settle_b vdd vss
 
 * input capacitors
 * 106 units of 100 fF a side against one 100 fF feedback unit centre the
@@ -20,25 +20,36 @@ Cgp    in_p vss  20f                                                            
 Cgn    in_n vss  20f
 
 * pseudo-resistors
-* Two devices in series with their well on the midpoint stay symmetric for
-* either sign of voltage; pr_gate from the replica in bias sets about 25 GOhm each.
-XRp1   vref pr_gate midp midp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4    $ short, so its gate charges fast on 1 pA
-XRp2   in_p pr_gate midp midp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XRn1   out1 pr_gate midn midn sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XRn2   in_n pr_gate midn midn sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-Cmidp  midp vss  5f                                                                                $ well to substrate, estimate
-Cmidn  midn vss  5f
+* Each side is two elements in series, each element two pMOS with their
+* well on the midpoint.  A follower holds each element's gate a fixed Vgs
+* below its midpoint, so the element conducts alike for either sign and
+* draws no current from the midpoint.  pr_bias sets that Vgs from a
+* replica in bias, about 13 GOhm a device at rest.
+XRp1   vref   gp1    mp1    mp1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4   $ replica unit, small gate load
+XRp2   jp     gp1    mp1    mp1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
+XRp3   jp     gp2    mp2    mp2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
+XRp4   in_p   gp2    mp2    mp2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
+XFp1   vdd    mp1    gp1    gp1 sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower in deep n-well, body on source
+XFp2   vdd    mp2    gp2    gp2 sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBp1   gp1    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower sink, about 0.5 nA
+XBp2   gp2    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRn1   out1   gn1    mn1    mn1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
+XRn2   jn     gn1    mn1    mn1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
+XRn3   jn     gn2    mn2    mn2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
+XRn4   in_n   gn2    mn2    mn2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
+XFn1   vdd    mn1    gn1    gn1 sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFn2   vdd    mn2    gn2    gn2 sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBn1   gn1    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBn2   gn2    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cmp1   mp1    vss  5f                                                                                $ well to substrate, estimate
+Cmp2   mp2    vss  5f
+Cmn1   mn1    vss  5f
+Cmn2   mn2    vss  5f
 
 * settle switches
 XSpn   vref settle   in_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum for low charge injection
 XSpp   vref settle_b in_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XSnn   out1 settle   in_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XSnp   out1 settle_b in_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-
-* pseudo-resistors fully on during settle
-* The wells midp and midn hold whatever charge enable or a range change left
-* them, and leak it into in_p and in_n for milliseconds through devices at
-* 25 GOhm.  Pulling pr_gate low while settle is high empties them at once.
-XSg    pr_gate settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ minimum, only 100 pA to sink
 
 .ends input_network

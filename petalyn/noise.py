@@ -24,7 +24,7 @@ NOISE_GROUPS = {
     "pair":   [re.compile(r"\.xota\.xm[12]\.")],
     "sinks":  [re.compile(r"\.xota\.x(ns|rs)")],
     "mirror": [re.compile(r"\.xota\.xp[mc]\d")],
-    "pseudo": [re.compile(r"\.xnet\.xr[pn]\d")],
+    "pseudo": [re.compile(r"\.xnet\.x[rfb][pn]\d")],
     "later":  [re.compile(r"^(?!.*\.x(ota|net)\.)")],
 }
 
