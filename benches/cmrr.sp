@@ -5,8 +5,8 @@
 .include cells/channel.spice
 .include benches/fixture.inc
 
-* electrodes, differential drive first
-vcm       cm   0  {vdd/2}
+* electrodes, 1 V differential from vp and vn, 1 V common mode from vcm
+vcm       cm   0  dc {vdd/2} ac 0
 vp        ep   cm dc 0 ac 0.5 0
 vn        em   cm dc 0 ac 0.5 180
 relec_p   ep   inp 800k
@@ -21,29 +21,36 @@ vclk_b    clk_b 0 0
 
 .control
 save v(out)
+set wr_singlescale
+set wr_vecnames
 
 * high range
+alter vcm acmag=0
+alter vp acmag=0.5
+alter vn acmag=0.5
 ac lin 1 1k 1k
-let adm = mag(v(out))
-set dm = "$&adm"
-alter vn acphase=0
+set dm_plot = $curplot
+alter vcm acmag=1
+alter vp acmag=0
+alter vn acmag=0
 ac lin 1 1k 1k
-let acm = mag(v(out))
-set cm = "$&acm"
-let cmrr_high_db = 20*log10($dm/$cm)
-echo "cmrr_high_db = $&cmrr_high_db"
+let out_dm = {$dm_plot}.v(out)
+let out_cm = v(out)
+wrdata cmrr_high.txt out_dm out_cm
 
 * low range
 alter vrange dc=0
-alter vn acphase=180
+alter vcm acmag=0
+alter vp acmag=0.5
+alter vn acmag=0.5
 ac lin 1 1k 1k
-let adm = mag(v(out))
-set dm = "$&adm"
-alter vn acphase=0
+set dm_plot = $curplot
+alter vcm acmag=1
+alter vp acmag=0
+alter vn acmag=0
 ac lin 1 1k 1k
-let acm = mag(v(out))
-set cm = "$&acm"
-let cmrr_low_db = 20*log10($dm/$cm)
-echo "cmrr_low_db = $&cmrr_low_db"
+let out_dm = {$dm_plot}.v(out)
+let out_cm = v(out)
+wrdata cmrr_low.txt out_dm out_cm
 .endc
 .end
