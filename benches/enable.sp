@@ -22,7 +22,7 @@ vclk_b    clk_b 0 0
 .options method=gear
 
 .control
-save v(out) v(xdut.out1) v(xdut.aa_out) v(vref) v(vdd)
+save v(out) v(xdut.out1) v(xdut.aa_out) v(xdut.settle) v(vref) v(vdd)
 set wr_singlescale
 set wr_vecnames
 
@@ -35,6 +35,7 @@ op
 let shift_high = v(out) - v(xdut.aa_out)
 let vref_op = v(vref)
 echo "vref = $&vref_op" > enable_targets.txt
+echo "vdd = $vdd_level" >> enable_targets.txt
 echo "shift_high = $&shift_high" >> enable_targets.txt
 alter vrange dc=0
 op
@@ -44,11 +45,11 @@ alter ven_hold dc=0
 
 * low range
 tran 2u 20m 0 10u
-wrdata enable_low.txt v(out) v(xdut.out1)
+wrdata enable_low.txt v(out) v(xdut.out1) v(xdut.settle)
 
 * high range
 alter vrange dc=$vdd_level
 tran 2u 20m 0 10u
-wrdata enable_high.txt v(out) v(xdut.out1)
+wrdata enable_high.txt v(out) v(xdut.out1) v(xdut.settle)
 .endc
 .end

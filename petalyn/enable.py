@@ -24,7 +24,35 @@ def window_mean(t, v, window):
     return float(np.trapezoid(values, times) / window)
 
 
-def settle_time(t, out, out1, vref, shift, band=10e-3, window=1e-3, level_tol=50e-3):
+def falling_edge(t, v, threshold):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if v[-1] > threshold:
+        return None
+    high = np.nonzero(v > threshold)[0]
+    if len(high) == 0:
+        return None
+    last = int(high[-1])
+    fraction = (v[last] - threshold) / (v[last] - v[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
+def band_entry(t, out, final, band):
+    deviation = out - final
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    last = int(outside[-1])
+    if last == len(t) - 1:
+        return None
+
+    edge = band if deviation[last] > 0 else -band
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
+def settle_time(t, out, out1, vref, shift, settle=None, vdd=None,
+                band=10e-3, window=1e-3, level_tol=50e-3):
     t = np.asarray(t, dtype=float)
     out = np.asarray(out, dtype=float)
     run_length = float(t[-1] - t[0])
@@ -36,28 +64,33 @@ def settle_time(t, out, out1, vref, shift, band=10e-3, window=1e-3, level_tol=50
     if abs(window_mean(t, out1, window) - vref) > level_tol:
         return run_length
 
-    deviation = out - final
-    outside = np.nonzero(np.abs(deviation) > band)[0]
-    if len(outside) == 0:
-        return 0.0
-    last = int(outside[-1])
-    if last == len(t) - 1:
+    entry = band_entry(t, out, final, band)
+    if entry is None:
         return run_length
 
-    edge = band if deviation[last] > 0 else -band
-    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
-    return float(t[last] + fraction * (t[last + 1] - t[last]) - t[0])
+    # The output can sit at its target through the unity-gain reset, so
+    # the figure also waits for the settle pulse to end.
+    if settle is not None:
+        if vdd is None:
+            raise DataError("settle trace given without vdd")
+        pulse_end = falling_edge(t, settle, vdd / 2)
+        if pulse_end is None:
+            return run_length
+        entry = max(entry, pulse_end)
+    return entry - float(t[0])
 
 
 # ------------------------------------------------------------------ main
 
-OUT1 = "v(xdut.out1)"
+OUT1   = "v(xdut.out1)"
+SETTLE = "v(xdut.settle)"
 
 
-def _range_settle(path, vref, shift, window=1e-3):
-    table = read_columns(path, ["time", "v(out)", OUT1])
+def _range_settle(path, vref, shift, vdd, window=1e-3):
+    table = read_columns(path, ["time", "v(out)", OUT1, SETTLE])
     try:
-        settle = settle_time(table["time"], table["v(out)"], table[OUT1], vref, shift)
+        settle = settle_time(table["time"], table["v(out)"], table[OUT1], vref, shift,
+                             table[SETTLE], vdd)
         out_error = window_mean(table["time"], table["v(out)"], window) - (vref + shift)
         out1_error = window_mean(table["time"], table[OUT1], window) - vref
     except DataError as error:
@@ -68,11 +101,11 @@ def _range_settle(path, vref, shift, window=1e-3):
 def main():
     folder = signoff_dir()
     targets = read_values(os.path.join(folder, "enable_targets.txt"),
-                          ["vref", "shift_high", "shift_low"])
+                          ["vref", "vdd", "shift_high", "shift_low"])
     high = _range_settle(os.path.join(folder, "enable_high.txt"),
-                         targets["vref"], targets["shift_high"])
+                         targets["vref"], targets["shift_high"], targets["vdd"])
     low = _range_settle(os.path.join(folder, "enable_low.txt"),
-                        targets["vref"], targets["shift_low"])
+                        targets["vref"], targets["shift_low"], targets["vdd"])
     print_figures({
         "settle_high_ms":         high[0] * 1e3,
         "settle_low_ms":          low[0] * 1e3,

@@ -8,10 +8,11 @@ import numpy as np
 import pytest
 
 from petalyn.data import DataError
-from petalyn.enable import settle_time, window_mean
+from petalyn.enable import falling_edge, settle_time, window_mean
 
 VREF  = 0.9
 SHIFT = 0.35
+VDD   = 1.8
 RUN   = 20e-3
 TAU   = 0.5e-3
 STEP  = 0.5
@@ -24,6 +25,13 @@ def time_axis():
 
 def exponential(t, final=VREF + SHIFT, step=STEP):
     return final - step * np.exp(-t / TAU)
+
+
+def settle_pulse(t, end, edge=2e-6):
+    # High from 10 us, falls through vdd/2 at end
+    rise = np.clip((t - 10e-6) / edge + 0.5, 0, 1)
+    fall = np.clip((end - t) / edge + 0.5, 0, 1)
+    return VDD * np.minimum(rise, fall)
 
 
 # ------------------------------------------------------------------ settling
@@ -81,6 +89,54 @@ def test_still_moving_at_the_end():
     assert settle_time(t, out, VREF + 0 * t, VREF, SHIFT) == pytest.approx(RUN)
 
 
+# ------------------------------------------------------------------ settle pulse
+
+def test_pulse_end_crossing():
+    t = time_axis()
+    assert falling_edge(t, settle_pulse(t, 0.57e-3), VDD / 2) == pytest.approx(0.57e-3, abs=1e-7)
+    assert falling_edge(t, VDD - settle_pulse(t, 0.57e-3), VDD / 2) is None
+
+
+def test_pulse_ends_after_output():
+    # Output at its target through the reset, as at ss_cold
+    t = time_axis()
+    out = VREF + SHIFT + 0.2 * np.exp(-t / 10e-6)
+    settle = settle_pulse(t, 0.57e-3)
+    assert settle_time(t, out, VREF + 0 * t, VREF, SHIFT) < 0.1e-3
+    assert settle_time(t, out, VREF + 0 * t, VREF, SHIFT, settle, VDD) == \
+        pytest.approx(0.57e-3, abs=1e-6)
+
+
+def test_output_enters_after_pulse():
+    t = time_axis()
+    expected = TAU * math.log(STEP / 10e-3)
+    settle = settle_pulse(t, 0.45e-3)
+    assert settle_time(t, exponential(t), VREF + 0 * t, VREF, SHIFT, settle, VDD) == \
+        pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("level", [VDD, 0.0])
+def test_settle_never_falls(level):
+    t = time_axis()
+    settle = level + 0 * t
+    assert settle_time(t, exponential(t), VREF + 0 * t, VREF, SHIFT, settle, VDD) == \
+        pytest.approx(RUN)
+
+
+def test_settle_high_again_at_the_end():
+    t = time_axis()
+    settle = np.maximum(settle_pulse(t, 0.5e-3), settle_pulse(t + 5e-3, 30e-3))
+    assert settle[-1] == VDD
+    assert settle_time(t, exponential(t), VREF + 0 * t, VREF, SHIFT, settle, VDD) == \
+        pytest.approx(RUN)
+
+
+def test_settle_without_vdd():
+    t = time_axis()
+    with pytest.raises(DataError, match="vdd"):
+        settle_time(t, exponential(t), VREF + 0 * t, VREF, SHIFT, settle_pulse(t, 0.5e-3))
+
+
 def test_window_mean_is_time_weighted():
     t = np.array([0.0, 0.5e-3, 0.9e-3, 0.95e-3, 1.0e-3, 2.0e-3])
     v = np.array([5.0, 5.0, 1.0, 1.0, 1.0, 1.0])
@@ -91,15 +147,16 @@ def test_window_mean_is_time_weighted():
 
 # ------------------------------------------------------------------ main
 
-def write_run(write_table, path, tau, shift):
+def write_run(write_table, path, tau, shift, pulse_end=0.1e-3):
     t = time_axis()
     out = VREF + shift - STEP * np.exp(-t / tau)
-    write_table(path, {"time": t, "v(out)": out, "v(xdut.out1)": VREF + 0 * t})
+    write_table(path, {"time": t, "v(out)": out, "v(xdut.out1)": VREF + 0 * t,
+                       "v(xdut.settle)": settle_pulse(t, pulse_end)})
 
 
 def write_targets(folder, shift_high=0.35, shift_low=0.25):
     (folder / "enable_targets.txt").write_text(
-        f"vref = {VREF}\nshift_high = {shift_high}\nshift_low = {shift_low}\n")
+        f"vref = {VREF}\nvdd = {VDD}\nshift_high = {shift_high}\nshift_low = {shift_low}\n")
 
 
 def test_main(tmp_path, write_table, run_module, figures):
@@ -134,3 +191,37 @@ def test_main_missing_file(tmp_path, write_table, run_module):
     result = run_module("enable", tmp_path)
     assert result.returncode != 0
     assert "enable_targets.txt" in result.stderr
+
+
+@pytest.mark.parametrize("high_end, low_end", [(3e-3, 0.1e-3), (0.1e-3, 3e-3)])
+def test_main_pulse_in_either_range(tmp_path, write_table, run_module, figures,
+                                    high_end, low_end):
+    write_run(write_table, tmp_path / "enable_high.txt", 0.3e-3, 0.35, high_end)
+    write_run(write_table, tmp_path / "enable_low.txt", 0.3e-3, 0.25, low_end)
+    write_targets(tmp_path)
+    result = run_module("enable", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    entry = 0.3 * math.log(50)
+    assert printed["settle_high_ms"] == pytest.approx(max(entry, high_end * 1e3), rel=0.02)
+    assert printed["settle_low_ms"] == pytest.approx(max(entry, low_end * 1e3), rel=0.02)
+
+
+def test_main_missing_settle(tmp_path, write_table, run_module):
+    write_run(write_table, tmp_path / "enable_high.txt", 0.3e-3, 0.35)
+    t = time_axis()
+    write_table(tmp_path / "enable_low.txt",
+                {"time": t, "v(out)": exponential(t), "v(xdut.out1)": VREF + 0 * t})
+    write_targets(tmp_path)
+    result = run_module("enable", tmp_path)
+    assert result.returncode == 2
+    assert "enable_low.txt: missing column v(xdut.settle)" in result.stderr
+
+
+def test_main_targets_without_vdd(tmp_path, write_table, run_module):
+    write_run(write_table, tmp_path / "enable_high.txt", 0.3e-3, 0.35)
+    write_run(write_table, tmp_path / "enable_low.txt", 0.8e-3, 0.25)
+    (tmp_path / "enable_targets.txt").write_text("vref = 0.9\nshift_high = 0.35\nshift_low = 0.25\n")
+    result = run_module("enable", tmp_path)
+    assert result.returncode == 2
+    assert "enable_targets.txt: missing vdd" in result.stderr
