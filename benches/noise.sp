@@ -4,15 +4,10 @@
 
 .include cells/channel.spice
 
-* The blocks are wired as in channel.spice, with the first stage on its
-* own supply source so that its current for the NEF can be read.
-xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_gate vdd 0 bias
-xset      en range ibias_settle settle settle_b vdd 0 settle
-xfs       inp inn vref out1 out1 range settle settle_b pr_gate ibias_tail ibias_sink vdd_fs 0 first_stage
-xaa       out1 aa_out aa_out ibias_aa vdd 0 antialias
-xbuf      aa_out out ibias_buf vdd 0 buffer
-cw1       out1 0 30f
-cw2       aa_out 0 20f
+* The first stage has its own supply source so that its current for the
+* NEF can be read.
+xdut      inp inn range en iref vref out vdd 0
++ vdd_fs out1 out1 aa_out aa_out settle settle_b settle settle_b channel_open
 
 * supplies and references
 vsupply   vdd        0    {vdd}

@@ -4,17 +4,10 @@
 
 .include cells/channel.spice
 
-* The blocks are wired as in channel.spice, with each loop opened by a
-* series source (voltage injection) and a shunt source (current injection).
-xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_gate vdd 0 bias
-xset      en range ibias_settle settle_free settle_b_free vdd 0 settle
-xfs       inp inn vref fs_a fs_b range settle settle_b pr_gate ibias_tail ibias_sink vdd 0 first_stage
-xaa       fs_a aa_fb aa_out ibias_aa vdd 0 antialias
-xbuf      aa_out out ibias_buf vdd 0 buffer
-cw1       fs_a 0 30f
-cw2       aa_out 0 20f
-cw3       settle 0 20f
-cw4       settle_b 0 20f
+* Each loop is opened by a series source (voltage injection) and a shunt
+* source (current injection).  The settle timer's own outputs float.
+xdut      inp inn range en iref vref out vdd 0
++ vdd fs_a fs_b aa_out aa_fb settle_free settle_b_free settle settle_b channel_open
 
 * loop openings
 vfs       fs_b  fs_a   dc 0 ac 0

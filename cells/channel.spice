@@ -1,11 +1,16 @@
 * ------------------------------------------------------------------
 * channel.spice   Petalyn channel top level
 * ------------------------------------------------------------------
-.subckt channel inp inn range en iref vref out vdd vss
+
+* ---------------------------------------------------------------- blocks and wire loads
+* The loops, the settle lines and the first stage's supply are brought
+* out so that the noise and stability benches can open or drive them.
+.subckt channel_open inp inn range en iref vref out vdd vss
++ vdd_fs out1 fb aa_out aa_fb settle_out settle_b_out settle settle_b
 Xbias  iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_gate vdd vss bias
-Xset   en range ibias_settle settle settle_b vdd vss settle
-Xfs    inp inn vref out1 out1 range settle settle_b pr_gate ibias_tail ibias_sink vdd vss first_stage
-Xaa    out1 aa_out aa_out ibias_aa vdd vss antialias
+Xset   en range ibias_settle settle_out settle_b_out vdd vss settle
+Xfs    inp inn vref out1 fb range settle settle_b pr_gate ibias_tail ibias_sink vdd_fs vss first_stage
+Xaa    out1 aa_fb aa_out ibias_aa vdd vss antialias
 Xbuf   aa_out out ibias_buf vdd vss buffer
 
 * routing between blocks, estimates
@@ -16,4 +21,10 @@ Cw4    settle_b vss 20f
 Cw5    ibias_tail vss 20f
 Cw6    ibias_sink vss 20f
 Cw7    pr_gate vss 20f
+.ends channel_open
+
+* ---------------------------------------------------------------- channel
+.subckt channel inp inn range en iref vref out vdd vss
+Xopen  inp inn range en iref vref out vdd vss
++ vdd out1 out1 aa_out aa_out settle settle_b settle settle_b channel_open
 .ends channel
