@@ -35,9 +35,13 @@ out        output     drives the 1 pF ADC sampling capacitor
 vdd, vss   supply     1.7 to 1.9 V
 =========  =========  =====================================================
 
-Two blocks carry a feedback pin of their own (fb) so that the stability
-testbench can open their loops.  The channel ties first_stage's fb to out1
-and the antialias stage's fb to its output.
+The blocks and their estimated wire loads are wired once, in the subcircuit
+channel_open of cells/channel.spice.  It brings out the first stage's supply,
+the feedback pins (fb) of first_stage and of the antialias stage, and the
+settle lines between the timer and the first stage.  The channel subcircuit
+ties each of these back, while the noise testbench reads the first stage's
+own supply current and the stability testbench opens the two loops and holds
+settle in either state.
 
 3. Blocks
 ---------
@@ -85,8 +89,8 @@ Upper corner, high range               5 to 12 kHz    7.34 to 9.07 kHz
 Upper corner, low range                5 to 12 kHz    7.73 to 9.76 kHz
 Upper corner spread                    15%            4.9 to 7.6%
 Lower corner, both ranges (stretch)    100 Hz         15 to 58 Hz
-CMRR at 1 kHz, high range              50 dB          73.0 to 99.0 dB
-CMRR at 1 kHz, low range               50 dB          72.8 to 97.9 dB
+CMRR at 1 kHz, high range              50 dB          67.0 to 92.9 dB
+CMRR at 1 kHz, low range               50 dB          66.8 to 91.9 dB
 Supply current at tt, high range       15 uA          8.25 uA
 Supply current at tt, low range        6 uA           2.89 uA
 Phase margin, first stage, high        60 deg         122.9 to 132.0 deg
@@ -94,10 +98,34 @@ Phase margin, first stage, low         60 deg         111.1 to 118.6 deg
 Phase margin, settle high, high range  60 deg         64.6 to 73.0 deg
 Phase margin, settle high, low range   60 deg         81.5 to 85.0 deg
 Phase margin, antialias follower       60 deg         86.0 to 86.5 deg
-Settling after enable                  5 ms           0.04 to 0.49 ms
+Settling after enable                  5 ms           0.41 to 0.58 ms
 Settling after a range edge            5 ms           0.41 to 0.56 ms
 Spike gain through the channel         38 to 41 dB    39.78 to 39.98 dB
+THD, 1 mV peak at 200 Hz               1%             1.20 to 4.49%, unmet
+THD, 1 mV peak at 1 kHz                1%             0.18 to 0.79%
+Shift of out1, 1 mV peak at 200 Hz     10 mV          46.3 to 55.5 mV, unmet
 =====================================  =============  =====================
+
+CMRR is the ratio of the output at 1 kHz under a 1 V differential drive to
+the output under a 1 V common-mode drive, both applied through the electrode
+models.  The enable figure runs from the rise of en to the later of two
+times: the end of the settle pulse and the last entry of out into a 10 mV
+band about its final mean.  The CMRR, enable and linearity rows come from
+``signoff sim signoff/channel.toml`` of their testbench at each of the three
+corners, run after those testbenches took their present form.
+
+The linearity testbench enables the channel at 0 and applies a 1 mV peak
+differential sine through the electrode models from 2 ms, at 200 Hz and at
+1 kHz in each range, for 120 ms in all.  THD counts harmonics 2 to 5 against
+the fundamental at out over the last whole periods within 50 ms.  The shift
+is the mean of out1 over the same window at 200 Hz less its mean from 1.5 to
+2 ms, and the row bounds its magnitude.  Both ranges read within 0.1% of THD
+and 1.3 mV of shift of each other at every corner, and out1 always moves
+down, because the feedback pseudo-resistor conducts freely only while out1
+rises.  The step testbench applies a 10 mV differential step at 2 ms in the
+high range and gives the time until out1 is back within 10 mV of its value
+before the step.  At tt it reads 6.5 ms for a rising step, and a falling
+step does not recover within its 48 ms run.  It has no row.
 
 The NEF counts the first stage's whole supply current (6.6 uA at tt in the
 high range, including its local bias diodes), so it reads above the stretch
@@ -133,5 +161,6 @@ the ADC at 20 kS/s, and the settle pulse across the range edge at 24 ms.
 --------------------
 
 The first stage is not drawn, so no figure comes from an extracted netlist.
-The Verilog-A model, its THD run and the planted faults are not built.  Each
-of these stands in signoff/pending.
+The Verilog-A model, its THD run and the planted faults are not built.  The
+THD and out1 shift rows at 200 Hz fail until the pseudo-resistors conduct
+alike in both directions.  Each of these stands in signoff/pending.

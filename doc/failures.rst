@@ -61,3 +61,24 @@ by six.  The same run now reads 0.48 ms.
 420 kHz with one load segment, near the folded branches' poles.  All four
 load segments now stay on out1 while settle is high (a NOR of range and
 settle drives the segment switches).  The same run reads 85.0 degrees.
+
+7. CMRR read 6 dB high
+----------------------
+
+The cmrr testbench drove 0.5 V of common mode against 1 V of difference and
+divided the two output magnitudes, so it printed twice the true ratio.  Both
+drives are now 1 V through the electrode models, the testbench writes the two
+output phasors, and petalyn.cmrr takes their ratio.  ``signoff sim
+signoff/channel.toml cmrr --corner tt`` with 30 mismatch samples moved from
+76.4 to 70.3 dB (high range) and from 75.3 to 69.3 dB (low range) at the
+worst sample.
+
+8. Enable figure ended inside the settle pulse
+----------------------------------------------
+
+``signoff sim signoff/channel.toml enable --corner ss_cold`` read 0.045 ms
+while the settle pulse lasted 0.58 ms, because out sits at its target during
+the unity-gain reset and never left the 10 mV band afterwards.  The figure now
+also waits for settle to fall through vdd/2, and a settle line that never
+falls reads as the run's length.  The same run now reads 0.58 ms in both
+ranges.

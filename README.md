@@ -26,17 +26,20 @@ The figures below come from `signoff run signoff/channel.toml` on the schematic 
 | upper corner, high range | 5 to 12 kHz | 7.34 kHz | ss_cold |
 | upper corner, low range | 5 to 12 kHz | 9.76 kHz | ff_hot |
 | upper corner spread | at most 15% | 7.6% | ff_hot |
-| CMRR at 1 kHz, high and low range | at least 50 dB | 73.0 and 72.8 dB | ff_hot, sample 9 |
+| CMRR at 1 kHz, high and low range | at least 50 dB | 67.0 and 66.8 dB | ff_hot, sample 9 |
 | supply current, high range | at most 15 uA | 8.25 uA | tt |
 | supply current, low range | at most 6 uA | 2.89 uA | tt |
 | phase margin, first stage high and low, antialias | at least 60 deg | 122.9, 111.1, 86.0 deg | ff_hot |
-| settling after enable, high and low range | at most 5 ms | 0.48, 0.49 ms | tt |
+| settling after enable, high and low range | at most 5 ms | 0.58, 0.58 ms | ss_cold |
 | spike gain through the channel, high and low range | 38 to 41 dB | 39.78 to 39.98 dB | all corners |
+| THD at 1 mV peak, 200 Hz, high and low range | at most 1% | 4.49, 4.47%, unmet | ff_hot |
+| THD at 1 mV peak, 1 kHz, high and low range | at most 1% | 0.79, 0.78% | ff_hot |
+| shift of out1 at 1 mV peak, 200 Hz, high and low range | at most 10 mV | 54.5, 55.5 mV, unmet | ss_cold |
 | NEF, high range (stretch) | at most 3.5 | 3.99, unmet | ss_cold |
 | lower corner (stretch) | under 100 Hz | 58 Hz | ff_hot |
 | model noise agreement | at most 15% | not built | |
 
-Gain, noise and CMRR are to be judged on the extracted first stage, and the layout does not exist yet, so these figures are schematic figures. Everything that is not met or not built stands in [signoff/pending](signoff/pending).
+The CMRR, enable, THD and out1 shift rows come from `signoff sim signoff/channel.toml BENCH --corner CORNER` of their bench at each corner, run after those benches took their present form. Gain, noise and CMRR are to be judged on the extracted first stage, and the layout does not exist yet, so these figures are schematic figures. Everything that is not met or not built stands in [signoff/pending](signoff/pending).
 
 ## Use
 
@@ -47,4 +50,4 @@ make          # spike run of the whole channel at tt, figures and doc/spike_tt.p
 make check    # pytest on the measurements, then signoff run on each configuration
 ```
 
-`.ci/run` installs the Python packages of requirements.txt in a fresh virtual environment, runs `make check` and prints signoff/pending. It needs ngspice 45 and `signoff` on the PATH and the kit under `$PDK_ROOT`.
+Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45 and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and prints signoff/pending.
