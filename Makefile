@@ -2,23 +2,34 @@
 # Makefile   Petalyn channel runs and checks
 # ------------------------------------------------------------------
 
-PYTHON  ?= python3
 CONFIG  := signoff/channel.toml
 SPIKE   := build/signoff/channel.sim.spike/spec/spike/tt
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+STAMP   := $(VENV)/stamp
 
-.PHONY: all spike test check signoff stimulus clean
+<<<<<<< HEAD
+.PHONY: all spike test check signoff stimulus crossings clean
+=======
+# The post scripts of the signoff runs call python3, so the pinned
+# environment goes first on the PATH of every recipe.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all spike test check signoff stimulus venv clean
+>>>>>>> measure
 
 # main job: the whole channel on spikes at tt
 all: spike
 
-spike:
+spike: $(STAMP)
 	signoff sim $(CONFIG) spike --corner tt
 	$(PYTHON) -m petalyn.plots $(SPIKE) doc/spike_tt.png
 
-test:
+test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(STAMP)
+	@mkdir -p build
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -26,11 +37,40 @@ signoff:
 	done
 
 check: test
-	@mkdir -p build
 	$(MAKE) signoff
 
+<<<<<<< HEAD
+# block benches at the corner crossings, outside CI
+CROSSINGS         := ss_hot_low ff_cold_low ss_rc_low ff_rc_high
+CROSSING_BENCHES  := ac stability headroom pseudo supply settle_timer antialias_buffer spike
+
+crossings:
+	@mkdir -p build/crossings
+	@set -e; for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \
+	        tail -n +3 build/signoff/crossings.sim.$$bench/spec/table.md > build/crossings/$$bench.$$corner.md 2>/dev/null || \
+	            echo "| $$bench | run failed, see build/crossings/$$bench.$$corner.log | | | $$corner | | | failed |" > build/crossings/$$bench.$$corner.md; \
+	    done; \
+	done
+	@{ echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	   echo "|---|---|---|---|---|---|---|---|"; \
+	   cat build/crossings/*.md; } > build/crossings.md
+	@cat build/crossings.md
+=======
+# ---------------------------------------------------------------- Python environment
+# Rebuilt whole when requirements.txt changes.
+venv: $(STAMP)
+
+$(STAMP): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+>>>>>>> measure
+
 # regenerates the committed spike stimulus
-stimulus:
+stimulus: $(STAMP)
 	$(PYTHON) -m petalyn.spikegen tests/cases/spike.pwl
 
 clean:
