@@ -48,11 +48,22 @@ set sizes {
    XSpp     pfet_01v8             0.42  0.15  1   vref        settle_b    in_p        vdd
    XSnn     nfet_01v8             0.42  0.15  1   fb          settle      in_n        vss
    XSnp     pfet_01v8             0.42  0.15  1   fb          settle_b    in_n        vdd
-   XRp1     pfet_01v8             0.42  1     1   vref        pr_gate     midp        midp
-   XRp2     pfet_01v8             0.42  1     1   in_p        pr_gate     midp        midp
-   XRn1     pfet_01v8             0.42  1     1   fb          pr_gate     midn        midn
-   XRn2     pfet_01v8             0.42  1     1   in_n        pr_gate     midn        midn
-   XSg      nfet_01v8             0.42  0.15  1   pr_gate     settle      vss         vss
+   XRp1     pfet_01v8             0.42  1     1   vref        gp1         mp1         mp1
+   XRp2     pfet_01v8             0.42  1     1   jp          gp1         mp1         mp1
+   XRp3     pfet_01v8             0.42  1     1   jp          gp2         mp2         mp2
+   XRp4     pfet_01v8             0.42  1     1   in_p        gp2         mp2         mp2
+   XFp1     nfet_01v8             1     1     1   vdd         mp1         gp1         gp1
+   XFp2     nfet_01v8             1     1     1   vdd         mp2         gp2         gp2
+   XBp1     nfet_01v8             1     4     1   gp1         pr_bias     vss         vss
+   XBp2     nfet_01v8             1     4     1   gp2         pr_bias     vss         vss
+   XRn1     pfet_01v8             0.42  1     1   fb          gn1         mn1         mn1
+   XRn2     pfet_01v8             0.42  1     1   jn          gn1         mn1         mn1
+   XRn3     pfet_01v8             0.42  1     1   jn          gn2         mn2         mn2
+   XRn4     pfet_01v8             0.42  1     1   in_n        gn2         mn2         mn2
+   XFn1     nfet_01v8             1     1     1   vdd         mn1         gn1         gn1
+   XFn2     nfet_01v8             1     1     1   vdd         mn2         gn2         gn2
+   XBn1     nfet_01v8             1     4     1   gn1         pr_bias     vss         vss
+   XBn2     nfet_01v8             1     4     1   gn2         pr_bias     vss         vss
 }
 
 #  name     model                 w     l     a           b           body
@@ -63,8 +74,8 @@ set resistors {
    XRsd4    res_high_po_0p35      0.35  100   sd3         sd4         vss
    XRsd5    res_high_po_0p35      0.35  100   sd4         sd5         vss
    XRsd6    res_high_po_0p35      0.35  100   sd5         vss         vss
-   XRs1     res_high_po_0p35      0.35  100   sp          vss         vss
-   XRs2     res_high_po_0p35      0.35  100   sn          vss         vss
+   XRs1     res_high_po_0p35      0.35  120   sp          vss         vss
+   XRs2     res_high_po_0p35      0.35  120   sn          vss         vss
 }
 
 # capacitor units: input 106 a side, feedback one a side, load segments
@@ -208,9 +219,10 @@ proc strips_of {shapes} {
 # A MOS device or a unit of one, left edge at x.  Risers stand at
 # evenly spaced slots for body, source, gate and drain.  body is 1 for
 # a slot of its own, left for one in the margin before an abutted
-# group, 0 for a unit whose ring is shared.
-proc mos {name row x nets params {gap 2.0} {body 1}} {
-    global pitch
+# group, 0 for a unit whose ring is shared.  A series pair is two
+# fingers whose shared middle strip is the body net.
+proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
+    global pitch last_centre
     lassign [row_edge $row] edge s
     lassign $nets d g src b
     lassign $params gen w l nf
@@ -225,6 +237,7 @@ proc mos {name row x nets params {gap 2.0} {body 1}} {
     set xc [expr {$x + $width / 2.0}]
     set yc [expr {$edge + $s * $half_h}]
     place $cell $name $xc $yc
+    set last_centre [list $xc $yc $half_w $half_h]
 
     set slot_x {}
     for {set k 0} {$k < $slots} {incr k} {
@@ -239,13 +252,22 @@ proc mos {name row x nets params {gap 2.0} {body 1}} {
 
     # source and drain strips down to their bars
     set strips [lsort -real -index 0 [strips_of $shapes]]
+    lassign [lindex $strips 0] sx1 sy1 sx2 sy2
+    set body_y [expr {$yc + ($sy1 + $sy2) / 2.0}]
     set index 0
     set span1 [list $x1 $x1]
     set span2 [list $x2 $x2]
     foreach r $strips {
         lassign $r sx1 sy1 sx2 sy2
         set sx [expr {$xc + ($sx1 + $sx2) / 2.0}]
+        if {$series && $index == 1} {
+            via1 $sx $body_y
+            set body_x $sx
+            incr index
+            continue
+        }
         if {$index % 2 == 0} { set t 1 } else { set t 2 }
+        if {$series && $index == 2} { set t 2 }
         set by [bar_y $row $t]
         if {$s > 0} { set from [expr {$yc + $sy1}] } else { set from [expr {$yc + $sy2}] }
         vwire metal1 $sx $from $by 0.23
@@ -277,13 +299,14 @@ proc mos {name row x nets params {gap 2.0} {body 1}} {
     via2 $xg $vy
     riser $g $xg $vy
 
-    # guard ring, left side
+    # guard ring, left side, and the shared middle strip of a series pair
     if {$body ne "0"} {
         set rx [expr {$xc - $half_w}]
-        via1 $rx $yc
-        hwire metal2 $yc [expr {min($rx, $xb) - 0.16}] [expr {max($rx, $xb) + 0.16}] 0.32
-        via2 $xb $yc
-        riser $b $xb $yc
+        set right [expr {$series ? $body_x : $rx}]
+        via1 $rx $body_y
+        hwire metal2 $body_y [expr {min($rx, $xb) - 0.16}] [expr {max($right, $xb) + 0.16}] 0.32
+        via2 $xb $body_y
+        riser $b $xb $body_y
     }
     return [expr {$x + $width}]
 }
@@ -356,6 +379,37 @@ proc resistor {name row x {gap 1.4}} {
     return [expr {$x + $width}]
 }
 
+# pseudo-resistor element: two devices in series on one gate, their
+# shared strip and well on the midpoint
+proc element {first second row x} {
+    global device
+    lassign [dict get $device $first] model w l nf d1 g s b
+    lassign [dict get $device $second] model w l nf d2 g s b
+    return [mos $first$second $row $x [list $d2 $g $d1 $b] [list $model $w $l 2] 2.0 1 1]
+}
+
+# follower with its body on its source, alone in a deep n-well tied to vdd
+set dnwell_margin 2.0
+proc follower {name row x} {
+    global last_centre dnwell_margin
+    set x_tap [expr {$x + 0.5}]
+    set x_end [device $name $row [expr {$x + 1.0}] 14.0]
+    lassign $last_centre xc yc half_w half_h
+    set m $dnwell_margin
+    box [snapv [expr {$xc - $half_w - $m}]]um [snapv [expr {$yc - $half_h - $m}]]um \
+        [snapv [expr {$xc + $half_w + $m}]]um [snapv [expr {$yc + $half_h + $m}]]um
+    sky130::deep_nwell_draw
+    set tx [snapv [expr {$xc - $half_w - $m - 0.03}]]
+    set ty [expr {$yc + 1.0}]
+    square viali $tx $ty 0.17
+    square metal1 $tx $ty 0.32
+    via1 $tx $ty
+    hwire metal2 $ty [expr {$x_tap - 0.16}] [expr {$tx + 0.16}] 0.32
+    via2 $x_tap $ty
+    riser vdd $x_tap $ty
+    return $x_end
+}
+
 # ---------------------------------------------------------------- channel tracks
 # Top to bottom.  Row A uses the upper tracks and row B the lower ones,
 # so risers of the two rows never meet.  Nets of both rows have a track
@@ -363,7 +417,8 @@ proc resistor {name row x {gap 1.4}} {
 # shields, with fb and out1 well away from them.
 
 set track_order {
-    vdd in_p vss in_n vss midp midn pr_gate vref settle settle_b fb
+    vdd in_p vss in_n vss mp1 mp2 gp1 gp2 jp mn1 mn2 gn1 gn2 jn pr_bias
+    vref settle settle_b fb
     range seg seg_b gx seg1 seg2 seg3 tail fold_p fold_n out1
     tail fold_p fold_n out1 mir pm1 pm2 ibias_tail ibias_sink
     sdd sd1 sd2 sd3 sd4 sd5 sp sn vss vdd
@@ -388,8 +443,12 @@ load $top
 # input network mirrored about the pair, then the segment logic
 
 set x $row_start
-set x [device XRp1 A $x]
-set x [device XRp2 A $x]
+set x [device XBp1 A $x]
+set x [follower XFp1 A $x]
+set x [element XRp1 XRp2 A $x]
+set x [element XRp3 XRp4 A $x]
+set x [follower XFp2 A $x]
+set x [device XBp2 A $x]
 set x [device XSpp A $x]
 set x [device XSpn A $x]
 
@@ -409,9 +468,12 @@ set x [expr {$x + 1.0}]
 
 set x [device XSnn A $x]
 set x [device XSnp A $x]
-set x [device XRn2 A $x]
-set x [device XRn1 A $x]
-set x [device XSg  A $x]
+set x [device XBn2 A $x]
+set x [follower XFn2 A $x]
+set x [element XRn4 XRn3 A $x]
+set x [element XRn2 XRn1 A $x]
+set x [follower XFn1 A $x]
+set x [device XBn1 A $x]
 
 foreach name {XGn1 XGn2 XGn3 XGp1 XGp2 XGp3} {
     set x [device $name A $x]
@@ -441,7 +503,7 @@ foreach name $tail_order {
 }
 set x [expr {$x + 2.0}]
 
-set sink_order {1 2 1 2 1 2 d 2 1 2 1 2 1}
+set sink_order {1 2 2 1 1 d 2 2 1 2 1}
 set units [dict create 1 0 2 0]
 set first left
 foreach side $sink_order {
@@ -722,7 +784,7 @@ foreach net [dict keys $track_y] {
     set join_x [expr {$join_x + $pitch}]
 }
 
-set ports {vref out1 fb range settle settle_b pr_gate ibias_tail ibias_sink vdd vss}
+set ports {vref out1 fb range settle settle_b pr_bias ibias_tail ibias_sink vdd vss}
 set port_x [expr {$x_end + 1.0}]
 foreach net $ports {
     widen_extent "$net [lindex [dict get $track_y $net] 0]" [expr {$port_x + 1.0}]
