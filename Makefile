@@ -8,15 +8,16 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 STAMP   := $(VENV)/stamp
 
-<<<<<<< HEAD
-.PHONY: all spike test check signoff stimulus crossings clean
-=======
 # The post scripts of the signoff runs call python3, so the pinned
 # environment goes first on the PATH of every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all spike test check signoff stimulus venv clean
->>>>>>> measure
+# the drawn first stage; KLayout's Python draws its picture
+LAYOUT      := build/layout/first_stage.gds
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PLOT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: all spike test check signoff stimulus crossings venv layout layout-png clean
 
 # main job: the whole channel on spikes at tt
 all: spike
@@ -28,7 +29,7 @@ spike: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@mkdir -p build
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -39,7 +40,6 @@ signoff: $(STAMP)
 check: test
 	$(MAKE) signoff
 
-<<<<<<< HEAD
 # block benches at the corner crossings, outside CI
 CROSSINGS         := ss_hot_low ff_cold_low ss_rc_low ff_rc_high
 CROSSING_BENCHES  := ac stability headroom pseudo supply settle_timer antialias_buffer spike
@@ -57,7 +57,7 @@ crossings:
 	   echo "|---|---|---|---|---|---|---|---|"; \
 	   cat build/crossings/*.md; } > build/crossings.md
 	@cat build/crossings.md
-=======
+
 # ---------------------------------------------------------------- Python environment
 # Rebuilt whole when requirements.txt changes.
 venv: $(STAMP)
@@ -67,7 +67,20 @@ $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 	touch $@
->>>>>>> measure
+
+# ---------------------------------------------------------------- layout
+# Magic writes the GDS from the script every time; it takes seconds.
+layout:
+	@mkdir -p build/layout
+	@rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/first_stage.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	    || { tail -n 20 build/layout/magic.log; exit 1; }
+	@test -s $(LAYOUT) || { echo "error: magic wrote no $(LAYOUT), see build/layout/magic.log"; exit 1; }
+
+# regenerates the committed picture of the layout
+layout-png: layout
+	@test -n "$(PLOT_PYTHON)" || { echo "error: set PLOT_PYTHON to a Python with the klayout module"; exit 1; }
+	$(PLOT_PYTHON) layout/plot.py $(LAYOUT) doc/first_stage_layout.png
 
 # regenerates the committed spike stimulus
 stimulus: $(STAMP)
