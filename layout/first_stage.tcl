@@ -326,22 +326,25 @@ proc device {name row x {gap 2.0} {body 1} {inst ""} {fingers 0} {nets ""}} {
     return [mos $inst $row $x $nets [list $model $w $l $nf] $gap $body]
 }
 
-# high-po resistor standing in the row, body tap on its guard ring
+# high-po resistor folded into two halves in series, their far heads
+# joined on metal 2 and their guard rings shared
 proc resistor {name row x {gap 1.4}} {
     global device pitch
     lassign [row_edge $row] edge s
     lassign [dict get $device $name] model w l nf a body b
-    lassign [make_cell $model [list w $w l $l guard 1 viagl 100 viagr 0 viagt 0 viagb 0]] cell shapes
+    lassign [make_cell $model [list w $w l [expr {$l / 2.0}] guard 1 viagl 100 viagr 0 viagt 0 viagb 0]] cell shapes
     lassign [dict get $shapes bbox] bx1 by1 bx2 by2
-    set width [expr {max(2 * $bx2 + $gap, 3 * $pitch + 0.4)}]
-    set xc [expr {$x + $width / 2.0}]
+    set width [expr {4 * $bx2 + $gap}]
+    set x1 [expr {$x + $gap / 2.0 + $bx2}]
+    set x2 [expr {$x1 + 2 * $bx2}]
     set yc [expr {$edge + $s * $by2}]
-    place $cell $name $xc $yc
+    place $cell ${name}_a $x1 $yc
+    place $cell ${name}_b $x2 $yc
     set slot_x {}
     for {set k 0} {$k < 3} {incr k} {
         lappend slot_x [expr {$x + 0.6 + ($width - 1.2) * $k / 2.0}]
     }
-    lassign $slot_x xb xn xf
+    lassign $slot_x xb xa xz
 
     set heads [lsort -real -index 1 [dict get $shapes xpolycontact]]
     if {$s > 0} {
@@ -352,26 +355,27 @@ proc resistor {name row x {gap 1.4}} {
         set far  [lindex $heads 0]
     }
 
-    # near head on its bar
+    # near heads on their bars
     lassign $near hx1 hy1 hx2 hy2
-    set by [bar_y $row 1]
     if {$s > 0} { set from [expr {$yc + $hy1 + 0.2}] } else { set from [expr {$yc + $hy2 - 0.2}] }
-    vwire metal1 $xc $from $by 0.25
-    via1 $xc $by
-    hwire metal2 $by [expr {min($xc, $xn) - 0.16}] [expr {max($xc, $xn) + 0.16}] 0.32
-    via2 $xn $by
-    riser $a $xn $by
+    foreach hx [list $x1 $x2] t {1 2} net [list $a $b] xr [list $xa $xz] {
+        set by [bar_y $row $t]
+        vwire metal1 $hx $from $by 0.25
+        via1 $hx $by
+        hwire metal2 $by [expr {min($hx, $xr) - 0.16}] [expr {max($hx, $xr) + 0.16}] 0.32
+        via2 $xr $by
+        riser $net $xr $by
+    }
 
-    # far head over the body
+    # far heads joined
     lassign $far hx1 hy1 hx2 hy2
     set fy [expr {$yc + ($hy1 + $hy2) / 2.0}]
-    via1 $xc $fy
-    hwire metal2 $fy [expr {min($xc, $xf) - 0.16}] [expr {max($xc, $xf) + 0.16}] 0.32
-    via2 $xf $fy
-    riser $b $xf $fy
+    via1 $x1 $fy
+    via1 $x2 $fy
+    hwire metal2 $fy [expr {$x1 - 0.16}] [expr {$x2 + 0.16}] 0.32
 
-    # guard ring
-    set rx [expr {$xc - $bx2}]
+    # shared guard ring
+    set rx [expr {$x1 - $bx2}]
     via1 $rx $yc
     hwire metal2 $yc [expr {min($rx, $xb) - 0.16}] [expr {max($rx, $xb) + 0.16}] 0.32
     via2 $xb $yc
@@ -553,6 +557,9 @@ set rows      15
 set widen     2.0
 set a_columns {-7 -4 -3 1 2 5 6}
 set b_columns {-6 -5 -2 -1 3 4 7}
+if {[llength $a_columns] * $rows + 1 != $cin_units} {
+    error "the array holds [expr {[llength $a_columns] * $rows + 1}] input units a side, not $cin_units"
+}
 
 set channel_mid [expr {$channel_bottom / 2.0}]
 set ay        $channel_mid
@@ -718,29 +725,29 @@ via2 -14.5 $vss_y
 lappend landings [list vss -14.5 $vss_y]
 
 # ---------------------------------------------------------------- load segments
-# Four units stacked above row A at the channel's right end.  Each top
-# runs down on its own metal 4 line, nearer units closer to the stack.
+# Four units in a column right of the channel, two above it and two
+# below.  Each top runs to the channel on its own metal 4 line, nearer
+# units on lines nearer the column; the bottoms share one line to vss.
 
-set load_nets {out1 seg1 seg2 seg3}
-set load_x [expr {$x_end + 22.0}]
-set load_y0 [expr {$edge_a + 40.0}]
+set load_x [expr {$x_end + 24.0}]
+set load_pitch 23.6
 lassign [make_cell cap_mim_m3_1 [list w $load_unit l $load_unit]] load_cell
-set k 0
-foreach net $load_nets {
-    set y [expr {$load_y0 + $k * 23.6}]
+set line 0
+foreach {k net side step} {0 out1 1 0 1 seg1 -1 0 2 seg2 1 1 3 seg3 -1 1} {
+    set y [expr {$channel_mid + $side * ($load_pitch / 2.0 + 6.0 + $step * $load_pitch)}]
     place $load_cell XCL$k $load_x $y
-    set lx [expr {$load_x - 14.0 - 1.2 * $k}]
+    set lx [expr {$load_x - 14.0 - 1.2 * $line}]
     hwire metal4 $y [expr {$lx - 0.3}] [expr {$load_x - 11.3}] 1.0
-    land $net $lx [expr {$y + 0.5}] metal4
-    if {$k > 0} {
-        rect metal3 [expr {$load_x - 11.93}] [expr {$y - 12.5}] [expr {$load_x + 11.93}] [expr {$y - 11.1}]
-    }
-    incr k
+    land $net $lx [expr {$y + $side * 0.5}] metal4
+    hwire metal4 $y [expr {$load_x + 11.43}] [expr {$load_x + 14.3}] 1.0
+    incr line
 }
 set vss_y [lindex [dict get $track_y vss] end]
-vwire metal3 [expr {$load_x + 6.0}] $vss_y [expr {$load_y0 - 11.0}] 1.0
-via2 [expr {$load_x + 6.0}] $vss_y
-lappend landings [list vss [expr {$load_x + 6.0}] $vss_y]
+set bx [expr {$load_x + 14.0}]
+vwire metal4 $bx [expr {$channel_mid - $load_pitch * 1.5 - 6.5}] [expr {$channel_mid + $load_pitch * 1.5 + 6.5}] 0.6
+via3 $bx $vss_y
+via2 $bx $vss_y
+lappend landings [list vss $bx $vss_y]
 
 # ---------------------------------------------------------------- risers and tracks
 

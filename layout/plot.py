@@ -4,6 +4,9 @@
 """Render a GDS file to a PNG with KLayout's own view.
 
 Usage: plot.py LAYOUT.gds PICTURE.png [WIDTH HEIGHT]
+
+Without a size the picture is 1400 pixels wide and as tall as the
+layout's aspect ratio asks.
 """
 
 import os
@@ -22,12 +25,19 @@ def main(argv):
     if len(argv) not in (3, 5):
         sys.exit("usage: plot.py LAYOUT.gds PICTURE.png [WIDTH HEIGHT]")
     gds, png = argv[1], argv[2]
-    width, height = (int(argv[3]), int(argv[4])) if len(argv) == 5 else (1400, 900)
     if not os.path.isfile(gds):
         sys.exit(f"plot.py: {gds}: no such layout; run make layout first")
 
     view = lay.LayoutView()
     view.load_layout(gds)
+    if len(argv) == 5:
+        width, height = int(argv[3]), int(argv[4])
+    else:
+        bbox = view.cellview(0).layout().top_cell().dbbox()
+        if bbox.empty():
+            sys.exit(f"plot.py: {gds}: the top cell is empty")
+        width = 1400
+        height = max(200, int(width * 1.05 * bbox.height() / bbox.width()))
     props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     if os.path.isfile(props):
