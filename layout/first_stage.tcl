@@ -171,10 +171,14 @@ proc read_shapes {path} {
     return $shapes
 }
 
-proc place {cell name x y} {
+proc place {cell name x y {flip 0}} {
     global top
     load $top
-    getcell $cell child 0 0 parent [snapv $x]um [snapv $y]um
+    if {$flip} {
+        getcell $cell h child 0 0 parent [snapv $x]um [snapv $y]um
+    } else {
+        getcell $cell child 0 0 parent [snapv $x]um [snapv $y]um
+    }
     identify $name
 }
 
@@ -421,7 +425,7 @@ proc follower {name row x} {
 # shields, with fb and out1 well away from them.
 
 set track_order {
-    vdd in_p vss in_n vss mp1 mp2 gp1 gp2 jp mn1 mn2 gn1 gn2 jn pr_bias
+    vdd vss in_p vss in_n vss mp1 mp2 gp1 gp2 jp mn1 mn2 gn1 gn2 jn pr_bias
     vref settle settle_b fb
     range seg seg_b gx seg1 seg2 seg3 tail fold_p fold_n out1
     tail fold_p fold_n out1 mir pm1 pm2 ibias_tail ibias_sink
@@ -550,6 +554,11 @@ set x_end [expr {max($end_a, $end_b) + 1.0}]
 # sides share a centroid.  The centre column holds both feedback units,
 # one more input unit a side and dummies, with wider gaps either side for
 # its wiring.  A ring of dummy units surrounds the array.
+#
+# A unit has its top plate on one side and its bottom plate contact on
+# the other, so columns right of the centre are mirrored.  The array then
+# maps onto itself, in_p onto in_n, when turned by 180 degrees, and the
+# two sides see the same coupling.
 
 set px        9.98
 set py        8.52
@@ -561,8 +570,10 @@ if {[llength $a_columns] * $rows + 1 != $cin_units} {
     error "the array holds [expr {[llength $a_columns] * $rows + 1}] input units a side, not $cin_units"
 }
 
+# The array is centred between the in_p and in_n tracks, so that both
+# inputs reach the channel on equal lengths of metal 5.
 set channel_mid [expr {$channel_bottom / 2.0}]
-set ay        $channel_mid
+set ay        [expr {([dict get $track_y in_p] + [dict get $track_y in_n]) / 2.0}]
 set ax        [expr {-26.0 - 16 * $px - 2 * $widen - 4.39}]
 
 proc col_x {c} {
@@ -576,6 +587,7 @@ proc row_y {r} {
     global ay py
     return [expr {$ay + ($r - 8) * $py}]
 }
+proc col_sign {c} { return [expr {$c >= 9 ? -1 : 1}] }
 
 lassign [make_cell cap_mim_m3_1 [list w $cap_unit l $cap_unit]] unit_cell
 lassign [make_cell cap_mim_m3_1 [list w $cap_unit l $cap_unit nx 1 ny $rows tconnect 1 bconnect 1]] column_cell
@@ -592,27 +604,24 @@ set y_tops    78.5
 set y_turn    81.5
 
 # input columns, tops and bottoms lifted to metal 5 between array and ring
-foreach offset $a_columns {
-    set c [expr {8 + $offset}]
-    set x [col_x $c]
-    place $column_cell XCinp_c$c $x $ay
-    via4 [expr {$x - 0.73}] $edge_top
-    via4 [expr {$x + 4.13}] [expr {$edge_top - 0.3}]
-    vwire metal5 [expr {$x - 0.73}] $edge_top [expr {$ay + $y_tops + 0.8}] 1.6
-    vwire metal5 [expr {$x + 4.13}] [expr {$edge_top - 0.3}] [expr {$ay + $y_bottoms}] 1.6
-    via4 [expr {$x + 4.13}] [expr {$ay + $y_bottoms}]
-    via3 [expr {$x + 4.13}] [expr {$ay + $y_bottoms}]
-}
-foreach offset $b_columns {
-    set c [expr {8 + $offset}]
-    set x [col_x $c]
-    place $column_cell XCinn_c$c $x $ay
-    via4 [expr {$x - 0.73}] $edge_bot
-    via4 [expr {$x + 4.13}] [expr {$edge_bot + 0.3}]
-    vwire metal5 [expr {$x - 0.73}] $edge_bot [expr {$ay - $y_tops - 0.8}] 1.6
-    vwire metal5 [expr {$x + 4.13}] [expr {$edge_bot + 0.3}] [expr {$ay - $y_bottoms}] 1.6
-    via4 [expr {$x + 4.13}] [expr {$ay - $y_bottoms}]
-    via3 [expr {$x + 4.13}] [expr {$ay - $y_bottoms}]
+set bottom_x {}
+foreach columns [list $a_columns $b_columns] name {XCinp XCinn} dir {1 -1} {
+    set edge [expr {$dir > 0 ? $edge_top : $edge_bot}]
+    foreach offset $columns {
+        set c [expr {8 + $offset}]
+        set sx [col_sign $c]
+        set x [col_x $c]
+        set xt [expr {$x - $sx * 0.73}]
+        set xb [expr {$x + $sx * 4.13}]
+        place $column_cell ${name}_c$c $x $ay [expr {$sx < 0}]
+        via4 $xt $edge
+        via4 $xb [expr {$edge - $dir * 0.3}]
+        vwire metal5 $xt $edge [expr {$ay + $dir * ($y_tops + 0.8)}] 1.6
+        vwire metal5 $xb [expr {$edge - $dir * 0.3}] [expr {$ay + $dir * $y_bottoms}] 1.6
+        via4 $xb [expr {$ay + $dir * $y_bottoms}]
+        via3 $xb [expr {$ay + $dir * $y_bottoms}]
+        lappend bottom_x $xb
+    }
 }
 
 # centre column
@@ -651,25 +660,27 @@ foreach {upper lower dir} {10 9 1 6 7 -1} {
 # near a plate counts as unrelated to it.
 foreach c {0 16} {
     set x [col_x $c]
-    place $column_cell XCdum_c$c $x $ay
+    set sx [col_sign $c]
+    place $column_cell XCdum_c$c $x $ay [expr {$sx < 0}]
     foreach edge [list $edge_top $edge_bot] s {1 -1} {
-        rect metal4 [expr {$x - 0.99}] [expr {$edge - $s * 0.45}] [expr {$x + 4.39}] [expr {$edge + $s * 0.15}]
-        rect metal4 [expr {$x + 3.87}] $edge [expr {$x + 4.39}] [expr {$edge + $s * 0.8}]
+        rect metal4 [expr {$x - $sx * 0.99}] [expr {$edge - $s * 0.45}] [expr {$x + $sx * 4.39}] [expr {$edge + $s * 0.15}]
+        rect metal4 [expr {$x + $sx * 3.87}] $edge [expr {$x + $sx * 4.39}] [expr {$edge + $s * 0.8}]
     }
 }
 for {set c 0} {$c <= 16} {incr c} {
     set x [col_x $c]
+    set sx [col_sign $c]
     foreach r {0 16} s {-1 1} {
         set y [row_y $r]
-        place $unit_cell XCdum_${c}_$r $x $y
-        foreach jx [list [expr {$x - 0.73}] [expr {$x + 4.13}]] {
+        place $unit_cell XCdum_${c}_$r $x $y [expr {$sx < 0}]
+        foreach jx [list [expr {$x - $sx * 0.73}] [expr {$x + $sx * 4.13}]] {
             vwire metal4 $jx [expr {$y + $s * 3.0}] [expr {$y + $s * ($y_strap + 0.25)}] 0.52
             via3 $jx [expr {$y + $s * $y_strap}]
         }
     }
 }
 foreach y [list [expr {$y_ring_top + $y_strap}] [expr {$y_ring_bot - $y_strap}]] {
-    hwire metal3 $y [expr {[col_x 0] - 1.23}] [expr {[col_x 16] + 4.63}] 0.5
+    hwire metal3 $y [expr {[col_x 0] - 1.23}] [expr {[col_x 16] + 1.23}] 0.5
 }
 
 # centre dummies chained into the ring
@@ -684,7 +695,7 @@ foreach {from to} {0 5 11 16} {
 
 # buses: bottoms on metal 3, tops on metal 5
 set bus_left [expr {[col_x 1] - 2.0}]
-set bus_right [expr {[col_x 15] + 4.9}]
+set bus_right [expr {max([tcl::mathfunc::max {*}$bottom_x], $x_far) + 0.8}]
 hwire metal3 [expr {$ay + $y_bottoms}] $bus_left $bus_right 1.0
 hwire metal3 [expr {$ay - $y_bottoms}] $bus_left $bus_right 1.0
 port_label inp metal3 $bus_left [expr {$ay + $y_bottoms - 0.5}] [expr {$bus_left + 1.0}] [expr {$ay + $y_bottoms + 0.5}]
@@ -796,6 +807,15 @@ set port_x [expr {$x_end + 1.0}]
 foreach net $ports {
     widen_extent "$net [lindex [dict get $track_y $net] 0]" [expr {$port_x + 1.0}]
 }
+
+# The two input tracks run the same length, so that both inputs carry
+# the same capacitance to the shields.
+set key_p "in_p [dict get $track_y in_p]"
+set key_n "in_n [dict get $track_y in_n]"
+lassign [dict get $extent $key_p] lo_p hi_p
+lassign [dict get $extent $key_n] lo_n hi_n
+dict set extent $key_p [list [expr {min($lo_p, $lo_n)}] [expr {max($hi_p, $hi_n)}]]
+dict set extent $key_n [list [expr {min($lo_p, $lo_n)}] [expr {max($hi_p, $hi_n)}]]
 
 foreach key [dict keys $extent] {
     lassign $key net ty
