@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 
 set top      first_stage
-set outdir   build/layout
-set celldir  $outdir/cells
-file mkdir $celldir
+set build_dir   build/layout
+set cell_dir  $build_dir/cells
+file mkdir $cell_dir
 
 # ---------------------------------------------------------------- sizes
 # One row per schematic device.  w is the total width as in the
@@ -92,14 +92,14 @@ foreach {name model w l a b body} $resistors {
 
 # ---------------------------------------------------------------- drawing primitives
 
-proc snapv {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc on_grid {v} { return [expr {round($v / 0.005) * 0.005}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    set xa [snapv [expr {min($x1, $x2)}]]
-    set xb [snapv [expr {max($x1, $x2)}]]
-    set ya [snapv [expr {min($y1, $y2)}]]
-    set yb [snapv [expr {max($y1, $y2)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
 }
 
@@ -109,11 +109,11 @@ proc square {layer x y size} {
 }
 
 # horizontal and vertical wires, centred on the given line
-proc hwire {layer y x1 x2 width} {
+proc horizontal {layer y x1 x2 width} {
     set h [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
-proc vwire {layer x y1 y2 width} {
+proc vertical {layer x y1 y2 width} {
     set h [expr {$width / 2.0}]
     rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
@@ -125,7 +125,7 @@ proc via4 {x y} { square metal4 $x $y 1.18; square metal5 $x $y 1.6;  square via
 
 proc port_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box [snapv $x1]um [snapv $y1]um [snapv $x2]um [snapv $y2]um
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $name c $layer
     port make
 }
@@ -137,15 +137,15 @@ proc port_label {name layer x1 y1 x2 y2} {
 set made [dict create]
 
 proc make_cell {gen params} {
-    global made celldir top
+    global made cell_dir top
     set key "$gen $params"
     if {[dict exists $made $key]} { return [dict get $made $key] }
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$gen {*}$params]
     load $cell
     writeall force $cell
-    file rename -force $cell.mag $celldir/$cell.mag
+    file rename -force $cell.mag $cell_dir/$cell.mag
     load $top
-    set shapes [read_shapes $celldir/$cell.mag]
+    set shapes [read_shapes $cell_dir/$cell.mag]
     dict set made $key [list $cell $shapes]
     return [list $cell $shapes]
 }
@@ -175,9 +175,9 @@ proc place {cell name x y {flip 0}} {
     global top
     load $top
     if {$flip} {
-        getcell $cell h child 0 0 parent [snapv $x]um [snapv $y]um
+        getcell $cell h child 0 0 parent [on_grid $x]um [on_grid $y]um
     } else {
-        getcell $cell child 0 0 parent [snapv $x]um [snapv $y]um
+        getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
     }
     identify $name
 }
@@ -193,7 +193,7 @@ set landings   {}
 
 proc riser {net x y} {
     global risers
-    lappend risers [list $net [snapv $x] [snapv $y]]
+    lappend risers [list $net [on_grid $x] [on_grid $y]]
 }
 
 # row A sits above the channel with gates up, row B below with gates down
@@ -274,7 +274,7 @@ proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
         if {$series && $index == 2} { set t 2 }
         set by [bar_y $row $t]
         if {$s > 0} { set from [expr {$yc + $sy1}] } else { set from [expr {$yc + $sy2}] }
-        vwire metal1 $sx $from $by 0.23
+        vertical metal1 $sx $from $by 0.23
         via1 $sx $by
         if {$t == 1} {
             set span1 [list [expr {min([lindex $span1 0], $sx)}] [expr {max([lindex $span1 1], $sx)}]]
@@ -285,7 +285,7 @@ proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
     }
     foreach t {1 2} span [list $span1 $span2] xr [list $x1 $x2] net [list $src $d] {
         set by [bar_y $row $t]
-        hwire metal2 $by [expr {[lindex $span 0] - 0.16}] [expr {[lindex $span 1] + 0.16}] 0.32
+        horizontal metal2 $by [expr {[lindex $span 0] - 0.16}] [expr {[lindex $span 1] + 0.16}] 0.32
         via2 $xr $by
         riser $net $xr $by
     }
@@ -299,7 +299,7 @@ proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
     set gx [expr {$xc + ($px1 + $px2) / 2.0}]
     set vy [expr {$gy + $s * 0.07}]
     via1 $gx $vy
-    hwire metal2 $vy [expr {min($gx, $xg) - 0.16}] [expr {max($gx, $xg) + 0.16}] 0.32
+    horizontal metal2 $vy [expr {min($gx, $xg) - 0.16}] [expr {max($gx, $xg) + 0.16}] 0.32
     via2 $xg $vy
     riser $g $xg $vy
 
@@ -308,7 +308,7 @@ proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
         set rx [expr {$xc - $half_w}]
         set right [expr {$series ? $body_x : $rx}]
         via1 $rx $body_y
-        hwire metal2 $body_y [expr {min($rx, $xb) - 0.16}] [expr {max($right, $xb) + 0.16}] 0.32
+        horizontal metal2 $body_y [expr {min($rx, $xb) - 0.16}] [expr {max($right, $xb) + 0.16}] 0.32
         via2 $xb $body_y
         riser $b $xb $body_y
     }
@@ -319,12 +319,8 @@ proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
 proc device {name row x {gap 2.0} {body 1} {inst ""} {fingers 0} {nets ""}} {
     global device
     lassign [dict get $device $name] model w l nf d g s b
-    if {$fingers > 0} {
-        set w [expr {$w / double($nf)}]
-        set nf $fingers
-    } else {
-        set w [expr {$w / double($nf)}]
-    }
+    set w [expr {$w / double($nf)}]
+    if {$fingers > 0} { set nf $fingers }
     if {$inst eq ""} { set inst $name }
     if {$nets eq ""} { set nets [list $d $g $s $b] }
     return [mos $inst $row $x $nets [list $model $w $l $nf] $gap $body]
@@ -333,7 +329,7 @@ proc device {name row x {gap 2.0} {body 1} {inst ""} {fingers 0} {nets ""}} {
 # high-po resistor folded into two halves in series, their far heads
 # joined on metal 2 and their guard rings shared
 proc resistor {name row x {gap 1.4}} {
-    global device pitch
+    global device
     lassign [row_edge $row] edge s
     lassign [dict get $device $name] model w l nf a body b
     lassign [make_cell $model [list w $w l [expr {$l / 2.0}] guard 1 viagl 100 viagr 0 viagt 0 viagb 0]] cell shapes
@@ -364,9 +360,9 @@ proc resistor {name row x {gap 1.4}} {
     if {$s > 0} { set from [expr {$yc + $hy1 + 0.2}] } else { set from [expr {$yc + $hy2 - 0.2}] }
     foreach hx [list $x1 $x2] t {1 2} net [list $a $b] xr [list $xa $xz] {
         set by [bar_y $row $t]
-        vwire metal1 $hx $from $by 0.25
+        vertical metal1 $hx $from $by 0.25
         via1 $hx $by
-        hwire metal2 $by [expr {min($hx, $xr) - 0.16}] [expr {max($hx, $xr) + 0.16}] 0.32
+        horizontal metal2 $by [expr {min($hx, $xr) - 0.16}] [expr {max($hx, $xr) + 0.16}] 0.32
         via2 $xr $by
         riser $net $xr $by
     }
@@ -376,12 +372,12 @@ proc resistor {name row x {gap 1.4}} {
     set fy [expr {$yc + ($hy1 + $hy2) / 2.0}]
     via1 $x1 $fy
     via1 $x2 $fy
-    hwire metal2 $fy [expr {$x1 - 0.16}] [expr {$x2 + 0.16}] 0.32
+    horizontal metal2 $fy [expr {$x1 - 0.16}] [expr {$x2 + 0.16}] 0.32
 
     # shared guard ring
     set rx [expr {$x1 - $bx2}]
     via1 $rx $yc
-    hwire metal2 $yc [expr {min($rx, $xb) - 0.16}] [expr {max($rx, $xb) + 0.16}] 0.32
+    horizontal metal2 $yc [expr {min($rx, $xb) - 0.16}] [expr {max($rx, $xb) + 0.16}] 0.32
     via2 $xb $yc
     riser $body $xb $yc
     return [expr {$x + $width}]
@@ -404,15 +400,15 @@ proc follower {name row x} {
     set x_end [device $name $row [expr {$x + 1.0}] 14.0]
     lassign $last_centre xc yc half_w half_h
     set m $dnwell_margin
-    box [snapv [expr {$xc - $half_w - $m}]]um [snapv [expr {$yc - $half_h - $m}]]um \
-        [snapv [expr {$xc + $half_w + $m}]]um [snapv [expr {$yc + $half_h + $m}]]um
+    box values [on_grid [expr {$xc - $half_w - $m}]]um [on_grid [expr {$yc - $half_h - $m}]]um \
+        [on_grid [expr {$xc + $half_w + $m}]]um [on_grid [expr {$yc + $half_h + $m}]]um
     sky130::deep_nwell_draw
-    set tx [snapv [expr {$xc - $half_w - $m - 0.03}]]
+    set tx [on_grid [expr {$xc - $half_w - $m - 0.03}]]
     set ty [expr {$yc + 1.0}]
     square viali $tx $ty 0.17
     square metal1 $tx $ty 0.32
     via1 $tx $ty
-    hwire metal2 $ty [expr {$x_tap - 0.16}] [expr {$tx + 0.16}] 0.32
+    horizontal metal2 $ty [expr {$x_tap - 0.16}] [expr {$tx + 0.16}] 0.32
     via2 $x_tap $ty
     riser vdd $x_tap $ty
     return $x_end
@@ -616,8 +612,8 @@ foreach columns [list $a_columns $b_columns] name {XCinp XCinn} dir {1 -1} {
         place $column_cell ${name}_c$c $x $ay [expr {$sx < 0}]
         via4 $xt $edge
         via4 $xb [expr {$edge - $dir * 0.3}]
-        vwire metal5 $xt $edge [expr {$ay + $dir * ($y_tops + 0.8)}] 1.6
-        vwire metal5 $xb [expr {$edge - $dir * 0.3}] [expr {$ay + $dir * $y_bottoms}] 1.6
+        vertical metal5 $xt $edge [expr {$ay + $dir * ($y_tops + 0.8)}] 1.6
+        vertical metal5 $xb [expr {$edge - $dir * 0.3}] [expr {$ay + $dir * $y_bottoms}] 1.6
         via4 $xb [expr {$ay + $dir * $y_bottoms}]
         via3 $xb [expr {$ay + $dir * $y_bottoms}]
         lappend bottom_x $xb
@@ -643,13 +639,13 @@ set x_far   [expr {$xc + 6.59}]
 foreach {upper lower dir} {10 9 1 6 7 -1} {
     set y_up [row_y $upper]
     set y_lo [row_y $lower]
-    vwire metal4 [expr {$xc - 0.73}] [expr {min($y_up, $y_lo) + 3.0}] [expr {max($y_up, $y_lo) - 3.0}] 0.52
-    hwire metal4 $y_up [expr {$x_left - 0.5}] [expr {$xc - 3.8}] 1.0
-    vwire metal4 $x_left [expr {$y_up - $dir * 0.5}] [expr {$ay + $dir * ($y_tops + 0.6)}] 1.0
-    hwire metal4 $y_up [expr {$xc + 3.87}] [expr {$x_near + 0.3}] 0.6
-    vwire metal4 $x_near [expr {$y_up - $dir * 0.3}] [expr {$ay + $dir * ($y_turn + 0.3)}] 0.6
-    hwire metal4 $y_lo [expr {$xc + 3.87}] [expr {$x_far + 0.3}] 0.6
-    vwire metal4 $x_far [expr {$y_lo - $dir * 0.3}] [expr {$ay + $dir * ($y_bottoms + 0.25)}] 0.6
+    vertical metal4 [expr {$xc - 0.73}] [expr {min($y_up, $y_lo) + 3.0}] [expr {max($y_up, $y_lo) - 3.0}] 0.52
+    horizontal metal4 $y_up [expr {$x_left - 0.5}] [expr {$xc - 3.8}] 1.0
+    vertical metal4 $x_left [expr {$y_up - $dir * 0.5}] [expr {$ay + $dir * ($y_tops + 0.6)}] 1.0
+    horizontal metal4 $y_up [expr {$xc + 3.87}] [expr {$x_near + 0.3}] 0.6
+    vertical metal4 $x_near [expr {$y_up - $dir * 0.3}] [expr {$ay + $dir * ($y_turn + 0.3)}] 0.6
+    horizontal metal4 $y_lo [expr {$xc + 3.87}] [expr {$x_far + 0.3}] 0.6
+    vertical metal4 $x_far [expr {$y_lo - $dir * 0.3}] [expr {$ay + $dir * ($y_bottoms + 0.25)}] 0.6
     via4 $x_left [expr {$ay + $dir * $y_tops}]
     via3 $x_far [expr {$ay + $dir * $y_bottoms}]
 }
@@ -674,13 +670,13 @@ for {set c 0} {$c <= 16} {incr c} {
         set y [row_y $r]
         place $unit_cell XCdum_${c}_$r $x $y [expr {$sx < 0}]
         foreach jx [list [expr {$x - $sx * 0.73}] [expr {$x + $sx * 4.13}]] {
-            vwire metal4 $jx [expr {$y + $s * 3.0}] [expr {$y + $s * ($y_strap + 0.25)}] 0.52
+            vertical metal4 $jx [expr {$y + $s * 3.0}] [expr {$y + $s * ($y_strap + 0.25)}] 0.52
             via3 $jx [expr {$y + $s * $y_strap}]
         }
     }
 }
 foreach y [list [expr {$y_ring_top + $y_strap}] [expr {$y_ring_bot - $y_strap}]] {
-    hwire metal3 $y [expr {[col_x 0] - 1.23}] [expr {[col_x 16] + 1.23}] 0.5
+    horizontal metal3 $y [expr {[col_x 0] - 1.23}] [expr {[col_x 16] + 1.23}] 0.5
 }
 
 # centre dummies chained into the ring
@@ -688,7 +684,7 @@ foreach {from to} {0 5 11 16} {
     for {set r $from} {$r < $to} {incr r} {
         set y [expr {[row_y $r] + $py / 2.0}]
         foreach jx [list [expr {$xc - 0.73}] [expr {$xc + 4.13}]] {
-            vwire metal4 $jx [expr {$y - 1.3}] [expr {$y + 1.3}] 0.52
+            vertical metal4 $jx [expr {$y - 1.3}] [expr {$y + 1.3}] 0.52
         }
     }
 }
@@ -696,8 +692,8 @@ foreach {from to} {0 5 11 16} {
 # buses: bottoms on metal 3, tops on metal 5
 set bus_left [expr {[col_x 1] - 2.0}]
 set bus_right [expr {max([tcl::mathfunc::max {*}$bottom_x], $x_far) + 0.8}]
-hwire metal3 [expr {$ay + $y_bottoms}] $bus_left $bus_right 1.0
-hwire metal3 [expr {$ay - $y_bottoms}] $bus_left $bus_right 1.0
+horizontal metal3 [expr {$ay + $y_bottoms}] $bus_left $bus_right 1.0
+horizontal metal3 [expr {$ay - $y_bottoms}] $bus_left $bus_right 1.0
 port_label inp metal3 $bus_left [expr {$ay + $y_bottoms - 0.5}] [expr {$bus_left + 1.0}] [expr {$ay + $y_bottoms + 0.5}]
 port_label inn metal3 $bus_left [expr {$ay - $y_bottoms - 0.5}] [expr {$bus_left + 1.0}] [expr {$ay - $y_bottoms + 0.5}]
 
@@ -705,20 +701,20 @@ set x_p  -9.0
 set x_n  -12.5
 set x_v  -5.5
 set x_f  -3.5
-hwire metal5 [expr {$ay + $y_tops}] $bus_left [expr {$x_p + 0.8}] 1.6
-hwire metal5 [expr {$ay - $y_tops}] $bus_left [expr {$x_n + 0.8}] 1.6
-hwire metal4 [expr {$ay + $y_turn}] [expr {$x_near - 0.3}] [expr {$x_v + 0.3}] 0.6
-hwire metal4 [expr {$ay - $y_turn}] [expr {$x_near - 0.3}] [expr {$x_f + 0.3}] 0.6
+horizontal metal5 [expr {$ay + $y_tops}] $bus_left [expr {$x_p + 0.8}] 1.6
+horizontal metal5 [expr {$ay - $y_tops}] $bus_left [expr {$x_n + 0.8}] 1.6
+horizontal metal4 [expr {$ay + $y_turn}] [expr {$x_near - 0.3}] [expr {$x_v + 0.3}] 0.6
+horizontal metal4 [expr {$ay - $y_turn}] [expr {$x_near - 0.3}] [expr {$x_f + 0.3}] 0.6
 
 # down to the channel
 proc land {net x from layer} {
     global track_y landings
     set ty [lindex [dict get $track_y $net] 0]
     if {$layer eq "metal5"} {
-        vwire metal5 $x $from $ty 1.6
+        vertical metal5 $x $from $ty 1.6
         via4 $x $ty
     } else {
-        vwire metal4 $x $from $ty 0.6
+        vertical metal4 $x $from $ty 0.6
     }
     via3 $x $ty
     via2 $x $ty
@@ -731,7 +727,7 @@ land fb   $x_f [expr {$ay - $y_turn}] metal4
 
 # ring to the first shield
 set vss_y [lindex [dict get $track_y vss] 0]
-hwire metal3 $vss_y [expr {[col_x 16] + 4.0}] -14.5 0.5
+horizontal metal3 $vss_y [expr {[col_x 16] + 4.0}] -14.5 0.5
 via2 -14.5 $vss_y
 lappend landings [list vss -14.5 $vss_y]
 
@@ -748,14 +744,14 @@ foreach {k net side step} {0 out1 1 0 1 seg1 -1 0 2 seg2 1 1 3 seg3 -1 1} {
     set y [expr {$channel_mid + $side * ($load_pitch / 2.0 + 6.0 + $step * $load_pitch)}]
     place $load_cell XCL$k $load_x $y
     set lx [expr {$load_x - 14.0 - 1.2 * $line}]
-    hwire metal4 $y [expr {$lx - 0.3}] [expr {$load_x - 11.3}] 1.0
+    horizontal metal4 $y [expr {$lx - 0.3}] [expr {$load_x - 11.3}] 1.0
     land $net $lx [expr {$y + $side * 0.5}] metal4
-    hwire metal4 $y [expr {$load_x + 11.43}] [expr {$load_x + 14.3}] 1.0
+    horizontal metal4 $y [expr {$load_x + 11.43}] [expr {$load_x + 14.3}] 1.0
     incr line
 }
 set vss_y [lindex [dict get $track_y vss] end]
 set bx [expr {$load_x + 14.0}]
-vwire metal4 $bx [expr {$channel_mid - $load_pitch * 1.5 - 6.5}] [expr {$channel_mid + $load_pitch * 1.5 + 6.5}] 0.6
+vertical metal4 $bx [expr {$channel_mid - $load_pitch * 1.5 - 6.5}] [expr {$channel_mid + $load_pitch * 1.5 + 6.5}] 0.6
 via3 $bx $vss_y
 via2 $bx $vss_y
 lappend landings [list vss $bx $vss_y]
@@ -779,7 +775,7 @@ foreach r $risers {
     foreach ty [dict get $track_y $net] {
         if {$best eq "" || abs($ty - $y) < abs($best - $y)} { set best $ty }
     }
-    vwire metal3 $x $y $best 0.5
+    vertical metal3 $x $y $best 0.5
     via2 $x $best
     widen_extent "$net $best" $x
 }
@@ -798,7 +794,7 @@ foreach net [dict keys $track_y] {
         via3 $join_x $ty
         widen_extent "$net $ty" $join_x
     }
-    vwire metal4 $join_x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.5
+    vertical metal4 $join_x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.5
     set join_x [expr {$join_x + $pitch}]
 }
 
@@ -824,7 +820,7 @@ foreach key [dict keys $extent] {
         set lo [expr {min($lo, -16.0)}]
         set hi [expr {max($hi, $port_x + 1.0)}]
     }
-    hwire metal2 $ty [expr {$lo - 0.4}] [expr {$hi + 0.4}] 0.4
+    horizontal metal2 $ty [expr {$lo - 0.4}] [expr {$hi + 0.4}] 0.4
 }
 
 foreach net $ports {
@@ -835,6 +831,7 @@ foreach net $ports {
 # ---------------------------------------------------------------- output
 
 select top cell
-puts "first_stage bbox [box values]"
-gds write $outdir/$top.gds
+lassign [box values] x1 y1 x2 y2
+puts [format "first_stage %.2f x %.2f um" [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]]]
+gds write $build_dir/$top.gds
 quit -noprompt

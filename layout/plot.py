@@ -1,13 +1,7 @@
 # ------------------------------------------------------------------
 # plot.py   PNG picture of a GDS layout
 # ------------------------------------------------------------------
-"""Render a GDS file to a PNG with KLayout's own view.
-
-Usage: plot.py LAYOUT.gds PICTURE.png [WIDTH HEIGHT]
-
-Without a size the picture is 1400 pixels wide and as tall as the
-layout's aspect ratio asks.
-"""
+"""Picture of a GDS layout drawn by KLayout's own view."""
 
 import os
 import sys
