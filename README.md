@@ -39,15 +39,30 @@ The figures below come from `signoff run signoff/channel.toml` on the schematic 
 | lower corner (stretch) | under 100 Hz | 58 Hz | ff_hot |
 | model noise agreement | at most 15% | not built | |
 
-The CMRR, enable, THD and out1 shift rows come from `signoff sim signoff/channel.toml BENCH --corner CORNER` of their bench at each corner, run after those benches took their present form. Gain, noise and CMRR are to be judged on the extracted first stage, and the layout does not exist yet, so these figures are schematic figures. Everything that is not met or not built stands in [signoff/pending](signoff/pending).
+The CMRR, enable, THD and out1 shift rows come from `signoff sim signoff/channel.toml BENCH --corner CORNER` of their bench at each corner, run after those benches took their present form. Gain, noise and CMRR are to be judged on the extracted first stage; the figures in this table were made before it was drawn and are schematic figures. Everything that is not met or not built stands in [signoff/pending](signoff/pending).
+
+## Layout
+
+The first stage (input network and OTA) is drawn in Magic by layout/first_stage.tcl from the kit's device generators, and every channel bench runs on its extracted netlist. Its devices stand in two rows either side of one routing channel. The input pair is interdigitated in two-finger units with a dummy at each end, the tail units, the sink units and the pMOS mirror are placed about a common centroid, and the pseudo-resistors and settle switches are mirrored about the pair. The input and feedback capacitors form one common-centroid array of 6.92 um units inside a ring of dummy units, with its right half mirrored so that in_p and in_n see the same coupling, and the four load segments stand in a second array at the far end of the channel. The picture is [doc/first_stage_layout.png](doc/first_stage_layout.png).
+
+The figures below come from `signoff run signoff/first_stage.toml` (DRC in both decks, LVS, extraction and the core bench at tt, ss_cold and ff_hot), which ends SIGNOFF PASS, and from the extracted netlist it writes.
+
+| figure | value |
+|---|---|
+| cell size (GDS bounding box) | 529.2 x 187.7 um, 99,335 um2 |
+| extracted wiring capacitance | 3,489 fF |
+| gain of the core alone at 1 kHz, high range | 39.92 to 40.04 dB |
+| capacitance from in_p and in_n to vss and vdd | 107.6 and 108.2 fF |
 
 ## Use
 
 The sign-off command `signoff` is a tool that this project needs. It is installed on the design machine and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 ```
-make          # spike run of the whole channel at tt, figures and doc/spike_tt.png
-make check    # pytest on the measurements, then signoff run on each configuration
+make             # spike run of the whole channel at tt, figures and doc/spike_tt.png
+make check       # pytest on the measurements, the layout, then signoff run on each configuration
+make layout      # build/layout/first_stage.gds from layout/first_stage.tcl
+make layout-png  # doc/first_stage_layout.png, with PLOT_PYTHON (default $PYTHON_EXE) a Python with klayout
 ```
 
 Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45 and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and prints signoff/pending.
