@@ -422,13 +422,11 @@ proc follower {name row x} {
 
 set track_order {
     vdd vss in_p vss in_n vss mp1 mp2 gp1 gp2 jp mn1 mn2 gn1 gn2 jn pr_bias
-    vref settle settle_b fb
-    range seg seg_b gx seg1 seg2 seg3 tail fold_p fold_n out1
-    tail fold_p fold_n out1 mir pm1 pm2 ibias_tail ibias_sink
-    sdd sd1 sd2 sd3 sd4 sd5 sp sn vss vdd
+    vref settle settle_b fb range seg seg_b gx tail fold_p fold_n out1
+    tail fold_p fold_n out1 seg seg_b seg1 seg2 seg3 vref mir pm1 pm2
+    ibias_tail ibias_sink sdd sd1 sd2 sd3 sd4 sd5 sp sn vss vdd
 }
 set full_length {vdd vss}
-set row_start 6.0
 
 set track_y {}
 set index 0
@@ -437,6 +435,13 @@ foreach net $track_order {
     incr index
 }
 set channel_bottom [expr {-(0.6 + $pitch * ($index - 1)) - 0.6}]
+
+# rows start right of the joins
+set joins 0
+foreach net [dict keys $track_y] {
+    if {[llength [dict get $track_y $net]] > 1} { incr joins }
+}
+set row_start [expr {0.6 + $pitch * $joins + 1.4}]
 set edge_a 2.2
 set edge_b [expr {$channel_bottom - 2.2}]
 
@@ -482,13 +487,11 @@ set x [device XBn1 A $x]
 foreach name {XGn1 XGn2 XGn3 XGp1 XGp2 XGp3} {
     set x [device $name A $x]
 }
-foreach name {XSn1 XKn1 XSn2 XKn2 XSn3 XKn3 XSp1 XKp1 XSp2 XKp2 XSp3 XKp3} {
-    set x [device $name A $x]
-}
 set end_a $x
 
 # ---------------------------------------------------------------- row B
-# tail units about their diode, sinks of both sides about theirs
+# tail units about their diode, sinks of both sides about theirs, then
+# the segment and park switches
 
 set x $row_start
 set x [expr {$x + 1.0}]
@@ -541,6 +544,10 @@ foreach {name half} {XPm1 a XPm2 a XPm2 b XPm1 b} {
     set first 0
 }
 set x [expr {$x + 1.0}]
+
+foreach name {XSn1 XKn1 XSn2 XKn2 XSn3 XKn3 XSp1 XKp1 XSp2 XKp2 XSp3 XKp3} {
+    set x [device $name B $x]
+}
 set end_b $x
 
 set x_end [expr {max($end_a, $end_b) + 1.0}]

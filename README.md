@@ -49,10 +49,10 @@ The figures below come from `signoff run signoff/first_stage.toml` (DRC in both 
 
 | figure | value |
 |---|---|
-| cell size (GDS bounding box) | 529.2 x 187.7 um, 99,335 um2 |
-| extracted wiring capacitance | 3,489 fF |
+| cell size (GDS bounding box) | 489.2 x 190.2 um, 93,001 um2 |
+| extracted wiring capacitance | 3,527 fF |
 | gain of the core alone at 1 kHz, high range | 39.92 to 40.04 dB |
-| capacitance from in_p and in_n to vss and vdd | 107.6 and 108.2 fF |
+| capacitance from in_p and in_n to vss and vdd | 108.1 and 108.7 fF |
 
 ## Use
 
