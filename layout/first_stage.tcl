@@ -535,14 +535,16 @@ foreach name {XPc1 XPc2} {
     set x [device $name B $x]
 }
 
-# mirror halves crossed, one shared well
+# mirror pair in one well between dummies
+# Each mirror device stays one unit.  Halves for a common centroid would
+# fall into the kit's narrower model bin (w under 0.55 um), which is not
+# the device that the schematic simulates.
 set x [expr {$x + 1.0}]
-set first left
-foreach {name half} {XPm1 a XPm2 a XPm2 b XPm1 b} {
-    lassign [dict get $device $name] model w l nf d g s b
-    set x [mos $name$half B $x [list $d $g $s $b] [list $model [expr {$w / 2.0}] $l 1] 0 $first]
-    set first 0
-}
+set vdd_dummy [list vdd vdd vdd vdd]
+set x [device XPm1 B $x 0 left XPmd_1 0 $vdd_dummy]
+set x [device XPm1 B $x 0 0]
+set x [device XPm2 B $x 0 0]
+set x [device XPm2 B $x 0 0 XPmd_2 0 $vdd_dummy]
 set x [expr {$x + 1.0}]
 
 foreach name {XSn1 XKn1 XSn2 XKn2 XSn3 XKn3 XSp1 XKp1 XSp2 XKp2 XSp3 XKp3} {

@@ -43,15 +43,15 @@ The CMRR, enable, THD and out1 shift rows come from `signoff sim signoff/channel
 
 ## Layout
 
-The first stage (input network and OTA) is drawn in Magic by layout/first_stage.tcl from the kit's device generators, and every channel bench runs on its extracted netlist. Its devices stand in two rows either side of one routing channel. The input pair is interdigitated in two-finger units with a dummy at each end, the tail units, the sink units and the pMOS mirror are placed about a common centroid, and the pseudo-resistors and settle switches are mirrored about the pair. The input and feedback capacitors form one common-centroid array of 6.92 um units inside a ring of dummy units, with its right half mirrored so that in_p and in_n see the same coupling, and the four load segments stand in a second array at the far end of the channel. The picture is [doc/first_stage_layout.png](doc/first_stage_layout.png).
+The first stage (input network and OTA) is drawn in Magic by layout/first_stage.tcl from the kit's device generators, and every channel bench runs on its extracted netlist. Its devices stand in two rows either side of one routing channel. The input pair is interdigitated in two-finger units with a dummy at each end, the tail units and the sink units are placed about a common centroid, the pMOS mirror pair stands in one well between dummies, and the pseudo-resistors and settle switches are mirrored about the pair. The input and feedback capacitors form one common-centroid array of 6.92 um units inside a ring of dummy units, with its right half mirrored so that in_p and in_n see the same coupling, and the four load segments stand in a second array at the far end of the channel. The picture is [doc/first_stage_layout.png](doc/first_stage_layout.png).
 
 The figures below come from `signoff run signoff/first_stage.toml` (DRC in both decks, LVS, extraction and the core bench at tt, ss_cold and ff_hot), which ends SIGNOFF PASS, and from the extracted netlist it writes.
 
 | figure | value |
 |---|---|
 | cell size (GDS bounding box) | 489.2 x 190.2 um, 93,001 um2 |
-| extracted wiring capacitance | 3,527 fF |
-| gain of the core alone at 1 kHz, high range | 39.92 to 40.04 dB |
+| extracted wiring capacitance | 3,516 fF |
+| gain of the core alone at 1 kHz, high range | 39.94 to 40.05 dB |
 | capacitance from in_p and in_n to vss and vdd | 108.1 and 108.7 fF |
 
 ## Use
