@@ -8,15 +8,11 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 STAMP   := $(VENV)/stamp
 
-<<<<<<< HEAD
-.PHONY: all spike test check signoff stimulus crossings clean
-=======
 # The post scripts of the signoff runs call python3, so the pinned
 # environment goes first on the PATH of every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all spike test check signoff stimulus venv clean
->>>>>>> measure
+.PHONY: all spike test check signoff stimulus venv crossings clean
 
 # main job: the whole channel on spikes at tt
 all: spike
@@ -39,12 +35,21 @@ signoff: $(STAMP)
 check: test
 	$(MAKE) signoff
 
-<<<<<<< HEAD
+# ---------------------------------------------------------------- Python environment
+# Rebuilt whole when requirements.txt changes.
+venv: $(STAMP)
+
+$(STAMP): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
 # block benches at the corner crossings, outside CI
 CROSSINGS         := ss_hot_low ff_cold_low ss_rc_low ff_rc_high
 CROSSING_BENCHES  := ac stability headroom pseudo supply settle_timer antialias_buffer spike
 
-crossings:
+crossings: $(STAMP)
 	@mkdir -p build/crossings
 	@set -e; for corner in $(CROSSINGS); do \
 	    for bench in $(CROSSING_BENCHES); do \
@@ -57,17 +62,6 @@ crossings:
 	   echo "|---|---|---|---|---|---|---|---|"; \
 	   cat build/crossings/*.md; } > build/crossings.md
 	@cat build/crossings.md
-=======
-# ---------------------------------------------------------------- Python environment
-# Rebuilt whole when requirements.txt changes.
-venv: $(STAMP)
-
-$(STAMP): requirements.txt
-	rm -rf $(VENV)
-	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
-	touch $@
->>>>>>> measure
 
 # regenerates the committed spike stimulus
 stimulus: $(STAMP)
