@@ -29,16 +29,16 @@ XRp1   vref   gp1    mp1    mp1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.
 XRp2   jp     gp1    mp1    mp1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRp3   jp     gp2    mp2    mp2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRp4   in_p   gp2    mp2    mp2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
-XFp1   vdd    mp1    gp1    gp1 sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower in deep n-well, body on source
-XFp2   vdd    mp2    gp2    gp2 sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFp1   vdd    mp1    gp1    gp1 sky130_fd_pr__nfet_01v8 w=0.5  l=2 ad=0.15 as=0.15 pd=1.6  ps=1.6   $ follower in deep n-well, body on source
+XFp2   vdd    mp2    gp2    gp2 sky130_fd_pr__nfet_01v8 w=0.5  l=2 ad=0.15 as=0.15 pd=1.6  ps=1.6 
 XBp1   gp1    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower sink, about 0.5 nA
 XBp2   gp2    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRn1   out1   gn1    mn1    mn1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRn2   jn     gn1    mn1    mn1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRn3   jn     gn2    mn2    mn2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRn4   in_n   gn2    mn2    mn2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
-XFn1   vdd    mn1    gn1    gn1 sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFn2   vdd    mn2    gn2    gn2 sky130_fd_pr__nfet_01v8 w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFn1   vdd    mn1    gn1    gn1 sky130_fd_pr__nfet_01v8 w=0.5  l=2 ad=0.15 as=0.15 pd=1.6  ps=1.6 
+XFn2   vdd    mn2    gn2    gn2 sky130_fd_pr__nfet_01v8 w=0.5  l=2 ad=0.15 as=0.15 pd=1.6  ps=1.6 
 XBn1   gn1    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBn2   gn2    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cmp1   mp1    vss  5f                                                                                $ well to substrate, estimate
