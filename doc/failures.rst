@@ -82,3 +82,50 @@ the unity-gain reset and never left the 10 mV band afterwards.  The figure now
 also waits for settle to fall through vdd/2, and a settle line that never
 falls reads as the run's length.  The same run now reads 0.58 ms in both
 ranges.
+
+9. Feedback pseudo-resistor rectified
+-------------------------------------
+
+A 1 mV peak differential sine at 200 Hz moved the mean of out1 by -52 mV and
+gave 2.6% THD at out (``signoff sim signoff/channel.toml linearity --corner
+tt``, high range).  The gates of both devices sat on pr_gate, a fixed node,
+while one end of the element is the virtual ground in_n, so the device on the
+out1 side conducted exponentially more as out1 rose and stayed near 1 pA as it
+fell.  Each side is now two elements in series, and each element's gates are
+held a fixed Vgs below its own midpoint by an nMOS follower, with the follower
+current trimmed by a replica loop in bias.  The same run now reads 0.28% and
+-1.9 mV.
+
+10. Follower body effect left the element asymmetric
+----------------------------------------------------
+
+With the followers' bodies on vss, a scratch transient of the whole channel
+with the signoff header at tt (1 mV peak at 200 Hz, high range, mean of out1
+over the last 50 ms of 120 ms) read 0.98% THD and a -15 mV shift, and four
+elements in series instead of two read the same.  The gate followed its
+midpoint with a slope of about 1/n, so the pMOS Vsg still moved with the
+element's common-mode level, which more elements do not divide.  The
+followers now sit in deep n-wells with the body on the source.  The same
+scratch run read 0.26% and 4 mV.
+
+11. Replica loop out of range at ss_cold
+----------------------------------------
+
+A scratch transient of the channel after en rises showed rep_e still drifting
+6 ms after enable at ss_cold, with pr_bias at its top.  Followers of 1/1 um
+needed more than the 4 nA that XPc gave to reach the replica's Vsg.  The
+followers are now 0.5/2 um, XPc gives 8 nA and the steal device XNx is
+2/1 um, so the loop locks within 0.21 ms (tt), 0.61 ms (ss_cold) and 0.27 ms
+(ff_hot) with no sustained ripple in the same scratch runs.
+
+12. NEF above the stretch bar
+-----------------------------
+
+``signoff sim signoff/channel.toml noise`` read NEF 3.85 (tt), 3.99
+(ss_cold) and 3.72 (ff_hot).  The folded branches carried 2 uA of the first
+stage's 6.6 uA, and the sinks and the pMOS mirror gave 35% of the noise.  The
+sinks now carry 2.5 uA a side (five units on 120 kOhm instead of six on
+100 kOhm), which halves the folded branches and the mirror current.  This was
+the first of up to three planned attempts, and it was enough: the same runs
+read 3.38, 3.49 and 3.28, with noise 2.54, 2.40 and 2.79 uV rms in the high
+range and the gain with 30 mismatch samples at tt at 39.85 to 40.03 dB.
