@@ -12,50 +12,50 @@ Cenb   en_b  vss 5f                                                             
 Crgb   range_b vss 5f                                                                               $ wire estimate
 
 * reference diode
-* Eight units of 4/4 take the 1 uA reference, so one unit mirrors 0.125 uA,
+* Eight units of 8/8 take the 1 uA reference, so one unit mirrors 0.125 uA,
 * the low-range quantum of every first-stage current.
-XNr1   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6            $ unit, 0.125 uA
-XNr2   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNr3   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNr4   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNr5   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNr6   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNr7   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNr8   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNr1   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ unit, 0.125 uA
+XNr2   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNr3   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNr4   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNr5   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNr6   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNr7   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNr8   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNoff  iref  en_b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6      $ en low shorts the diode, every mirror off
 Ciref  iref  vss 30f                                                                                $ wire estimate
 
 * tail current, sunk from the OTA's tail diode
 * One unit always on, three more in the high range: 0.5 or 0.125 uA.
-XNt0   ibias_tail iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6         $ unit
-XNt1   t1    iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNt2   t2    iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNt3   t3    iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNt0   ibias_tail iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
+XNt1   t1    iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNt2   t2    iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNt3   t3    iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSt1   ibias_tail range t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6    $ range switch, drain side
 XSt2   ibias_tail range t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XSt3   ibias_tail range t3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * sink current, sourced into the OTA's sink diode
-XNp    vgp   iref  vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6          $ unit into the pMOS diode
-XPd    vgp   vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6          $ pMOS unit diode
+XNp    vgp   iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ unit into the pMOS diode
+XPd    vgp   vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ pMOS unit diode
 XPoff  vgp   en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ holds the pMOS mirror off while en is low
-XPs0   ibias_sink vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6         $ unit
-XPs1   s1    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XPs2   s2    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XPs3   s3    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XPs0   ibias_sink vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
+XPs1   s1    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPs2   s2    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPs3   s3    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSs1   ibias_sink range_b s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ range switch, drain side
 XSs2   ibias_sink range_b s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XSs3   ibias_sink range_b s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 Cvgp   vgp   vdd 20f                                                                                $ wire estimate
 
 * fixed currents for the later stages
-XNaa   ibias_aa  iref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=7 ps=7       $ 0.1 uA
-XNbuf  ibias_buf iref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=7 ps=7       $ 0.1 uA
+XNaa   ibias_aa  iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.86 as=1.86 pd=13.6 ps=13.6       $ 0.1 uA
+XNbuf  ibias_buf iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.86 as=1.86 pd=13.6 ps=13.6       $ 0.1 uA
 
 * nanoampere divider
 * Ratios below are whole fingers of one geometry, since subthreshold
 * mirrors of unlike W and L differ by several times.
-XPn0   vnd   vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6          $ unit, 0.125 uA
+XPn0   vnd   vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ unit, 0.125 uA
 XNnd   vnd   vnd   vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=4 nf=25 ad=1.8 as=1.9 pd=14 ps=15      $ 25 fingers of 0.5/4
 XNoff2 vnd   en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
 XNset  ibias_settle vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=0.29 pd=1.2 ps=2.6 $ 2 fingers, 10 nA

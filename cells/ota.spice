@@ -4,18 +4,18 @@
 .subckt ota in_p in_n out1 range settle vref ibias_tail ibias_sink vdd vss
 
 * tail diode
-XPtd   ibias_tail ibias_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ one tail unit, 0.5 uA high
+XPtd   ibias_tail ibias_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one tail unit, 0.5 uA high, large for matching
 Cvtp   ibias_tail vdd 20f                                                                             $ wire estimate
 
 * tail
-XPt1   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6   $ eight units, 4 uA high
-XPt2   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
-XPt3   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
-XPt4   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
-XPt5   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
-XPt6   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
-XPt7   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
-XPt8   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4   l=2  ad=1.16 as=1.16 pd=8.6  ps=8.6
+XPt1   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ eight units, 4 uA high
+XPt2   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt3   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt4   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt5   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt6   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt7   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt8   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Ctail  tail vss  100f                                                                                 $ pair well to substrate, estimate
 
 * input pair

@@ -129,3 +129,17 @@ sinks now carry 2.5 uA a side (five units on 120 kOhm instead of six on
 the first of up to three planned attempts, and it was enough: the same runs
 read 3.38, 3.49 and 3.28, with noise 2.54, 2.40 and 2.79 uV rms in the high
 range and the gain with 30 mismatch samples at tt at 39.85 to 40.03 dB.
+
+13. Folded branch starved at a crossing after the NEF change
+------------------------------------------------------------
+
+``make crossings`` read -23.6 dB at 1 kHz in the low range for mismatch
+sample 23 of the ff, 1.7 V, 0 C crossing, with the lower corner below
+0.1 Hz.  With five sink units against four units of pair current a side, the
+folded branch keeps one unit of margin, and the tail's 4/2 um lvt units
+mismatched by 8.5% (sigma of the eight tail units over their diode, from a
+scratch operating-point bench with 30 samples at that crossing), enough to
+cut the p-side branch off.  The tail units are now 16/8 um and the bias
+block's units 8/8 um, which brings that sigma to 2.2%.  The same crossing now
+reads 39.85 to 40.09 dB over its 30 samples, and the least folded-branch
+current is 0.47 of the sink unit's there (0.55 at ss_cold).
