@@ -22,7 +22,7 @@ vclk_b    clk_b 0 0
 .options method=gear
 
 .control
-save v(out) v(xdut.out1) v(xdut.aa_out) v(vref) v(vdd)
+save v(out) v(xdut.out1) v(xdut.aa_out) v(xdut.settle) v(vref) v(vdd)
 set wr_singlescale
 set wr_vecnames
 
@@ -36,6 +36,7 @@ op
 let shift_high = v(out) - v(xdut.aa_out)
 let vref_op = v(vref)
 echo "vref = $&vref_op" > range_targets.txt
+echo "vdd = $vdd_level" >> range_targets.txt
 echo "shift_high = $&shift_high" >> range_targets.txt
 alter vrange dc=0
 op
@@ -45,6 +46,6 @@ alter ven_hold dc=0
 alter vrange dc=0
 
 tran 2u 14m 0 10u
-wrdata range.txt v(out) v(xdut.out1)
+wrdata range.txt v(out) v(xdut.out1) v(xdut.settle)
 .endc
 .end
