@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* headroom.sp   first-stage tail voltage and saturation margins
+* headroom.sp   first-stage tail voltage, saturation margins, fold currents
 * ------------------------------------------------------------------
 
 .include cells/channel.spice
@@ -18,7 +18,9 @@ vclk      clk   0 {vdd}
 vclk_b    clk_b 0 0
 
 * The margin is the least of |vds| - |vdsat| over the tail, pair, sinks,
-* cascodes and mirror, read by device name from the schematic.
+* cascodes and mirror, read by device name from the schematic.  The fold
+* share is the smaller mirror device current (XPm1, XPm2) over the sink
+* diode's (XNsd), since one sink unit is the nominal folded-branch current.
 .control
 * high range
 op
@@ -38,6 +40,9 @@ let margin = min(margin, abs(@m.xdut.xopen.xfs.xota.xpc1.msky130_fd_pr__pfet_01v
 let margin = min(margin, abs(@m.xdut.xopen.xfs.xota.xpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xfs.xota.xpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let sat_margin_high_v = margin
 echo "sat_margin_high_v = $&sat_margin_high_v"
+let fold_least = min(abs(@m.xdut.xopen.xfs.xota.xpm1.msky130_fd_pr__pfet_01v8_lvt[id]), abs(@m.xdut.xopen.xfs.xota.xpm2.msky130_fd_pr__pfet_01v8_lvt[id]))
+let fold_share_high = fold_least / abs(@m.xdut.xopen.xfs.xota.xnsd.msky130_fd_pr__nfet_01v8[id])
+echo "fold_share_high = $&fold_share_high"
 
 * low range
 alter vrange dc=0
@@ -58,5 +63,8 @@ let margin = min(margin, abs(@m.xdut.xopen.xfs.xota.xpc1.msky130_fd_pr__pfet_01v
 let margin = min(margin, abs(@m.xdut.xopen.xfs.xota.xpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xfs.xota.xpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let sat_margin_low_v = margin
 echo "sat_margin_low_v = $&sat_margin_low_v"
+let fold_least = min(abs(@m.xdut.xopen.xfs.xota.xpm1.msky130_fd_pr__pfet_01v8_lvt[id]), abs(@m.xdut.xopen.xfs.xota.xpm2.msky130_fd_pr__pfet_01v8_lvt[id]))
+let fold_share_low = fold_least / abs(@m.xdut.xopen.xfs.xota.xnsd.msky130_fd_pr__nfet_01v8[id])
+echo "fold_share_low = $&fold_share_low"
 .endc
 .end
