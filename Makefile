@@ -17,7 +17,7 @@ LAYOUT      := build/layout/first_stage.gds
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all spike test check signoff stimulus crossings venv layout layout-png clean
+.PHONY: all spike test check signoff stimulus venv crossings layout layout-png clean
 
 # main job: the whole channel on spikes at tt
 all: spike
@@ -40,11 +40,21 @@ signoff: $(STAMP) layout
 check: test
 	$(MAKE) signoff
 
+# ---------------------------------------------------------------- Python environment
+# Rebuilt whole when requirements.txt changes.
+venv: $(STAMP)
+
+$(STAMP): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
 # block benches at the corner crossings, outside CI
 CROSSINGS         := ss_hot_low ff_cold_low ss_rc_low ff_rc_high
 CROSSING_BENCHES  := ac stability headroom pseudo supply settle_timer antialias_buffer spike
 
-crossings:
+crossings: $(STAMP)
 	@mkdir -p build/crossings
 	@set -e; for corner in $(CROSSINGS); do \
 	    for bench in $(CROSSING_BENCHES); do \
@@ -57,16 +67,6 @@ crossings:
 	   echo "|---|---|---|---|---|---|---|---|"; \
 	   cat build/crossings/*.md; } > build/crossings.md
 	@cat build/crossings.md
-
-# ---------------------------------------------------------------- Python environment
-# Rebuilt whole when requirements.txt changes.
-venv: $(STAMP)
-
-$(STAMP): requirements.txt
-	rm -rf $(VENV)
-	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
-	touch $@
 
 # ---------------------------------------------------------------- layout
 # Magic writes the GDS from the script every time; it takes seconds.

@@ -13,8 +13,8 @@ file mkdir $cell_dir
 
 #  name     model                 w     l     nf  d           g           s           b
 set sizes {
-   XPtd     pfet_01v8_lvt         4     2     1   ibias_tail  ibias_tail  vdd         vdd
-   XPt      pfet_01v8_lvt         4     2     1   tail        ibias_tail  vdd         vdd
+   XPtd     pfet_01v8_lvt         16    8     1   ibias_tail  ibias_tail  vdd         vdd
+   XPt      pfet_01v8_lvt         16    8     1   tail        ibias_tail  vdd         vdd
    XM1      pfet_01v8_lvt         400   1     20  fold_p      in_p        tail        tail
    XM2      pfet_01v8_lvt         400   1     20  fold_n      in_n        tail        tail
    XNsd     nfet_01v8             8     4     1   ibias_sink  ibias_sink  sdd         vss
@@ -52,16 +52,16 @@ set sizes {
    XRp2     pfet_01v8             0.42  1     1   jp          gp1         mp1         mp1
    XRp3     pfet_01v8             0.42  1     1   jp          gp2         mp2         mp2
    XRp4     pfet_01v8             0.42  1     1   in_p        gp2         mp2         mp2
-   XFp1     nfet_01v8             1     1     1   vdd         mp1         gp1         gp1
-   XFp2     nfet_01v8             1     1     1   vdd         mp2         gp2         gp2
+   XFp1     nfet_01v8             0.5   2     1   vdd         mp1         gp1         gp1
+   XFp2     nfet_01v8             0.5   2     1   vdd         mp2         gp2         gp2
    XBp1     nfet_01v8             1     4     1   gp1         pr_bias     vss         vss
    XBp2     nfet_01v8             1     4     1   gp2         pr_bias     vss         vss
    XRn1     pfet_01v8             0.42  1     1   fb          gn1         mn1         mn1
    XRn2     pfet_01v8             0.42  1     1   jn          gn1         mn1         mn1
    XRn3     pfet_01v8             0.42  1     1   jn          gn2         mn2         mn2
    XRn4     pfet_01v8             0.42  1     1   in_n        gn2         mn2         mn2
-   XFn1     nfet_01v8             1     1     1   vdd         mn1         gn1         gn1
-   XFn2     nfet_01v8             1     1     1   vdd         mn2         gn2         gn2
+   XFn1     nfet_01v8             0.5   2     1   vdd         mn1         gn1         gn1
+   XFn2     nfet_01v8             0.5   2     1   vdd         mn2         gn2         gn2
    XBn1     nfet_01v8             1     4     1   gn1         pr_bias     vss         vss
    XBn2     nfet_01v8             1     4     1   gn2         pr_bias     vss         vss
 }

@@ -49,10 +49,10 @@ The figures below come from `signoff run signoff/first_stage.toml` (DRC in both 
 
 | figure | value |
 |---|---|
-| cell size (GDS bounding box) | 489.2 x 190.2 um, 93,001 um2 |
-| extracted wiring capacitance | 3,516 fF |
-| gain of the core alone at 1 kHz, high range | 39.94 to 40.05 dB |
-| capacitance from in_p and in_n to vss and vdd | 108.1 and 108.7 fF |
+| cell size (GDS bounding box) | 529.2 x 190.1 um, 100,597 um2 |
+| extracted wiring capacitance | 3,800 fF |
+| gain of the core alone at 1 kHz, high range | 39.99 to 40.02 dB |
+| capacitance from in_p and in_n to vss and vdd | 108.6 and 109.2 fF |
 
 ## Use
 
