@@ -17,7 +17,7 @@ iref      iref_sup   iref 1u
 xbias     iref vref range en ibias_tail ibias_sink ibias_aa vdd vdd pr_bias vdd 0 bias
 xfs       inp inn vref out1 out1 range settle settle_b pr_bias ibias_tail ibias_sink vdd 0 first_stage
 xaa       out1 aa_out aa_out ibias_aa vdd 0 antialias
-cw1       out1 0 30f
+cw1       out1 0 30f                                 $ wire to the antialias stage, estimate as in channel.spice
 
 * electrodes, 1 V differential
 vcm       cm   0  {vdd/2}
