@@ -4,6 +4,7 @@
 
 .include cells/channel.spice
 .include benches/fixture.inc
+.include cells/input_network.spice
 
 * electrodes at rest
 vcm       cm   0  {vdd/2}

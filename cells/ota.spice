@@ -33,20 +33,20 @@ XRsd6  sd5  vss  vss  sky130_fd_pr__res_high_po w=0.35 l=100
 
 * degenerated sinks
 * Five units a side carry 2.5 uA high, 0.5 uA above the pair's share.
-* 120 kOhm drops 0.3 V and divides the sinks' noise current by 1 + gm*R,
+* 117 kOhm drops 0.3 V and divides the sinks' noise current by 1 + gm*R,
 * near 4 in the high range.
 XNs1a  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6            $ sink unit, 32 um2 for 1/f
 XNs1b  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNs1c  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNs1d  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNs1e  fold_p ibias_sink sp vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRs1   sp   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=120                                       $ 120 kOhm degeneration
+XRs1   sp   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=117                                       $ 117 kOhm, sinks at 5.13 units
 XNs2a  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNs2b  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNs2c  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNs2d  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XNs2e  fold_n ibias_sink sn vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XRs2   sn   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=120
+XRs2   sn   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=117
 
 * nMOS cascodes
 * Gates share the sink diode; the lvt cascode's lower Vgs leaves the

@@ -74,8 +74,8 @@ set resistors {
    XRsd4    res_high_po_0p35      0.35  100   sd3         sd4         vss
    XRsd5    res_high_po_0p35      0.35  100   sd4         sd5         vss
    XRsd6    res_high_po_0p35      0.35  100   sd5         vss         vss
-   XRs1     res_high_po_0p35      0.35  120   sp          vss         vss
-   XRs2     res_high_po_0p35      0.35  120   sn          vss         vss
+   XRs1     res_high_po_0p35      0.35  117   sp          vss         vss
+   XRs2     res_high_po_0p35      0.35  117   sn          vss         vss
 }
 
 # capacitor units: input 106 a side, feedback one a side, load segments

@@ -20,6 +20,8 @@ GRID      = 4001
 
 # Groups follow the instance names of first_stage (xnet, xota) and its
 # cells.  Every device outside the first stage counts as a later stage.
+# An extracted first stage has numbered devices (x0, x1, ...), so only its
+# whole share against the later stages can be told apart.
 NOISE_GROUPS = {
     "pair":   [re.compile(r"\.xota\.xm[12]\.")],
     "sinks":  [re.compile(r"\.xota\.x(ns|rs)")],
@@ -27,6 +29,17 @@ NOISE_GROUPS = {
     "pseudo": [re.compile(r"\.xnet\.x[rfb][pn]\d")],
     "later":  [re.compile(r"^(?!.*\.x(ota|net)\.)")],
 }
+EXTRACTED_GROUPS = {
+    "first_stage": [re.compile(r"\.xfs\.x\d+\.")],
+    "later":       [re.compile(r"^(?!.*\.xfs\.x\d+\.)")],
+}
+
+
+def noise_groups(contributions):
+    extracted = EXTRACTED_GROUPS["first_stage"][0]
+    if any(extracted.search(name) for name in contributions):
+        return EXTRACTED_GROUPS
+    return NOISE_GROUPS
 
 
 # ------------------------------------------------------------------ integration
@@ -199,7 +212,7 @@ def main():
                 continue
             contributions = read_device_noise(path)
         try:
-            shares = group_shares(contributions, NOISE_GROUPS)
+            shares = group_shares(contributions, noise_groups(contributions))
         except DataError as error:
             raise DataError(f"{path}: {error}") from None
         for group, share in shares.items():

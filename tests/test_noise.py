@@ -259,3 +259,21 @@ def test_noise_summary_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(DataError, match="noise_summary_high.txt"):
         read_noise_summary(path)
+
+
+EXTRACTED_DEVICES = """\
+m.xdut.xfs.x0.msky130_fd_pr__pfet_01v8_lvt 3e-9
+m.xdut.xfs.x12.msky130_fd_pr__nfet_01v8 1e-9
+m.xdut.xopen.xbuf.xpf.msky130_fd_pr__pfet_01v8_lvt 1e-9
+"""
+
+
+def test_main_extracted_first_stage_shares(tmp_path, write_table, run_module, figures):
+    write_inputs(tmp_path, write_table)
+    (tmp_path / "noise_devices_high.txt").write_text(EXTRACTED_DEVICES)
+    result = run_module("noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["noise_share_first_stage_high_pct"] == pytest.approx(80.0)
+    assert printed["noise_share_later_high_pct"] == pytest.approx(20.0)
+    assert "noise_share_pair_high_pct" not in printed
