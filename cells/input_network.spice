@@ -39,9 +39,9 @@ XBn1   gn1    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.
 XBn2   gn2    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * settle switches
-XSpn   vref settle   in_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum for low charge injection
-XSpp   vref settle_b in_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XSnn   out1 settle   in_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XSnp   out1 settle_b in_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSpn   vref settle   in_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ low R keeps in_n's pole clear of the settle loop
+XSpp   vref settle_b in_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSnn   out1 settle   in_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSnp   out1 settle_b in_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends input_network

@@ -75,12 +75,12 @@ XCL0   out1 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22                           
 XCL1   seg1 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCL2   seg2 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCL3   seg3 vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XSn1   out1 seg   seg1 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ minimum, 10 kOhm is ample
-XSp1   out1 seg_b seg1 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XSn2   out1 seg   seg2 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XSp2   out1 seg_b seg2 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XSn3   out1 seg   seg3 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XSp3   out1 seg_b seg3 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSn1   out1 seg   seg1 vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4  $ long, its resistance leads the settle loop
+XSp1   out1 seg_b seg1 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSn2   out1 seg   seg2 vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSp2   out1 seg_b seg2 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSn3   out1 seg   seg3 vss sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4
+XSp3   out1 seg_b seg3 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12 as=0.12 pd=1.4 ps=1.4
 XKn1   vref seg_b seg1 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ park switches
 XKp1   vref seg   seg1 vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XKn2   vref seg_b seg2 vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

@@ -143,3 +143,18 @@ cut the p-side branch off.  The tail units are now 16/8 um and the bias
 block's units 8/8 um, which brings that sigma to 2.2%.  The same crossing now
 reads 39.85 to 40.09 dB over its 30 samples, and the least folded-branch
 current is 0.47 of the sink unit's there (0.55 at ss_cold).
+
+14. Settle loop margin on the extracted first stage
+---------------------------------------------------
+
+``signoff sim signoff/channel.toml stability --corner ss_cold`` on the
+extracted first stage read 58.1 degrees for the unity-gain settle loop in the
+high range, against 60.9 on the schematic.  The settle switches at 1.7 V and
+the pair's gate capacitance put a pole near 1 MHz, close to the 600 kHz
+crossover, and the drawn folded nodes carry about 175 fF of wiring each,
+which lowers the OTA's own poles.  Lengthening the segment switches alone
+(l = 1 um) helped the schematic (67.7 degrees) but not the extracted core
+(56.3).  The settle switches are now 1 um wide, which moves the in_n pole
+above the crossover, and the 1 um long segment switches add a zero near
+3 MHz in series with each segment.  The same run now reads 65.8 degrees
+(ss_cold), 75.8 (tt) and 72.8 (ff_hot).

@@ -32,22 +32,22 @@ set sizes {
    XGp2     pfet_01v8             0.84  0.15  1   seg_b       settle      gx          vdd
    XGn3     nfet_01v8             0.42  0.15  1   seg         seg_b       vss         vss
    XGp3     pfet_01v8             0.84  0.15  1   seg         seg_b       vdd         vdd
-   XSn1     nfet_01v8             0.42  0.15  1   out1        seg         seg1        vss
-   XSp1     pfet_01v8             0.42  0.15  1   out1        seg_b       seg1        vdd
-   XSn2     nfet_01v8             0.42  0.15  1   out1        seg         seg2        vss
-   XSp2     pfet_01v8             0.42  0.15  1   out1        seg_b       seg2        vdd
-   XSn3     nfet_01v8             0.42  0.15  1   out1        seg         seg3        vss
-   XSp3     pfet_01v8             0.42  0.15  1   out1        seg_b       seg3        vdd
+   XSn1     nfet_01v8             0.42  1     1   out1        seg         seg1        vss
+   XSp1     pfet_01v8             0.42  1     1   out1        seg_b       seg1        vdd
+   XSn2     nfet_01v8             0.42  1     1   out1        seg         seg2        vss
+   XSp2     pfet_01v8             0.42  1     1   out1        seg_b       seg2        vdd
+   XSn3     nfet_01v8             0.42  1     1   out1        seg         seg3        vss
+   XSp3     pfet_01v8             0.42  1     1   out1        seg_b       seg3        vdd
    XKn1     nfet_01v8             0.42  0.15  1   vref        seg_b       seg1        vss
    XKp1     pfet_01v8             0.42  0.15  1   vref        seg         seg1        vdd
    XKn2     nfet_01v8             0.42  0.15  1   vref        seg_b       seg2        vss
    XKp2     pfet_01v8             0.42  0.15  1   vref        seg         seg2        vdd
    XKn3     nfet_01v8             0.42  0.15  1   vref        seg_b       seg3        vss
    XKp3     pfet_01v8             0.42  0.15  1   vref        seg         seg3        vdd
-   XSpn     nfet_01v8             0.42  0.15  1   vref        settle      in_p        vss
-   XSpp     pfet_01v8             0.42  0.15  1   vref        settle_b    in_p        vdd
-   XSnn     nfet_01v8             0.42  0.15  1   fb          settle      in_n        vss
-   XSnp     pfet_01v8             0.42  0.15  1   fb          settle_b    in_n        vdd
+   XSpn     nfet_01v8             1     0.15  1   vref        settle      in_p        vss
+   XSpp     pfet_01v8             1     0.15  1   vref        settle_b    in_p        vdd
+   XSnn     nfet_01v8             1     0.15  1   fb          settle      in_n        vss
+   XSnp     pfet_01v8             1     0.15  1   fb          settle_b    in_n        vdd
    XRp1     pfet_01v8             0.42  1     1   vref        gp1         mp1         mp1
    XRp2     pfet_01v8             0.42  1     1   jp          gp1         mp1         mp1
    XRp3     pfet_01v8             0.42  1     1   jp          gp2         mp2         mp2
