@@ -23,6 +23,9 @@ vclk_b    clk_b 0 0
 
 .control
 save v(out) v(xdut.out1) v(xdut.aa_out) v(xdut.settle) v(vref) v(vdd)
+* Fifteen digits, because steps near a breakpoint can be shorter than the
+* last digit of the default ten and would print as repeated times.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 

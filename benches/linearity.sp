@@ -26,6 +26,9 @@ vclk_b    clk_b 0 0
 * harmonic of 1 kHz.
 .control
 save v(out) v(xdut.out1)
+* Fifteen digits, because steps near a breakpoint can be shorter than the
+* last digit of the default ten and would print as repeated times.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 

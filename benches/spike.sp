@@ -36,6 +36,9 @@ xrst      adc rst 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 .control
 save v(adc) v(clk) v(xdut.settle)
 run
+* Fifteen digits, because steps near a breakpoint can be shorter than the
+* last digit of the default ten and would print as repeated times.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata adc.txt v(adc) v(clk) v(xdut.settle)

@@ -158,3 +158,14 @@ which lowers the OTA's own poles.  Lengthening the segment switches alone
 above the crossover, and the 1 um long segment switches add a zero near
 3 MHz in series with each segment.  The same run now reads 65.8 degrees
 (ss_cold), 75.8 (tt) and 72.8 (ff_hot).
+
+15. Repeated times in the spike data
+------------------------------------
+
+The first whole ``signoff run signoff/channel.toml`` after the layout landed
+stopped the spike measurement at ff_hot: adc.txt held three rows with the same
+time near 43.135 ms.  ngspice took steps under 1 ps at a breakpoint, and
+wrdata printed time with the ten digits that the run's start-up file sets.
+Every deck that writes transient data now sets numdgt to 15 before wrdata,
+and ``signoff sim signoff/channel.toml spike --corner ff_hot`` reads
+39.74 and 39.67 dB.
