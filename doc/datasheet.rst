@@ -11,8 +11,8 @@ trim.
 
 The first stage couples each electrode through 10.6 pF of MIM capacitance
 into a folded-cascode OTA with 100 fF of feedback capacitance, so the gain is
-set by a capacitor ratio.  Series pMOS pseudo-resistors across the feedback
-capacitors set the lower corner.  The range pin scales every first-stage
+set by a capacitor ratio.  Symmetric pMOS pseudo-resistors across the
+feedback capacitors set the lower corner near 20 to 40 Hz.  The range pin scales every first-stage
 current and the OTA's load capacitance by 4 together, which keeps gm/C_L and
 the upper corner fixed while the high range halves the input noise.  A settle
 timer shorts the feedback for about 0.5 ms after enable and after each range
@@ -46,121 +46,215 @@ settle in either state.
 3. Blocks
 ---------
 
-Each block is one subcircuit in cells/, described below.
+Each block is one subcircuit in cells/, described below.  The first stage is
+drawn (section 8), and the other blocks are simulated from their schematics
+with estimated wire loads.
 
 =============  ==============================================================
 Block          Contents
 =============  ==============================================================
-input_network  Cin 106 units of 100 fF a side, Cf one unit, two 0.42/1 um
-               pMOS pseudo-resistors a side, settle switches, pr_gate pulled
-               low while settle is high
-ota            lvt pMOS pair 400/1 um, tail 4 uA (high) or 1 uA (low), sinks
-               of six 8/4 um units on 100 kOhm, lvt cascodes, self-biased
-               lvt pMOS mirror, four 1 pF load segments, three switched by
-               range or settle
-first_stage    input_network and ota, the core that will be drawn
+input_network  Cin 106 units of 100 fF a side, Cf one unit, a pseudo-resistor
+               of two elements a side, settle switches of 1/0.15 um
+ota            lvt pMOS pair 400/1 um, tail of eight 16/8 um units, 4 uA
+               (high) or 1 uA (low), sinks of five 8/4 um units a side on
+               117 kOhm, lvt cascodes, self-biased lvt pMOS mirror, four 1 pF
+               load segments, three switched by range or settle through
+               0.42/1 um switches
+first_stage    input_network and ota, the drawn core
 antialias      lvt pMOS five-transistor follower-integrator, 0.1 uA tail,
                3.6 pF load, corner near 40 kHz
 buffer         lvt pMOS source follower, well on its source, 0.5 uA
-bias           1 uA diode of eight units, range-switched mirror units,
-               nanoampere divider, pseudo-resistor replica at 100 pA
+bias           1 uA diode of eight 8/8 um units, range-switched mirror
+               units, nanoampere divider, pseudo-resistor replica loop
 settle         10 nA into 4.6 pF with a Schmitt trigger, range-edge detector
                with a current-starved delay of at least 3 us
 =============  ==============================================================
 
+3.1 Pseudo-resistors
+^^^^^^^^^^^^^^^^^^^^
+
+Each feedback element is two elements in series, and each element is two
+0.42/1 um pMOS in series with their well on the element's midpoint.  An nMOS
+follower (0.5/2 um, in a deep n-well with its body on its source) holds the
+element's gates one Vgs below the midpoint, and an nMOS sink on pr_bias sets
+its current.  The element therefore conducts alike for either sign of
+voltage, and the follower draws no current from the midpoint.  In the bias
+block, 100 pA is forced through 50 element devices whose source is vref, and
+a loop trims the sink current through pr_bias until a matching follower holds
+their gates at the Vgs that carries it.  Each element device then carries
+2 pA at saturation, and a side measures 39 to 68 GOhm.  vref carries only the
+replica's 100 pA in every state.  While settle is high the settle switches
+short in_n to out1 and in_p to vref.
+
 4. Electrical characteristics
 -----------------------------
 
-All figures below are from ``signoff run signoff/channel.toml`` on the
-schematic, with estimated wire and plate capacitances, over tt (1.8 V, 27 C),
-ss_cold (ss, 1.7 V, 0 C, res and cap high) and ff_hot (ff, 1.9 V, 70 C, res
-and cap low).  Gain and CMRR include 30 fixed-seed mismatch samples at each
-corner.  No figure is from the extracted layout or from the model yet.
+The figures below are from one run of .ci/run in a clean clone with an empty
+HOME (``signoff run signoff/channel.toml``), over tt (1.8 V, 27 C), ss_cold
+(ss, 1.7 V, 0 C, res and cap high) and ff_hot (ff, 1.9 V, 70 C, res and cap
+low).  Rows with mismatch include 30 fixed-seed samples at each corner.  In
+every row the first stage is its extracted layout (capacitance only) and the
+other blocks are schematics, except the headroom rows, which read device
+operating points on the schematic first stage (the capacitance-only
+extraction leaves the operating point unchanged) and the pseudo-resistance
+rows, which hold a schematic input network at DC.  Supply current is judged
+at tt only, as the specification states it.
 
-=====================================  =============  =====================
-Parameter                              Limit          Schematic, min to max
-=====================================  =============  =====================
-Gain at 1 kHz, high range              39 to 41 dB    39.54 to 39.92 dB
-Gain at 1 kHz, low range               39 to 41 dB    39.66 to 40.02 dB
-Input noise, 300 Hz to 5 kHz, high     5 uV rms       2.54 to 2.91 uV rms
-Input noise, 300 Hz to 5 kHz, low      10 uV rms      4.80 to 5.93 uV rms
-NEF, high range (stretch)              3.5            3.72 to 3.99
-Upper corner, high range               5 to 12 kHz    7.34 to 9.07 kHz
-Upper corner, low range                5 to 12 kHz    7.73 to 9.76 kHz
-Upper corner spread                    15%            4.9 to 7.6%
-Lower corner, both ranges (stretch)    100 Hz         15 to 58 Hz
-CMRR at 1 kHz, high range              50 dB          67.0 to 92.9 dB
-CMRR at 1 kHz, low range               50 dB          66.8 to 91.9 dB
-Supply current at tt, high range       15 uA          8.25 uA
-Supply current at tt, low range        6 uA           2.89 uA
-Phase margin, first stage, high        60 deg         122.9 to 132.0 deg
-Phase margin, first stage, low         60 deg         111.1 to 118.6 deg
-Phase margin, settle high, high range  60 deg         64.6 to 73.0 deg
-Phase margin, settle high, low range   60 deg         81.5 to 85.0 deg
-Phase margin, antialias follower       60 deg         86.0 to 86.5 deg
-Settling after enable                  5 ms           0.41 to 0.58 ms
-Settling after a range edge            5 ms           0.41 to 0.56 ms
-Spike gain through the channel         38 to 41 dB    39.78 to 39.98 dB
-THD, 1 mV peak at 200 Hz               1%             1.20 to 4.49%, unmet
-THD, 1 mV peak at 1 kHz                1%             0.18 to 0.79%
-Shift of out1, 1 mV peak at 200 Hz     10 mV          46.3 to 55.5 mV, unmet
-=====================================  =============  =====================
+======================================  =============  =======================
+Parameter                               Limit          Min to max
+======================================  =============  =======================
+Gain at 1 kHz, high range               39 to 41 dB    39.63 to 39.80 dB
+Gain at 1 kHz, low range                39 to 41 dB    39.59 to 39.90 dB
+Input noise, 300 Hz to 5 kHz, high      5 uV rms       2.41 to 2.91 uV rms
+Input noise, 300 Hz to 5 kHz, low       10 uV rms      4.58 to 6.08 uV rms
+NEF, high range (stretch)               3.5            3.45 to 3.50
+Upper corner, high range                5 to 12 kHz    6.77 to 8.00 kHz
+Upper corner, low range                 5 to 12 kHz    6.86 to 8.19 kHz
+Upper corner spread                     15%            0.43 to 2.35%
+Upper corner spread, mismatch           15%            0.04 to 3.50%
+Lower corner, both ranges (stretch)     100 Hz         18.0 to 41.7 Hz
+CMRR at 1 kHz, high range               50 dB          70.5 to 100.2 dB
+CMRR at 1 kHz, low range                50 dB          70.3 to 92.6 dB
+Supply current at tt, high range        15 uA          7.34 uA
+Supply current at tt, low range         6 uA           2.72 uA
+Phase margin, first stage, high         60 deg         121.7 to 129.7 deg
+Phase margin, first stage, low          60 deg         111.4 to 117.9 deg
+Phase margin, settle high, high range   60 deg         65.8 to 75.8 deg
+Phase margin, settle high, low range    60 deg         79.0 to 83.1 deg
+Phase margin, antialias follower        60 deg         86.1 to 86.6 deg
+Settling after enable                   5 ms           0.39 to 0.59 ms
+Settling after a range edge (tt)        5 ms           0.38 to 0.53 ms
+Spike gain through the channel          38 to 41 dB    39.67 to 39.85 dB
+THD, 1 mV peak at 200 Hz                1%             0.19 to 0.29%
+THD, 1 mV peak at 1 kHz                 1%             0.09 to 0.13%
+Shift of out1, 1 mV peak at 200 Hz      10 mV          0.49 to 3.36 mV
+vref current while settle is high       100 nA         0.16 to 0.29 nA
+Least folded branch, high range         0.5 of a unit  0.69 to 1.09
+Least folded branch, low range          0.5 of a unit  0.57 to 1.56
+Pseudo-resistance a side                20 to 200 GOhm 38.5 to 67.7 GOhm
+Tail source-drain voltage               0.1 V          0.41 to 0.89 V
+======================================  =============  =======================
 
 CMRR is the ratio of the output at 1 kHz under a 1 V differential drive to
-the output under a 1 V common-mode drive, both applied through the electrode
-models.  The enable figure runs from the rise of en to the later of two
-times: the end of the settle pulse and the last entry of out into a 10 mV
-band about its final mean.  The CMRR, enable and linearity rows come from
-``signoff sim signoff/channel.toml`` of their testbench at each of the three
-corners, run after those testbenches took their present form.
+the output under a 1 V common-mode drive, both through the electrode models.
+The settling figures run from the edge to the later of the settle pulse's end
+and the last entry of out into a 10 mV band about its final mean.  The
+folded-branch figure is the smaller mirror device current over one sink unit
+(the nominal branch current).
 
-The linearity testbench enables the channel at 0 and applies a 1 mV peak
-differential sine through the electrode models from 2 ms, at 200 Hz and at
-1 kHz in each range, for 120 ms in all.  THD counts harmonics 2 to 5 against
-the fundamental at out over the last whole periods within 50 ms.  The shift
-is the mean of out1 over the same window at 200 Hz less its mean from 1.5 to
-2 ms, and the row bounds its magnitude.  Both ranges read within 0.1% of THD
-and 1.3 mV of shift of each other at every corner, and out1 always moves
-down, because the feedback pseudo-resistor conducts freely only while out1
-rises.  The step testbench applies a 10 mV differential step at 2 ms in the
-high range and gives the time until out1 is back within 10 mV of its value
-before the step.  At tt it reads 6.5 ms for a rising step, and a falling
-step does not recover within its 48 ms run.  It has no row.
+The linearity testbench applies a 1 mV peak differential sine from 2 ms, at
+200 Hz and at 1 kHz in each range, for 120 ms.  THD counts harmonics 2 to 5
+at out over the last whole periods within 50 ms, and the shift is the mean of
+out1 over the same window at 200 Hz less its mean from 1.5 to 2 ms.  Before
+the pseudo-resistors were made symmetric the same testbench read 1.2 to 4.5%
+at 200 Hz and shifts of 46 to 56 mV.
 
-The NEF counts the first stage's whole supply current (6.6 uA at tt in the
-high range, including its local bias diodes), so it reads above the stretch
-bar.  The model's noise agreement has no figure because the model is not
-built.
+The step testbench applies a 10 mV differential step at 2 ms in the high
+range and gives the time until out1 is back within 10 mV of its value before
+the step (``signoff sim signoff/channel.toml step``, extracted first stage).
+It has no row.  Each element carries at most about 2 pA, so recovery is slow
+in both directions: at tt and ss_cold out1 is not back within the 48 ms left
+in the run after either step, and at ff_hot it takes 31 ms (+10 mV) and
+37 ms (-10 mV).
 
 5. Noise contributions
 ----------------------
 
 The noise testbench splits ngspice's per-device output noise, integrated from
-300 Hz to 5 kHz, into groups.  The shares at tt are listed below.
+300 Hz to 5 kHz, into groups.  The shares below are from ``signoff sim
+signoff/channel.toml noise --corner tt --schematic``, because the extracted
+first stage numbers its devices.  On the extracted core the same testbench
+prints the first stage's whole share, 98.8% (high) and 99.7% (low) at tt.
 
 =================  ==========  =========
 Group              High range  Low range
 =================  ==========  =========
-input pair         62%         37%
-sinks and R        24%         53%
-pMOS mirror        11%         9%
-pseudo-resistors   0.4%        0.1%
-later stages       2.5%        0.5%
+input pair         67.7%       40.3%
+sinks and R        23.2%       52.8%
+pMOS mirror        6.9%        6.3%
+pseudo-resistors   0.6%        0.2%
+later stages       1.2%        0.3%
 =================  ==========  =========
 
-6. Typical waveforms
+The NEF counts the first stage's whole supply current, including its local
+bias diodes and the pseudo-resistor followers.
+
+6. NEF attempts
+---------------
+
+The stretch bar of 3.5 was missed at first (3.72 to 3.99 on the schematic).
+The first attempt halved the folded branches (five sink units a side on
+120 kOhm instead of six on 100 kOhm) and met the bar on the schematic, 3.38
+(tt), 3.49 (ss_cold) and 3.28 (ff_hot), with the gain at tt over 30 samples
+at 39.85 to 40.03 dB (``signoff sim signoff/channel.toml noise`` and ``ac``).
+Two later changes traded some of that margin for robustness: the tail units
+grew to 16/8 um for matching (doc/failures.rst entry 13), and the sinks moved
+to 117 kOhm so that the folded branch keeps at least half a unit under
+mismatch.  On the extracted first stage the NEF reads 3.47 (tt), 3.50
+(ss_cold) and 3.45 (ff_hot) in the CI run, met with almost no margin at
+ss_cold.
+
+7. Corners
+----------
+
+CROSSINGS_TABLE
+
+8. Layout
+---------
+
+The first stage is drawn in Magic by layout/first_stage.tcl from the kit's
+device generators (``make layout``).  Its devices stand in two rows either
+side of one routing channel.  The input pair is interdigitated in two-finger
+units with a dummy at each end, the tail and sink units are placed about a
+common centroid, the pMOS mirror pair stands in one well between dummies, and
+the pseudo-resistors, their followers (each in its own deep n-well) and the
+settle switches are mirrored about the pair.  The input and feedback
+capacitors form one common-centroid array of 6.92 um units inside a ring of
+dummy units, with its right half mirrored so that in_p and in_n see the same
+coupling, and the four load segments stand at the far end of the channel.
+
+``signoff run signoff/first_stage.toml`` ends SIGNOFF PASS in the CI run:
+zero DRC errors in both decks, an LVS match, extraction, and the core's gain
+alone at 1 kHz in the high range at 39.96 to 39.99 dB.  The cell measures
+534.2 by 188.6 um (100,743 um2) with 3,806 fF of extracted wiring
+capacitance.  The picture below is from ``make layout-png``.
+
+.. image:: first_stage_layout.png
+
+9. Typical waveforms
 --------------------
 
-The plot below is from ``make`` (the spike testbench at tt, schematic).  It
-shows one spike of each range against the input scaled by 100, as sampled by
-the ADC at 20 kS/s, and the settle pulse across the range edge at 24 ms.
+The plot below is from ``make`` (the spike testbench at tt, extracted first
+stage).  It shows one spike of each range against the input scaled by 100,
+as sampled by the ADC at 20 kS/s, and the settle pulse across the range edge
+at 24 ms.
 
 .. image:: spike_tt.png
 
-7. Work not yet done
---------------------
+10. Verification summary
+------------------------
 
-The first stage is not drawn, so no figure comes from an extracted netlist.
-The Verilog-A model, its THD run and the planted faults are not built.  The
-THD and out1 shift rows at 200 Hz fail until the pseudo-resistors conduct
-alike in both directions.  Each of these stands in signoff/pending.
+Every locked row of the channel except the two model rows is met in the CI
+run, and so is every project row.  The planted faults are listed below.  A
+fault is a patch applied to a copy by the signoff run, and each was caught in
+the CI run.
+
+=================  ========================================  ===================================
+Fault              Patch                                     Caught by
+=================  ========================================  ===================================
+segment_gates      tests/faults/segment_gates.patch          upper_corner_spread, 243 to 273%
+replica_current    tests/faults/replica_current.patch        pseudo_resistance_n, 1.7 to 13 GOhm
+cin_unit_swap      tests/faults/cin_unit_swap.patch          LVS of first_stage
+=================  ========================================  ===================================
+
+The replica fault runs the replica at 100 times its current.  The replica
+loop then saturates at the 8 nA that its sink diode receives, so the elements
+become only 5 to 22 times more conductive, and gain_high is missed at ff_hot
+only (37.2 dB on the schematic).  The fault is therefore aimed at the
+pseudo-resistance row, which it misses at every corner.
+
+11. Work not yet done
+---------------------
+
+The Verilog-A model, its noise agreement rows, its THD run and its planted
+fault are not built.  Each stands in signoff/pending.

@@ -142,7 +142,10 @@ scratch operating-point bench with 30 samples at that crossing), enough to
 cut the p-side branch off.  The tail units are now 16/8 um and the bias
 block's units 8/8 um, which brings that sigma to 2.2%.  The same crossing now
 reads 39.85 to 40.09 dB over its 30 samples, and the least folded-branch
-current is 0.47 of the sink unit's there (0.55 at ss_cold).
+current is 0.47 of the sink unit's there (0.55 at ss_cold).  That left
+fold_share_low at 0.487 at ss_cold once the headroom testbench read its own
+mismatch draw, under its bar of 0.5, so the sinks moved to 117 kOhm
+(5.13 units a side).  The CI run reads 0.57 at ss_cold.
 
 14. Settle loop margin on the extracted first stage
 ---------------------------------------------------
