@@ -197,7 +197,40 @@ ss_cold.
 7. Corners
 ----------
 
-CROSSINGS_TABLE
+The block testbenches were run once, outside CI, at four crossings that the
+specification's ranges allow: ss at 1.7 V and 70 C (ss_hot_low), ff at 1.7 V
+and 0 C (ff_cold_low), ss at 1.8 V and 27 C with res and cap low (ss_rc_low),
+and ff at 1.8 V and 27 C with res and cap high (ff_rc_high).  The command is
+``make crossings``, which runs ``signoff sim sweeps/crossings.toml BENCH
+--corner CROSSING`` for the ac, stability, headroom, pseudo, supply,
+settle_timer, antialias_buffer and spike testbenches, with the extracted first
+stage and 30 mismatch samples where a row has them.  Every one of the 124 row
+results was met.  The worst value of the main rows at each crossing is listed
+below.
+
+==============================  ==========  ===========  ===========  ==========  ==========
+Row                             ss_hot_low  ff_cold_low  ss_rc_low    ff_rc_high  Limit
+==============================  ==========  ===========  ===========  ==========  ==========
+Gain, high range (dB)           39.58       39.62        39.65        39.62       39 to 41
+Gain, low range (dB)            39.65       39.74        39.70        39.73       39 to 41
+Upper corner, high (kHz)        7.19        7.40         8.33         6.62        5 to 12
+Upper corner, low (kHz)         7.11        7.50         8.31         6.70        5 to 12
+Spread with mismatch (%)        1.92        2.50         1.16         2.17        15
+Phase margin, settle high (deg) 73.1        75.9         70.6         78.2        60
+Phase margin, settle low (deg)  80.7        78.8         77.2         81.0        60
+Saturation margin (V)           0.059       0.083        0.061        0.079       0
+Least folded branch, low        0.65        0.50         0.61         0.63        0.5
+Pseudo-resistance (GOhm)        73.7        31.9         67.5         33.6        20 to 200
+Settle pulse after enable (ms)  0.50        0.50         0.48         0.58        0.4 to 0.65
+Antialias corner (kHz)          38.0        41.7         45.6         36.5        25 to 70
+Spike gain, high range (dB)     39.60       39.61        39.61        39.59       38 to 41
+Lower corner, high (Hz)         18.8        43.9         23.6         36.4        100
+==============================  ==========  ===========  ===========  ==========  ==========
+
+The least folded branch in the low range reads 0.502 at ff_cold_low, just
+over its bar of 0.5.  The first run of this target found a starved folded
+branch at ff_cold_low before the tail units were enlarged (doc/failures.rst
+entry 13).
 
 8. Layout
 ---------
