@@ -23,9 +23,9 @@ change, so the OTA's offset is stored at unity gain.
 
 The channel's pins are listed in the table below.
 
-=========  =========  =====================================================
+=========  =========  =======================================================
 Port       Direction  Function
-=========  =========  =====================================================
+=========  =========  =======================================================
 inp, inn   input      electrode pins, each behind 800 kOhm in the testbenches
 range      input      1 selects the high range (low noise), 0 the low range
 en         input      1 enables the channel; 0 turns every bias current off
@@ -33,7 +33,7 @@ iref       input      1.0 uA reference current, sunk from its own source
 vref       input      mid-supply reference, vdd/2 through 10 kOhm
 out        output     drives the 1 pF ADC sampling capacitor
 vdd, vss   supply     1.7 to 1.9 V
-=========  =========  =====================================================
+=========  =========  =======================================================
 
 The blocks and their estimated wire loads are wired once, in the subcircuit
 channel_open of cells/channel.spice.  It brings out the first stage's supply,
@@ -100,40 +100,40 @@ extraction leaves the operating point unchanged) and the pseudo-resistance
 rows, which hold a schematic input network at DC.  Supply current is judged
 at tt only, as the specification states it.
 
-======================================  =============  =======================
-Parameter                               Limit          Min to max
-======================================  =============  =======================
-Gain at 1 kHz, high range               39 to 41 dB    39.63 to 39.80 dB
-Gain at 1 kHz, low range                39 to 41 dB    39.59 to 39.90 dB
-Input noise, 300 Hz to 5 kHz, high      5 uV rms       2.41 to 2.91 uV rms
-Input noise, 300 Hz to 5 kHz, low       10 uV rms      4.58 to 6.08 uV rms
-NEF, high range (stretch)               3.5            3.45 to 3.50
-Upper corner, high range                5 to 12 kHz    6.77 to 8.00 kHz
-Upper corner, low range                 5 to 12 kHz    6.86 to 8.19 kHz
-Upper corner spread                     15%            0.43 to 2.35%
-Upper corner spread, mismatch           15%            0.04 to 3.50%
-Lower corner, both ranges (stretch)     100 Hz         18.0 to 41.7 Hz
-CMRR at 1 kHz, high range               50 dB          70.5 to 100.2 dB
-CMRR at 1 kHz, low range                50 dB          70.3 to 92.6 dB
-Supply current at tt, high range        15 uA          7.34 uA
-Supply current at tt, low range         6 uA           2.72 uA
-Phase margin, first stage, high         60 deg         121.7 to 129.7 deg
-Phase margin, first stage, low          60 deg         111.4 to 117.9 deg
-Phase margin, settle high, high range   60 deg         65.8 to 75.8 deg
-Phase margin, settle high, low range    60 deg         79.0 to 83.1 deg
-Phase margin, antialias follower        60 deg         86.1 to 86.6 deg
-Settling after enable                   5 ms           0.39 to 0.59 ms
-Settling after a range edge (tt)        5 ms           0.38 to 0.53 ms
-Spike gain through the channel          38 to 41 dB    39.67 to 39.85 dB
-THD, 1 mV peak at 200 Hz                1%             0.19 to 0.29%
-THD, 1 mV peak at 1 kHz                 1%             0.09 to 0.13%
-Shift of out1, 1 mV peak at 200 Hz      10 mV          0.49 to 3.36 mV
-vref current while settle is high       100 nA         0.16 to 0.29 nA
-Least folded branch, high range         0.5 of a unit  0.69 to 1.09
-Least folded branch, low range          0.5 of a unit  0.57 to 1.56
-Pseudo-resistance a side                20 to 200 GOhm 38.5 to 67.7 GOhm
-Tail source-drain voltage               0.1 V          0.41 to 0.89 V
-======================================  =============  =======================
+======================================  ==============  =======================
+Parameter                               Limit           Min to max
+======================================  ==============  =======================
+Gain at 1 kHz, high range               39 to 41 dB     39.63 to 39.80 dB
+Gain at 1 kHz, low range                39 to 41 dB     39.59 to 39.90 dB
+Input noise, 300 Hz to 5 kHz, high      5 uV rms        2.41 to 2.91 uV rms
+Input noise, 300 Hz to 5 kHz, low       10 uV rms       4.58 to 6.08 uV rms
+NEF, high range (stretch)               3.5             3.45 to 3.50
+Upper corner, high range                5 to 12 kHz     6.77 to 8.00 kHz
+Upper corner, low range                 5 to 12 kHz     6.86 to 8.19 kHz
+Upper corner spread                     15%             0.43 to 2.35%
+Upper corner spread, mismatch           15%             0.04 to 3.50%
+Lower corner, both ranges (stretch)     100 Hz          18.0 to 41.7 Hz
+CMRR at 1 kHz, high range               50 dB           70.5 to 100.2 dB
+CMRR at 1 kHz, low range                50 dB           70.3 to 92.6 dB
+Supply current at tt, high range        15 uA           7.34 uA
+Supply current at tt, low range         6 uA            2.72 uA
+Phase margin, first stage, high         60 deg          121.7 to 129.7 deg
+Phase margin, first stage, low          60 deg          111.4 to 117.9 deg
+Phase margin, settle high, high range   60 deg          65.8 to 75.8 deg
+Phase margin, settle high, low range    60 deg          79.0 to 83.1 deg
+Phase margin, antialias follower        60 deg          86.1 to 86.6 deg
+Settling after enable                   5 ms            0.39 to 0.59 ms
+Settling after a range edge (tt)        5 ms            0.38 to 0.53 ms
+Spike gain through the channel          38 to 41 dB     39.67 to 39.85 dB
+THD, 1 mV peak at 200 Hz                1%              0.19 to 0.29%
+THD, 1 mV peak at 1 kHz                 1%              0.09 to 0.13%
+Shift of out1, 1 mV peak at 200 Hz      10 mV           0.49 to 3.36 mV
+vref current while settle is high       100 nA          0.16 to 0.29 nA
+Least folded branch, high range         0.5 of a unit   0.69 to 1.09
+Least folded branch, low range          0.5 of a unit   0.57 to 1.56
+Pseudo-resistance a side                20 to 200 GOhm  38.5 to 67.7 GOhm
+Tail source-drain voltage               0.1 V           0.41 to 0.89 V
+======================================  ==============  =======================
 
 CMRR is the ratio of the output at 1 kHz under a 1 V differential drive to
 the output under a 1 V common-mode drive, both through the electrode models.
@@ -208,24 +208,24 @@ stage and 30 mismatch samples where a row has them.  Every one of the 124 row
 results was met.  The worst value of the main rows at each crossing is listed
 below.
 
-==============================  ==========  ===========  ===========  ==========  ==========
-Row                             ss_hot_low  ff_cold_low  ss_rc_low    ff_rc_high  Limit
-==============================  ==========  ===========  ===========  ==========  ==========
-Gain, high range (dB)           39.58       39.62        39.65        39.62       39 to 41
-Gain, low range (dB)            39.65       39.74        39.70        39.73       39 to 41
-Upper corner, high (kHz)        7.19        7.40         8.33         6.62        5 to 12
-Upper corner, low (kHz)         7.11        7.50         8.31         6.70        5 to 12
-Spread with mismatch (%)        1.92        2.50         1.16         2.17        15
-Phase margin, settle high (deg) 73.1        75.9         70.6         78.2        60
-Phase margin, settle low (deg)  80.7        78.8         77.2         81.0        60
-Saturation margin (V)           0.059       0.083        0.061        0.079       0
-Least folded branch, low        0.65        0.50         0.61         0.63        0.5
-Pseudo-resistance (GOhm)        73.7        31.9         67.5         33.6        20 to 200
-Settle pulse after enable (ms)  0.50        0.50         0.48         0.58        0.4 to 0.65
-Antialias corner (kHz)          38.0        41.7         45.6         36.5        25 to 70
-Spike gain, high range (dB)     39.60       39.61        39.61        39.59       38 to 41
-Lower corner, high (Hz)         18.8        43.9         23.6         36.4        100
-==============================  ==========  ===========  ===========  ==========  ==========
+===============================  ==========  ===========  ===========  ==========  ===========
+Row                              ss_hot_low  ff_cold_low  ss_rc_low    ff_rc_high  Limit
+===============================  ==========  ===========  ===========  ==========  ===========
+Gain, high range (dB)            39.58       39.62        39.65        39.62       39 to 41
+Gain, low range (dB)             39.65       39.74        39.70        39.73       39 to 41
+Upper corner, high (kHz)         7.19        7.40         8.33         6.62        5 to 12
+Upper corner, low (kHz)          7.11        7.50         8.31         6.70        5 to 12
+Spread with mismatch (%)         1.92        2.50         1.16         2.17        15
+Phase margin, settle high (deg)  73.1        75.9         70.6         78.2        60
+Phase margin, settle low (deg)   80.7        78.8         77.2         81.0        60
+Saturation margin (V)            0.059       0.083        0.061        0.079       0
+Least folded branch, low         0.65        0.50         0.61         0.63        0.5
+Pseudo-resistance (GOhm)         73.7        31.9         67.5         33.6        20 to 200
+Settle pulse after enable (ms)   0.50        0.50         0.48         0.58        0.4 to 0.65
+Antialias corner (kHz)           38.0        41.7         45.6         36.5        25 to 70
+Spike gain, high range (dB)      39.60       39.61        39.61        39.59       38 to 41
+Lower corner, high (Hz)          18.8        43.9         23.6         36.4        100
+===============================  ==========  ===========  ===========  ==========  ===========
 
 The least folded branch in the low range reads 0.502 at ff_cold_low, just
 over its bar of 0.5.  The first run of this target found a starved folded
