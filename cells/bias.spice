@@ -72,7 +72,7 @@ XProff vgr   en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XPro   vnr   vgr   vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 1 nA
 XNrn   vnr   vnr   vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=10 ad=0.73 as=0.87 pd=6 ps=7        $ 10 fingers of 0.5/4
 XNno   rep_e vnr   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 100 pA
-XPrep  rep_e rep_g vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=50 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ 50 single element devices
+XPrep  rep_e rep_g vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=50 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ 50 element devices, one mismatch draw
 XNfr   vdd   vref  rep_g rep_g sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6        $ matches the element followers
 XNsr   rep_g pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ matches the element sinks
 XPc    pr_bias vgr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=8 ad=0.58 as=0.73 pd=5 ps=6.1      $ 8 fingers, 8 nA

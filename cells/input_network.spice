@@ -21,13 +21,13 @@ XCfn   in_n out1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * below its midpoint, so the element conducts alike for either sign and
 * draws no current from the midpoint.  pr_bias sets that Vgs from a
 * replica in bias, about 13 GOhm a device at rest.
-XRp1   vref   gp1    mp1    mp1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4   $ replica unit, small gate load
+XRp1   vref   gp1    mp1    mp1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4   $ same device as the replica in bias
 XRp2   jp     gp1    mp1    mp1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRp3   jp     gp2    mp2    mp2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRp4   in_p   gp2    mp2    mp2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XFp1   vdd    mp1    gp1    gp1 sky130_fd_pr__nfet_01v8 w=0.5  l=2 ad=0.15 as=0.15 pd=1.6  ps=1.6   $ follower in deep n-well, body on source
 XFp2   vdd    mp2    gp2    gp2 sky130_fd_pr__nfet_01v8 w=0.5  l=2 ad=0.15 as=0.15 pd=1.6  ps=1.6 
-XBp1   gp1    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower sink, about 0.5 nA
+XBp1   gp1    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower sink, trimmed by the replica loop
 XBp2   gp2    pr_bias vss   vss sky130_fd_pr__nfet_01v8 w=1    l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRn1   out1   gn1    mn1    mn1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRn2   jn     gn1    mn1    mn1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4  ps=1.4
