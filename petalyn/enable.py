@@ -24,6 +24,11 @@ def window_mean(t, v, window):
     return float(np.trapezoid(values, times) / window)
 
 
+def _crossing(t, v, last, level):
+    fraction = (v[last] - level) / (v[last] - v[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
 def falling_edge(t, v, threshold):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -32,9 +37,7 @@ def falling_edge(t, v, threshold):
     high = np.nonzero(v > threshold)[0]
     if len(high) == 0:
         return None
-    last = int(high[-1])
-    fraction = (v[last] - threshold) / (v[last] - v[last + 1])
-    return float(t[last] + fraction * (t[last + 1] - t[last]))
+    return _crossing(t, v, int(high[-1]), threshold)
 
 
 def band_entry(t, out, final, band):
@@ -47,8 +50,7 @@ def band_entry(t, out, final, band):
         return None
 
     edge = band if deviation[last] > 0 else -band
-    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
-    return float(t[last] + fraction * (t[last + 1] - t[last]))
+    return _crossing(t, deviation, last, edge)
 
 
 def settle_time(t, out, out1, vref, shift, settle=None, vdd=None,

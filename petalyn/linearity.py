@@ -8,6 +8,7 @@ import os
 import numpy as np
 
 from petalyn.data import DataError, print_figures, read_columns, run_main, signoff_dir
+from petalyn.enable import OUT1
 
 TONES      = {"200hz": 200.0, "1khz": 1e3}
 RANGES     = ("high", "low")
@@ -18,7 +19,6 @@ WINDOW     = 50e-3
 HARMONICS  = 5
 POINTS     = 20            # a period of the highest harmonic
 FLOOR      = 1e-3          # least fundamental at out, V
-OUT1       = "v(xdut.out1)"
 
 
 # ------------------------------------------------------------------ windows

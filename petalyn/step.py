@@ -7,8 +7,8 @@ import os
 import numpy as np
 
 from petalyn.data import DataError, print_figures, read_columns, run_main, signoff_dir
-from petalyn.enable import band_entry
-from petalyn.linearity import OUT1, interval_mean
+from petalyn.enable import OUT1, band_entry
+from petalyn.linearity import interval_mean
 
 STEP_AT = 2e-3
 REST    = (1.5e-3, 2e-3)
