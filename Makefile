@@ -17,7 +17,10 @@ LAYOUT      := build/layout/first_stage.gds
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all spike test check signoff stimulus venv crossings layout layout-png clean
+# the Verilog-A model, compiled for ngspice
+OSDI := build/model/channel.osdi
+
+.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots clean
 
 # main job: the whole channel on spikes at tt
 all: spike
@@ -29,7 +32,7 @@ spike: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP) layout
+signoff: $(STAMP) layout model
 	@mkdir -p build
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -67,6 +70,13 @@ crossings: $(STAMP)
 	   echo "|---|---|---|---|---|---|---|---|"; \
 	   cat build/crossings/*.md; } > build/crossings.md
 	@cat build/crossings.md
+
+# ---------------------------------------------------------------- model
+model: $(OSDI)
+
+$(OSDI): model/channel.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------- layout
 # Magic writes the GDS from the script every time; it takes seconds.

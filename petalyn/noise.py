@@ -165,7 +165,7 @@ def read_noise_summary(path):
 
 # ------------------------------------------------------------------ main
 
-def _range_noise(noise_path, gain_path):
+def range_noise(noise_path, gain_path):
     noise = read_columns(noise_path, ["frequency", "onoise_spectrum"])
     gain = read_columns(gain_path, ["frequency", "v(out)"], ["v(out)"])
     # ngspice steps .noise and .ac on slightly different grids
@@ -184,9 +184,9 @@ def _range_noise(noise_path, gain_path):
 
 def main():
     folder = signoff_dir()
-    noise_high = _range_noise(os.path.join(folder, "noise_high.txt"),
+    noise_high = range_noise(os.path.join(folder, "noise_high.txt"),
                               os.path.join(folder, "gain_high.txt"))
-    noise_low = _range_noise(os.path.join(folder, "noise_low.txt"),
+    noise_low = range_noise(os.path.join(folder, "noise_low.txt"),
                              os.path.join(folder, "gain_low.txt"))
     stage = read_values(os.path.join(folder, "first_stage_current.txt"),
                         ["i_first_stage_ua", "temp_c"])

@@ -1,0 +1,77 @@
+* ------------------------------------------------------------------
+* transistor.sp   channel response and noise that the model is fitted to
+* ------------------------------------------------------------------
+
+.include cells/channel.spice
+
+xdut      inp inn range en iref vref out vdd 0
++ vdd out1 out1 aa_out aa_out settle settle_b settle settle_b channel_open
+
+* supplies and references
+vsupply   vdd        0    {vdd}
+vref_src  vref_drive 0    {vdd/2}
+rvref     vref_drive vref 10k
+viref_sup iref_sup   0    {vdd}
+iref      iref_sup   iref 1u
+
+* ADC load in track
+xadc_n    out clk   adc 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadc_p    out clk_b adc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadc_c    adc 0     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+vclk      clk   0 {vdd}
+vclk_b    clk_b 0 0
+
+* noiseless electrodes, one differential source
+vcm       cm   0  {vdd/2}
+vd        ep   em dc 0 ac 1
+vem       em   cm 0
+relec_p   ep   inp 800k noisy=0
+relec_n   em   inn 800k noisy=0
+
+ven       en_drive    0 {vdd}
+ren       en_drive    en 1k
+vrange    range_drive 0 {vdd}
+rrange    range_drive range 1k
+
+* Each range gives the band and rest level of out, the first stage's
+* spot noise at out1, and the whole channel's noise in the band.
+.control
+set wr_singlescale
+set wr_vecnames
+
+* high range
+op
+let offset_high = v(out) - v(vref)
+echo "offset = $&offset_high" > rest_high.txt
+ac dec 20 0.1 1meg
+wrdata band_high.txt v(out)
+ac dec 2 100 10k
+wrdata spot_gain_high.txt v(out1)
+noise v(out1) vd dec 2 100 10k 1
+setplot previous
+wrdata spot_noise_high.txt onoise_spectrum
+ac lin 95 300 5k
+wrdata gain_high.txt v(out)
+noise v(out) vd lin 95 300 5k 1
+setplot previous
+wrdata noise_high.txt onoise_spectrum
+
+* low range
+alter vrange dc=0
+op
+let offset_low = v(out) - v(vref)
+echo "offset = $&offset_low" > rest_low.txt
+ac dec 20 0.1 1meg
+wrdata band_low.txt v(out)
+ac dec 2 100 10k
+wrdata spot_gain_low.txt v(out1)
+noise v(out1) vd dec 2 100 10k 1
+setplot previous
+wrdata spot_noise_low.txt onoise_spectrum
+ac lin 95 300 5k
+wrdata gain_low.txt v(out)
+noise v(out) vd lin 95 300 5k 1
+setplot previous
+wrdata noise_low.txt onoise_spectrum
+.endc
+.end

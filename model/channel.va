@@ -1,0 +1,107 @@
+// ------------------------------------------------------------------
+// channel.va   behavioural model of the two-range recording channel
+// ------------------------------------------------------------------
+//
+// The channel is a band-pass amplifier with its input-referred noise in
+// front.  Each range has its own gain, lower corner, two upper poles,
+// white and 1/f noise, output swing and rest level.  Every parameter is
+// fitted from block simulations by petalyn.model at one corner.
+//
+//   e_n(f)^2 = white + flicker / f
+//   H(s)     = gain * (s / w_lower) / (1 + s / w_lower)
+//                   / (1 + s / w_upper) / (1 + s / w_second)
+//   out      = vref + offset + limit(x)
+//   limit(x) = x / (1 + |x / swing|^knee)^(1 / knee)
+//
+// swing is swing_top for x above zero and swing_bottom below.  OpenVAF
+// compiles continuous-time models only, so each pole is an internal node
+// with ddt and the range pin is read as a level, never as an event.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module petalyn_channel(inp, inn, range, vref, out);
+    inout inp, inn, range, vref, out;
+    electrical inp, inn, range, vref, out;
+
+    // Internal nodes carry voltages through unit conductances
+    electrical noisy, baseline, stage, filtered;
+
+    // ---------------------------------------------------------- high range
+    parameter real gain_high         = 100     from (0:inf);
+    parameter real lower_high        = 30      from (0:inf);    // Hz
+    parameter real upper_high        = 8e3     from (0:inf);    // Hz
+    parameter real second_high       = 50e3    from (0:inf);    // Hz
+    parameter real white_high        = 1.2e-15 from [0:inf);    // V^2/Hz
+    parameter real flicker_high      = 1e-13   from [0:inf);    // V^2
+    parameter real offset_high       = 0;                       // V
+    parameter real swing_top_high    = 0.6     from (0:inf);    // V
+    parameter real swing_bottom_high = 0.6     from (0:inf);    // V
+    parameter real knee_high         = 4       from (1:inf);
+
+    // ---------------------------------------------------------- low range
+    parameter real gain_low          = 100     from (0:inf);
+    parameter real lower_low         = 30      from (0:inf);
+    parameter real upper_low         = 8e3     from (0:inf);
+    parameter real second_low        = 50e3    from (0:inf);
+    parameter real white_low         = 4.8e-15 from [0:inf);
+    parameter real flicker_low       = 1e-13   from [0:inf);
+    parameter real offset_low        = 0;
+    parameter real swing_top_low     = 0.6     from (0:inf);
+    parameter real swing_bottom_low  = 0.6     from (0:inf);
+    parameter real knee_low          = 4       from (1:inf);
+
+    // ---------------------------------------------------------- shared
+    parameter real range_threshold   = 0.9;                     // V
+
+    real high, gain, f_lower, f_upper, f_second, white, flicker;
+    real offset, swing, knee, x;
+
+    analog begin
+
+        // range select
+        high = V(range) > range_threshold;
+        if (high > 0.5) begin
+            gain     = gain_high;
+            f_lower  = lower_high;
+            f_upper  = upper_high;
+            f_second = second_high;
+            white    = white_high;
+            flicker  = flicker_high;
+            offset   = offset_high;
+            knee     = knee_high;
+        end else begin
+            gain     = gain_low;
+            f_lower  = lower_low;
+            f_upper  = upper_low;
+            f_second = second_low;
+            white    = white_low;
+            flicker  = flicker_low;
+            offset   = offset_low;
+            knee     = knee_low;
+        end
+
+        // input-referred noise, one ohm to a voltage
+        I(noisy) <+ V(noisy) - V(inp, inn);
+        I(noisy) <+ white_noise(white, "white");
+        I(noisy) <+ flicker_noise(flicker, 1.0, "flicker");
+
+        // lower corner, as the input less its low-pass
+        I(baseline) <+ V(baseline) - V(noisy);
+        I(baseline) <+ ddt(V(baseline)) / (2 * `M_PI * f_lower);
+
+        // gain and the two upper poles
+        I(stage) <+ V(stage) - gain * (V(noisy) - V(baseline));
+        I(stage) <+ ddt(V(stage)) / (2 * `M_PI * f_upper);
+        I(filtered) <+ V(filtered) - V(stage);
+        I(filtered) <+ ddt(V(filtered)) / (2 * `M_PI * f_second);
+
+        // output swing
+        x = V(filtered);
+        if (high > 0.5)
+            swing = x > 0 ? swing_top_high : swing_bottom_high;
+        else
+            swing = x > 0 ? swing_top_low : swing_bottom_low;
+        V(out) <+ V(vref) + offset + x / pow(1 + pow(abs(x) / swing, knee), 1 / knee);
+    end
+endmodule
