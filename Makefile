@@ -20,14 +20,14 @@ PLOT_PYTHON ?= $(PYTHON_EXE)
 # the Verilog-A model, compiled for ngspice
 OSDI := build/model/channel.osdi
 
-.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots clean
+.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots characteristics clean
 
 # main job: the whole channel on spikes at tt
 all: spike
 
 spike: $(STAMP)
 	signoff sim $(CONFIG) spike --corner tt
-	$(PYTHON) -m petalyn.plots $(SPIKE) doc/spike_tt.png
+	$(PYTHON) -m petalyn.plots spike $(SPIKE) doc/spike_tt.png
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -77,6 +77,38 @@ model: $(OSDI)
 $(OSDI): model/channel.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# datasheet curves from tt runs
+PLOT_RUNS := build/plots
+
+plots: $(STAMP) layout model
+	signoff sim $(CONFIG) ac --corner tt --samples 0 --out $(PLOT_RUNS)/ac
+	signoff sim $(CONFIG) model --corner tt --out $(PLOT_RUNS)/model
+	signoff sim $(CONFIG) range_change --corner tt --samples 0 --out $(PLOT_RUNS)/range
+	$(PYTHON) -m petalyn.plots gain $(PLOT_RUNS)/ac/spec/ac/tt doc/gain_tt.png
+	$(PYTHON) -m petalyn.plots noise $(PLOT_RUNS)/model/spec/model/tt doc/noise_tt.png
+	$(PYTHON) -m petalyn.plots range $(PLOT_RUNS)/range/spec/range_change/tt doc/range_tt.png
+
+# the datasheet's table of characteristics, from the last channel sign-off;
+# it rewrites the table's generated block in doc/datasheet.rst
+characteristics: $(STAMP)
+	$(PYTHON) -m petalyn.characteristics build/signoff/channel/spec/values.csv \
+	    doc/datasheet.rst signoff/channel.toml signoff/channel.limits.toml
+
+# THD against amplitude on the model fitted at each corner, beside the
+# transistor THD rows at the same corners; outside CI.  It rewrites the
+# model's generated block in doc/datasheet.rst.
+THD_CORNERS := tt ss_cold ff_hot
+
+thd: $(STAMP) layout model
+	@mkdir -p build/thd
+	@for corner in $(THD_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/thd/model_$$corner \
+	        > build/thd/model_$$corner.log 2>&1 & \
+	    signoff sim $(CONFIG) linearity --corner $$corner --out build/thd/linearity_$$corner \
+	        > build/thd/linearity_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m petalyn.thd build/thd doc/datasheet.rst doc/thd.png
 
 # ---------------------------------------------------------------- layout
 # Magic writes the GDS from the script every time; it takes seconds.

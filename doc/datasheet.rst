@@ -12,11 +12,16 @@ trim.
 The first stage couples each electrode through 10.6 pF of MIM capacitance
 into a folded-cascode OTA with 100 fF of feedback capacitance, so the gain is
 set by a capacitor ratio.  Symmetric pMOS pseudo-resistors across the
-feedback capacitors set the lower corner near 20 to 40 Hz.  The range pin scales every first-stage
-current and the OTA's load capacitance by 4 together, which keeps gm/C_L and
-the upper corner fixed while the high range halves the input noise.  A settle
+feedback capacitors set the lower corner near 20 to 40 Hz.  The range pin
+scales every first-stage current and the OTA's load capacitance by 4
+together, which keeps gm/C_L and the upper corner fixed while the high range
+halves the input noise.  A settle
 timer shorts the feedback for about 0.5 ms after enable and after each range
 change, so the OTA's offset is stored at unity gain.
+
+A continuous-time Verilog-A model of the channel (section 10) carries the
+gain, both corners, the output swing and the input-referred noise of each
+range, fitted at each corner from block simulations of the extracted channel.
 
 2. Ports
 --------
@@ -47,7 +52,7 @@ settle in either state.
 ---------
 
 Each block is one subcircuit in cells/, described below.  The first stage is
-drawn (section 8), and the other blocks are simulated from their schematics
+drawn (section 9), and the other blocks are simulated from their schematics
 with estimated wire loads.
 
 =============  ==============================================================
@@ -89,51 +94,84 @@ short in_n to out1 and in_p to vref.
 4. Electrical characteristics
 -----------------------------
 
-The figures below are from one run of .ci/run in a clean clone with an empty
-HOME (``signoff run signoff/channel.toml``), over tt (1.8 V, 27 C), ss_cold
-(ss, 1.7 V, 0 C, res and cap high) and ff_hot (ff, 1.9 V, 70 C, res and cap
-low).  Rows with mismatch include 30 fixed-seed samples at each corner.  In
-every row the first stage is its extracted layout (capacitance only) and the
-other blocks are schematics, except the headroom rows, which read device
-operating points on the schematic first stage (the capacitance-only
-extraction leaves the operating point unchanged) and the pseudo-resistance
-rows, which hold a schematic input network at DC.  Supply current is judged
-at tt only, as the specification states it.
+The table below gives each row of the channel's sign-off over tt (1.8 V,
+27 C), ss_cold (ss, 1.7 V, 0 C, res and cap high) and ff_hot (ff, 1.9 V,
+70 C, res and cap low).  Min and max are taken over the three corners and,
+where the row has them, over 30 fixed-seed mismatch samples at each corner.
+Typ is the value at tt, or the median of the tt samples for a mismatch row.
+Supply current is judged at tt only, as the specification states it.
 
-======================================  ==============  =======================
-Parameter                               Limit           Min to max
-======================================  ==============  =======================
-Gain at 1 kHz, high range               39 to 41 dB     39.63 to 39.80 dB
-Gain at 1 kHz, low range                39 to 41 dB     39.59 to 39.90 dB
-Input noise, 300 Hz to 5 kHz, high      5 uV rms        2.41 to 2.91 uV rms
-Input noise, 300 Hz to 5 kHz, low       10 uV rms       4.58 to 6.08 uV rms
-NEF, high range (stretch)               3.5             3.45 to 3.50
-Upper corner, high range                5 to 12 kHz     6.77 to 8.00 kHz
-Upper corner, low range                 5 to 12 kHz     6.86 to 8.19 kHz
-Upper corner spread                     15%             0.43 to 2.35%
-Upper corner spread, mismatch           15%             0.04 to 3.50%
-Lower corner, both ranges (stretch)     100 Hz          18.0 to 41.7 Hz
-CMRR at 1 kHz, high range               50 dB           70.5 to 100.2 dB
-CMRR at 1 kHz, low range                50 dB           70.3 to 92.6 dB
-Supply current at tt, high range        15 uA           7.34 uA
-Supply current at tt, low range         6 uA            2.72 uA
-Phase margin, first stage, high         60 deg          121.7 to 129.7 deg
-Phase margin, first stage, low          60 deg          111.4 to 117.9 deg
-Phase margin, settle high, high range   60 deg          65.8 to 75.8 deg
-Phase margin, settle high, low range    60 deg          79.0 to 83.1 deg
-Phase margin, antialias follower        60 deg          86.1 to 86.6 deg
-Settling after enable                   5 ms            0.39 to 0.59 ms
-Settling after a range edge (tt)        5 ms            0.38 to 0.53 ms
-Spike gain through the channel          38 to 41 dB     39.67 to 39.85 dB
-THD, 1 mV peak at 200 Hz                1%              0.19 to 0.29%
-THD, 1 mV peak at 1 kHz                 1%              0.09 to 0.13%
-Shift of out1, 1 mV peak at 200 Hz      10 mV           0.49 to 3.36 mV
-vref current while settle is high       100 nA          0.16 to 0.29 nA
-Least folded branch, high range         0.5 of a unit   0.69 to 1.09
-Least folded branch, low range          0.5 of a unit   0.57 to 1.56
-Pseudo-resistance a side                20 to 200 GOhm  38.5 to 67.7 GOhm
-Tail source-drain voltage               0.1 V           0.41 to 0.89 V
-======================================  ==============  =======================
+Every figure was made by ``signoff run signoff/channel.toml`` (the run that
+``make check`` and .ci/run make), and the table is written from that run's
+values by ``make characteristics``.  The source column says what was
+simulated.  In an "extracted" row the first stage is its extracted layout
+(capacitance only) and the other blocks are schematics with estimated wire
+loads.  A "schematic" row comes from a testbench that holds no extracted
+first stage: the headroom rows read device operating points on the schematic
+first stage (the capacitance-only extraction leaves the operating point
+unchanged), the pseudo-resistance rows hold a schematic input network at DC,
+and the settle, antialias and buffer rows test those blocks alone.  A "model"
+row sets the Verilog-A model against the extracted channel (section 10).
+
+.. generated characteristics: begin
+
+=======================================  ============  =======  =======  =======  ======  =========
+Parameter                                Limit         Min      Typ      Max      Unit    Source
+=======================================  ============  =======  =======  =======  ======  =========
+Gain at 1 kHz, high range                39 to 41      39.63    39.73    39.8     dB      extracted
+Gain at 1 kHz, low range                 39 to 41      39.59    39.82    39.9     dB      extracted
+Input noise 300 Hz to 5 kHz, high range  at most 5     2.413    2.594    2.908    uV rms  extracted
+Input noise 300 Hz to 5 kHz, low range   at most 10    4.576    5.057    6.078    uV rms  extracted
+NEF, high range (stretch)                at most 3.5   3.449    3.474    3.5              extracted
+Upper corner, high range                 5 to 12       6.768    7.397    7.999    kHz     extracted
+Upper corner, low range                  5 to 12       6.858    7.429    8.187    kHz     extracted
+Upper corner spread                      at most 15    0.4348   0.4348   2.345    %       extracted
+Upper corner spread, mismatch            at most 15    0.03989  0.6505   3.503    %       extracted
+Lower corner, high range (stretch)       at most 100   17.98    29.36    41.72    Hz      extracted
+Lower corner, low range (stretch)        at most 100   18.19    29.66    41.61    Hz      extracted
+CMRR at 1 kHz, high range                at least 50   70.54    77.09    100.2    dB      extracted
+CMRR at 1 kHz, low range                 at least 50   70.29    76.14    92.65    dB      extracted
+Supply current, high range               at most 15    7.339    7.339    7.339    uA      extracted
+Supply current, low range                at most 6     2.719    2.719    2.719    uA      extracted
+Phase margin, first stage, high range    at least 60   121.7    126.1    129.7    deg     extracted
+Phase margin, first stage, low range     at least 60   111.4    114.2    117.9    deg     extracted
+Phase margin, settle high, high range    at least 60   65.78    75.81    75.81    deg     extracted
+Phase margin, settle high, low range     at least 60   79.05    79.05    83.13    deg     extracted
+Phase margin, antialias follower         at least 60   86.06    86.14    86.62    deg     schematic
+Settling after enable, high range        at most 5     0.3946   0.4791   0.5921   ms      extracted
+Settling after enable, low range         at most 5     0.3852   0.4779   0.5901   ms      extracted
+Level error of out after enable, high    at most 50    0.5931   0.9051   1.788    mV      extracted
+Level error of out1 after enable, low    at most 50    0.02973  0.07923  0.1401   mV      extracted
+Settling after range falls               at most 5     0.3827   0.4577   0.5262   ms      extracted
+Settling after range rises               at most 5     0.3861   0.458    0.5151   ms      extracted
+Spike gain, high range                   38 to 41      39.69    39.76    39.76    dB      extracted
+Spike gain, low range                    38 to 41      39.67    39.85    39.85    dB      extracted
+Spike gain at tt, high range             38 to 41      39.76    39.76    39.76    dB      extracted
+Spike gain at tt, low range              38 to 41      39.85    39.85    39.85    dB      extracted
+THD, 1 mV peak at 200 Hz, high range     at most 1     0.1942   0.265    0.2883   %       extracted
+THD, 1 mV peak at 200 Hz, low range      at most 1     0.1992   0.2729   0.2883   %       extracted
+THD, 1 mV peak at 1 kHz, high range      at most 1     0.1145   0.1208   0.1262   %       extracted
+THD, 1 mV peak at 1 kHz, low range       at most 1     0.09458  0.1163   0.1288   %       extracted
+Shift of out1 at 200 Hz, high range      at most 10    1.351    2.094    3.266    mV      extracted
+Shift of out1 at 200 Hz, low range       at most 10    0.4875   2.184    3.361    mV      extracted
+vref current while settle is high        at most 100   0.1561   0.2175   0.2941   nA      extracted
+Model noise against transistors, high    at most 15    1.163    1.793    2.343    %       model
+Model noise against transistors, low     at most 15    1.087    1.107    1.191    %       model
+Pseudo-resistance, feedback side         20 to 200     38.53    47.54    67.72    GOhm    schematic
+Pseudo-resistance, reference side        20 to 200     38.52    47.53    67.71    GOhm    schematic
+Tail source-drain voltage, high range    at least 0.1  0.4107   0.6016   0.8237   V       schematic
+Tail source-drain voltage, low range     at least 0.1  0.4735   0.6673   0.8945   V       schematic
+Least saturation margin, high range      at least 0    0.06682  0.07309  0.07309  V       schematic
+Least saturation margin, low range       at least 0    0.06326  0.07577  0.07577  V       schematic
+Least folded branch, high range          at least 0.5  0.69     0.8907   1.087            schematic
+Least folded branch, low range           at least 0.5  0.573    0.7455   1.565            schematic
+Settle pulse after enable                0.4 to 0.65   0.4891   0.5306   0.5715   ms      schematic
+Settle discharge pulse                   at least 1    3.278    3.278    3.923    us      schematic
+Settle timer current after its pulse     at most 30    10.04    10.08    10.15    nA      schematic
+Antialias corner                         25 to 70      37.98    40.66    42.68    kHz     schematic
+=======================================  ============  =======  =======  =======  ======  =========
+
+.. generated characteristics: end
 
 CMRR is the ratio of the output at 1 kHz under a 1 V differential drive to
 the output under a 1 V common-mode drive, both through the electrode models.
@@ -157,7 +195,31 @@ in both directions: at tt and ss_cold out1 is not back within the 48 ms left
 in the run after either step, and at ff_hot it takes 31 ms (+10 mV) and
 37 ms (-10 mV).
 
-5. Noise contributions
+5. Typical curves
+-----------------
+
+The curves below are from tt runs with the extracted first stage.  The gain
+and noise plots are made by ``make plots`` from ``signoff sim
+signoff/channel.toml ac`` and ``model``, and the noise plot sets the
+transistors' input-referred density of the whole channel against the
+model's and the first stage's spot points that the model is fitted to.
+
+.. image:: gain_tt.png
+
+.. image:: noise_tt.png
+
+The spike plot is from ``make`` (the spike testbench).  It shows one spike of
+each range against the input scaled by 100, as sampled by the ADC at
+20 kS/s, and the settle pulse across the range edge at 24 ms.
+
+.. image:: spike_tt.png
+
+The range-change plot is from ``make plots`` (the range_change testbench).
+Range falls at 2 ms and rises at 8 ms, and each edge fires the settle pulse.
+
+.. image:: range_tt.png
+
+6. Noise contributions
 ----------------------
 
 The noise testbench splits ngspice's per-device output noise, integrated from
@@ -179,7 +241,7 @@ later stages       1.2%        0.3%
 The NEF counts the first stage's whole supply current, including its local
 bias diodes and the pseudo-resistor followers.
 
-6. NEF attempts
+7. NEF attempts
 ---------------
 
 The stretch bar of 3.5 was missed at first (3.72 to 3.99 on the schematic).
@@ -194,7 +256,7 @@ mismatch.  On the extracted first stage the NEF reads 3.47 (tt), 3.50
 (ss_cold) and 3.45 (ff_hot) in the CI run, met with almost no margin at
 ss_cold.
 
-7. Corners
+8. Corners
 ----------
 
 The block testbenches were run once, outside CI, at four crossings that the
@@ -232,7 +294,7 @@ over its bar of 0.5.  The first run of this target found a starved folded
 branch at ff_cold_low before the tail units were enlarged (doc/failures.rst
 entry 13).
 
-8. Layout
+9. Layout
 ---------
 
 The first stage is drawn in Magic by layout/first_stage.tcl from the kit's
@@ -254,23 +316,201 @@ capacitance.  The picture below is from ``make layout-png``.
 
 .. image:: first_stage_layout.png
 
-9. Typical waveforms
---------------------
+10. Behavioural model
+---------------------
 
-The plot below is from ``make`` (the spike testbench at tt, extracted first
-stage).  It shows one spike of each range against the input scaled by 100,
-as sampled by the ADC at 20 kS/s, and the settle pulse across the range edge
-at 24 ms.
+model/channel.va models the enabled channel after its settle pulse, for
+records too long for transistors, such as THD against amplitude.  It is
+continuous-time Verilog-A, compiled for ngspice by OpenVAF (``make model``
+writes build/model/channel.osdi).  Its pins are inp, inn, range, vref and
+out.  The range pin selects one of two parameter sets at vdd/2, and the inputs
+draw no current.
 
-.. image:: spike_tt.png
+10.1 Equations
+^^^^^^^^^^^^^^
 
-10. Verification summary
+The model is a band-pass amplifier with the input-referred noise in front of
+it and a soft limit at its output::
+
+    e_n(f)^2 = white + flicker / f
+    H(s)     = gain * (s / w_lower) / (1 + s / w_lower)
+                    / (1 + s / w_upper) / (1 + s / w_second)
+    x        = H applied to (v(inp) - v(inn) + e_n)
+    out      = vref + offset + x / (1 + |x / swing|^knee)^(1 / knee)
+
+swing is swing_top where x is positive and swing_bottom where it is
+negative.  Each pole is an internal node with a ddt term, and the noise is a
+current into a one-ohm internal node in series with the input, so the
+filter shapes signal and noise alike.  The model uses no cross, timer,
+transition, idtmod or absdelay, which OpenVAF compiles wrongly.
+
+10.2 Fitting
+^^^^^^^^^^^^
+
+The model testbench (``model``, a command bench over every block that runs
+``python3 -m petalyn.model``) fits the parameters at each corner from its own
+runs of the channel with the extracted first stage, then compares the model
+with the transistors.  It shares no results with the other testbenches.
+
+- The band is an ac run from the inputs to out, 0.1 Hz to 1 MHz through the
+  electrode models.  Gain, the lower pole and the two upper poles are fitted
+  by least squares to the magnitude in dB, from a decade under the lower
+  corner to 20 dB under mid-band.  The worst error of the fit is 0.07 to
+  0.08 dB.
+- offset is out less vref at the operating point.
+- The noise is the first stage's .noise at out1, at five spot frequencies
+  from 100 Hz to 10 kHz, divided by the gain from the inputs to out1.  white
+  and flicker are fitted to it by non-negative least squares in relative
+  power.
+- The swing comes from a 1 kHz sine of 10 mV peak, about twice the swing,
+  run for 14 ms.  Over its last five periods out is set against the
+  small-signal response to the same sine, and the limit is fitted with a
+  shift along x.  The shift (110 to 310 mV) and the residual (16 to 31 mV
+  rms) are printed.  The overdriven channel recentres its output through the
+  AC coupling and shows some hysteresis, and the memoryless limit carries
+  neither.
+- Finally the model's own .noise from 300 Hz to 5 kHz is integrated as the
+  noise testbench does it and compared with the whole channel's integrated
+  noise from the same testbench's run.
+
+The parameters and the noise comparison at each corner are given in
+section 10.3 with the THD tables.  They were written by ``make thd``, which
+runs the same testbench at each corner with ``signoff sim``.
+
+10.3 Noise agreement and THD against amplitude
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The rows model_noise_high and model_noise_low hold the model's integrated
+noise within 15% of the transistors' at every corner, and section 4 gives
+their figures.  The model reads 1 to 2.5% low at every corner.  The spot
+points see only the first stage at out1, while the channel's figure also
+counts the later stages, which the noise testbench gives as 1.2% (high) and
+0.3% (low) of the output noise at tt.
+
+``make thd`` runs the model with a differential sine through the electrode
+models at 200 Hz and 1 kHz, from 10 uV to 10 mV peak, in both ranges and at
+each corner, for 120 ms, and reads THD (harmonics 2 to 5) as the linearity
+testbench does.  It also runs the linearity testbench on the transistors at
+each corner, for the comparison at 1 mV peak.
+
+.. generated model: begin
+
+The parameters fitted by the model testbench at each corner, and its noise from 300 Hz to 5 kHz against the transistors', are listed below.
+
+=============================  ========  =======  =============  ============  ============  ===========
+Parameter                      tt, high  tt, low  ss_cold, high  ss_cold, low  ff_hot, high  ff_hot, low
+=============================  ========  =======  =============  ============  ============  ===========
+Gain (V/V)                     98.13     99.08    98.23          99.27         97.76         97.40
+Lower pole (Hz)                30.0      30.3     18.5           18.7          42.5          42.3
+First upper pole (kHz)         7.59      7.86     6.87           7.14          8.27          8.86
+Second upper pole (kHz)        36.8      28.0     34.2           26.9          38.5          27.7
+White density (nV/rtHz)        28.3      63.2     26.0           57.3          32.2          75.4
+1/f density at 1 Hz (nV/rtHz)  985       1487     920            1334          1096          1833
+Rest level above vref (mV)     308.7     308.7    449.3          449.4         137.8         137.9
+Swing above rest (mV)          611       585      414            398           647           669
+Swing below rest (mV)          506       516      486            569           438           436
+Knee                           5.2       15.0     4.5            15.9          6.0           9.4
+Transistor noise (uV rms)      2.594     5.057    2.413          4.576         2.908         6.078
+Model noise (uV rms)           2.547     5.001    2.356          4.522         2.874         6.012
+=============================  ========  =======  =============  ============  ============  ===========
+
+The model's THD in % at tt, with the parameters fitted at tt, is listed below.
+
+=========  ============  ===========  ===========  ==========
+Peak (mV)  200 Hz, high  200 Hz, low  1 kHz, high  1 kHz, low
+=========  ============  ===========  ===========  ==========
+0.01       < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.02       < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.05       < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.1        < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.2        < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.5        < 0.0001      < 0.0001     < 0.0001     < 0.0001
+1          0.0011        < 0.0001     0.0011       < 0.0001
+2          0.039         < 0.0001     0.039        < 0.0001
+5          3.2           0.7          3.2          0.72
+10         18            20           18           20
+=========  ============  ===========  ===========  ==========
+
+The model's THD in % at ss_cold, with the parameters fitted at ss_cold, is listed below.
+
+=========  ============  ===========  ===========  ==========
+Peak (mV)  200 Hz, high  200 Hz, low  1 kHz, high  1 kHz, low
+=========  ============  ===========  ===========  ==========
+0.01       < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.02       < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.05       < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.1        < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.2        < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.5        0.00041       < 0.0001     0.00039      < 0.0001
+1          0.0091        < 0.0001     0.0089       < 0.0001
+2          0.2           < 0.0001     0.2          < 0.0001
+5          6.9           6.7          6.8          6.5
+10         22            24           22           24
+=========  ============  ===========  ===========  ==========
+
+The model's THD in % at ff_hot, with the parameters fitted at ff_hot, is listed below.
+
+=========  ============  ===========  ===========  ==========
+Peak (mV)  200 Hz, high  200 Hz, low  1 kHz, high  1 kHz, low
+=========  ============  ===========  ===========  ==========
+0.01       < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.02       < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.05       < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.1        < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.2        < 0.0001      < 0.0001     < 0.0001     < 0.0001
+0.5        < 0.0001      < 0.0001     < 0.0001     < 0.0001
+1          0.0005        < 0.0001     0.00053      < 0.0001
+2          0.033         0.0013       0.035        0.0015
+5          4.7           3.8          5            4.1
+10         20            20           20           20
+=========  ============  ===========  ===========  ==========
+
+The model is set against the transistor rows at 1 mV peak below, in %, with the ratio of the two THD figures.
+
+=======  ======  =====  =========  ==============  ==============  ==============  ======
+Corner   Tone    Range  Model THD  Transistor THD  Transistor HD2  Transistor HD3  Ratio
+=======  ======  =====  =========  ==============  ==============  ==============  ======
+tt       200 Hz  high   0.0011     0.265           0.107           0.242           245
+tt       200 Hz  low    < 0.0001   0.273           0.113           0.248           689100
+tt       1 kHz   high   0.0011     0.121           0.113           0.0414          111
+tt       1 kHz   low    < 0.0001   0.116           0.111           0.0355          23021
+ss_cold  200 Hz  high   0.0091     0.194           0.0858          0.174           21
+ss_cold  200 Hz  low    < 0.0001   0.199           0.0921          0.176           9035
+ss_cold  1 kHz   high   0.0089     0.115           0.11            0.0314          13
+ss_cold  1 kHz   low    < 0.0001   0.0946          0.0928          0.018           15522
+ff_hot   200 Hz  high   0.0005     0.288           0.11            0.266           582
+ff_hot   200 Hz  low    < 0.0001   0.288           0.117           0.263           154093
+ff_hot   1 kHz   high   0.00053    0.126           0.114           0.0538          239
+ff_hot   1 kHz   low    < 0.0001   0.129           0.118           0.0506          7028
+=======  ======  =====  =========  ==============  ==============  ==============  ======
+
+.. generated model: end
+
+.. image:: thd.png
+
+The model departs from the transistors below its swing.  At 1 mV peak it
+reads 13 to 580 times lower than the transistor rows in the high range, and
+more than 900 times lower in the low range, whose fitted knee is sharper.
+Both are far outside a factor of two.  The model's only nonlinearity is the output limit,
+which is fitted to an overdriven run, so its THD describes the compression
+as out nears its swing (a few millivolts of input and above) and nothing
+below that.  The transistors' THD at 1 mV peak has a second harmonic near
+0.11% at both tones, already present at out1 and so made in the first stage,
+and a third harmonic that falls from about 0.24% at 200 Hz to 0.04% at
+1 kHz.  A third harmonic that grows toward the lower corner points at the
+pseudo-resistors, whose conduction under signal matters only there.  The
+model carries neither mechanism, so its THD must not be used under a few
+millivolts of input.  The harmonics are printed by the linearity testbench
+(hd2 and hd3 figures) in the same runs.
+
+11. Verification summary
 ------------------------
 
-Every locked row of the channel except the two model rows is met in the CI
-run, and so is every project row.  The planted faults are listed below.  A
-fault is a patch applied to a copy by the signoff run, and each was caught in
-the CI run.
+Both configurations end SIGNOFF PASS in the CI run.  Every locked row and
+every project row of the channel is met, including the two stretch rows,
+and signoff/first_stage.toml passes DRC in both decks, LVS, extraction and
+its core row.  The planted faults are listed below.  A fault is a patch that
+the signoff run applies to a copy, and each was caught.
 
 =================  ========================================  ===================================
 Fault              Patch                                     Caught by
@@ -278,16 +518,22 @@ Fault              Patch                                     Caught by
 segment_gates      tests/faults/segment_gates.patch          upper_corner_spread, 243 to 273%
 replica_current    tests/faults/replica_current.patch        pseudo_resistance_n, 1.7 to 13 GOhm
 cin_unit_swap      tests/faults/cin_unit_swap.patch          LVS of first_stage
+model_noise        tests/faults/model_noise.patch            model_noise_high, 87 to 107%
 =================  ========================================  ===================================
 
 The replica fault runs the replica at 100 times its current.  The replica
 loop then saturates at the 8 nA that its sink diode receives, so the elements
 become only 5 to 22 times more conductive, and gain_high is missed at ff_hot
 only (37.2 dB on the schematic).  The fault is therefore aimed at the
-pseudo-resistance row, which it misses at every corner.
+pseudo-resistance row, which it misses at every corner.  The model fault
+gives the high range the low range's noise density, about twice the
+transistors' figure, and was expected near 100%.
 
-11. Work not yet done
----------------------
+signoff/pending is empty.  The items below are known and carry no row.
 
-The Verilog-A model, its noise agreement rows, its THD run and its planted
-fault are not built.  Each stands in signoff/pending.
+- The model's THD under a few millivolts of input is far below the
+  transistors' (section 10.3).
+- Step recovery is slow (section 4) and has no row, so the step testbench is
+  not run in CI.
+- The replica loop was checked by transients only, with no ac loop-gain run.
+- The NEF stretch row is met with almost no margin at ss_cold.

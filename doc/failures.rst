@@ -172,3 +172,15 @@ wrdata printed time with the ten digits that the run's start-up file sets.
 Every deck that writes transient data now sets numdgt to 15 before wrdata,
 and ``signoff sim signoff/channel.toml spike --corner ff_hot`` reads
 39.74 and 39.67 dB.
+
+16. Swing fit of the model
+--------------------------
+
+The first model testbench fitted the output limit to out against the
+small-signal response of the overdriven sine, with the curve held through
+the origin.  ``signoff sim signoff/channel.toml model --corner tt`` left an
+rms residual of 105 mV (high) and 121 mV (low).  The overdriven channel
+recentres out through its AC coupling, so its transfer curve sits about
+200 mV off the origin along x.  The fit now takes that shift as a free
+parameter and reports it, and the limit's knee is fitted for each range
+(5.2 high, 15.0 low at tt).  The same run leaves 19 and 25 mV.

@@ -84,7 +84,7 @@ def read_run(path):
 
 def main():
     folder = signoff_dir()
-    thd, shift = {}, {}
+    thd, shift, harmonics = {}, {}, {}
     for tone, frequency in TONES.items():
         for range_name in RANGES:
             path = os.path.join(folder, f"linearity_{tone}_{range_name}.txt")
@@ -92,6 +92,9 @@ def main():
             try:
                 amplitudes = harmonic_amplitudes(table["time"], table["v(out)"], frequency)
                 thd[f"thd_{tone}_{range_name}_pct"] = thd_pct(amplitudes)
+                for order in (2, 3):
+                    harmonics[f"hd{order}_{tone}_{range_name}_pct"] = \
+                        amplitudes[order - 1] / amplitudes[0] * 100
                 if tone == "200hz":
                     shift[range_name] = out1_shift(table["time"], table[OUT1], frequency)
             except DataError as error:
@@ -102,6 +105,7 @@ def main():
         figures[f"out1_shift_{range_name}_mv"] = shift[range_name] * 1e3
     for range_name in RANGES:
         figures[f"out1_shift_abs_{range_name}_mv"] = abs(shift[range_name]) * 1e3
+    figures.update(harmonics)
     print_figures(figures)
 
 

@@ -206,15 +206,18 @@ def run_deck(deck, folder, title, includes=(), osdi=None):
         raise DataError(f"{run}: {errors[0].strip()}")
 
 
-def _spot_density(folder, range_name):
-    noise_path = os.path.join(folder, f"spot_noise_{range_name}.txt")
-    gain_path = os.path.join(folder, f"spot_gain_{range_name}.txt")
+def input_density(noise_path, gain_path, gain_name):
     noise = read_columns(noise_path, ["frequency", "onoise_spectrum"])
-    gain = read_columns(gain_path, ["frequency", "v(out1)"], ["v(out1)"])
+    gain = read_columns(gain_path, ["frequency", gain_name], [gain_name])
     if len(noise["frequency"]) != len(gain["frequency"]) or not np.allclose(
             noise["frequency"], gain["frequency"], rtol=1e-6):
         raise DataError(f"{gain_path}: frequencies differ from those of {noise_path}")
-    return noise["frequency"], noise["onoise_spectrum"] / np.abs(gain["v(out1)"])
+    return noise["frequency"], noise["onoise_spectrum"] / np.abs(gain[gain_name])
+
+
+def _spot_density(folder, range_name):
+    return input_density(os.path.join(folder, f"spot_noise_{range_name}.txt"),
+                         os.path.join(folder, f"spot_gain_{range_name}.txt"), "v(out1)")
 
 
 def _swing(folder, range_name, h_tone):
@@ -285,7 +288,7 @@ def main():
         figures[f"band_fit_error_{range_name}_db"] = fitted["band_fit_error_db"]
         figures[f"swing_fit_error_{range_name}_mv"] = fitted["swing_fit_error_mv"]
         figures[f"swing_shift_{range_name}_mv"] = fitted["swing_shift_mv"]
-    write_parameters(os.path.join(folder, "parameters.txt"), parameters)
+    write_parameters(os.path.join(folder, "parameters.txt"), dict(parameters, vdd=vdd))
 
     # model runs
     model = os.path.join(folder, "model")

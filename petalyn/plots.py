@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------
-# plots.py   datasheet plot of the spike run
+# plots.py   datasheet plots from the tt runs
 # ------------------------------------------------------------------
 
+import os
 import sys
 
 import matplotlib
@@ -10,6 +11,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from petalyn.data import DataError, read_columns, run_main
+from petalyn.enable import OUT1, SETTLE
+from petalyn.model import RANGES, input_density
+from petalyn.rangechange import FALL_AT, RISE_AT
 from petalyn.spike import DEFAULT_SPIKE, WINDOWS, adc_samples
 from petalyn.spikegen import read_pwl
 
@@ -46,10 +50,77 @@ def spike_plot(folder, output):
     figure.savefig(output, dpi=80)
 
 
+def gain_plot(folder, output):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for range_name in RANGES:
+        table = read_columns(os.path.join(folder, f"ac_{range_name}.txt"),
+                             ["frequency", "v(out)"], ["v(out)"])
+        axis.semilogx(table["frequency"], 20 * np.log10(np.abs(table["v(out)"])),
+                      label=f"{range_name} range")
+    axis.set_xlim(1, 1e6)
+    axis.set_ylim(0, 45)
+    _finish(figure, axis, "gain, inputs to out (dB)", output)
+
+
+def _finish(figure, axis, label, output):
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel(label)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+def noise_plot(folder, output):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    colours = {"high": "tab:blue", "low": "tab:orange"}
+    for range_name in RANGES:
+        f, density = input_density(
+            os.path.join(folder, "transistor", f"noise_{range_name}.txt"),
+            os.path.join(folder, "transistor", f"gain_{range_name}.txt"), "v(out)")
+        axis.loglog(f, density * 1e9, color=colours[range_name],
+                    label=f"{range_name} range, transistors")
+        f, density = input_density(
+            os.path.join(folder, "model", f"model_noise_{range_name}.txt"),
+            os.path.join(folder, "model", f"model_gain_{range_name}.txt"), "v(out)")
+        axis.loglog(f, density * 1e9, "--", color=colours[range_name],
+                    label=f"{range_name} range, model")
+        f, density = input_density(
+            os.path.join(folder, "transistor", f"spot_noise_{range_name}.txt"),
+            os.path.join(folder, "transistor", f"spot_gain_{range_name}.txt"), "v(out1)")
+        axis.loglog(f, density * 1e9, "o", color=colours[range_name], markersize=4,
+                    label=f"{range_name} range, first-stage spots")
+    _finish(figure, axis, "input-referred noise (nV/rtHz)", output)
+
+
+def range_plot(folder, output):
+    table = read_columns(os.path.join(folder, "range.txt"), ["time", "v(out)", OUT1, SETTLE])
+    t = table["time"] * 1e3
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    axes[0].plot(t, table["v(out)"], label="out")
+    axes[0].plot(t, table[OUT1], label="out1")
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=8)
+    axes[1].plot(t, table[SETTLE], color="tab:green")
+    axes[1].set_ylabel("settle (V)")
+    axes[1].set_xlabel("time (ms)")
+    for axis in axes:
+        for edge in (FALL_AT, RISE_AT):
+            axis.axvline(edge * 1e3, color="grey", linewidth=0.5)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_title("range falls at 2 ms and rises at 8 ms", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+PLOTS = {"spike": spike_plot, "gain": gain_plot, "noise": noise_plot, "range": range_plot}
+
+
 def main():
-    if len(sys.argv) != 3:
-        raise DataError("usage: python3 -m petalyn.plots RUN_FOLDER OUTPUT.png")
-    spike_plot(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
+        raise DataError(f"usage: python3 -m petalyn.plots {{{'|'.join(PLOTS)}}} "
+                        "RUN_FOLDER OUTPUT.png")
+    PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])
 
 
 if __name__ == "__main__":

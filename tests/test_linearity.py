@@ -140,9 +140,13 @@ def test_main(tmp_path, write_table, run_module, figures):
     assert list(printed) == [
         "thd_200hz_high_pct", "thd_200hz_low_pct", "thd_1khz_high_pct", "thd_1khz_low_pct",
         "out1_shift_high_mv", "out1_shift_low_mv",
-        "out1_shift_abs_high_mv", "out1_shift_abs_low_mv"]
+        "out1_shift_abs_high_mv", "out1_shift_abs_low_mv",
+        "hd2_200hz_high_pct", "hd3_200hz_high_pct", "hd2_200hz_low_pct", "hd3_200hz_low_pct",
+        "hd2_1khz_high_pct", "hd3_1khz_high_pct", "hd2_1khz_low_pct", "hd3_1khz_low_pct"]
     for (name, range_name), percent in THD.items():
         assert printed[f"thd_{name}_{range_name}_pct"] == pytest.approx(percent, rel=1e-3)
+        assert printed[f"hd2_{name}_{range_name}_pct"] == pytest.approx(percent, rel=1e-3)
+        assert printed[f"hd3_{name}_{range_name}_pct"] < percent * 1e-3
     assert printed["out1_shift_high_mv"] == pytest.approx(-53.0, abs=0.05)
     assert printed["out1_shift_low_mv"] == pytest.approx(6.0, abs=0.05)
     assert printed["out1_shift_abs_high_mv"] == pytest.approx(53.0, abs=0.05)

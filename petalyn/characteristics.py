@@ -1,0 +1,172 @@
+# ------------------------------------------------------------------
+# characteristics.py   datasheet table from a signoff run's values
+# ------------------------------------------------------------------
+
+import csv
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+from petalyn.data import DataError, read_text, run_main
+from petalyn.docs import replace_block
+
+# Sources of each row's figure
+LAYOUT    = "extracted"
+SCHEMATIC = "schematic"
+MODEL     = "model"
+
+# Rows in datasheet order: row, parameter, source
+ROWS = [
+    ("gain_high",                    "Gain at 1 kHz, high range",                 LAYOUT),
+    ("gain_low",                     "Gain at 1 kHz, low range",                  LAYOUT),
+    ("noise_high",                   "Input noise 300 Hz to 5 kHz, high range",   LAYOUT),
+    ("noise_low",                    "Input noise 300 Hz to 5 kHz, low range",    LAYOUT),
+    ("nef_high",                     "NEF, high range (stretch)",                 LAYOUT),
+    ("upper_corner_high",            "Upper corner, high range",                  LAYOUT),
+    ("upper_corner_low",             "Upper corner, low range",                   LAYOUT),
+    ("upper_corner_spread",          "Upper corner spread",                       LAYOUT),
+    ("upper_corner_spread_mismatch", "Upper corner spread, mismatch",             LAYOUT),
+    ("lower_corner_high",            "Lower corner, high range (stretch)",        LAYOUT),
+    ("lower_corner_low",             "Lower corner, low range (stretch)",         LAYOUT),
+    ("cmrr_high",                    "CMRR at 1 kHz, high range",                 LAYOUT),
+    ("cmrr_low",                     "CMRR at 1 kHz, low range",                  LAYOUT),
+    ("supply_high",                  "Supply current, high range",                LAYOUT),
+    ("supply_low",                   "Supply current, low range",                 LAYOUT),
+    ("phase_margin_high",            "Phase margin, first stage, high range",     LAYOUT),
+    ("phase_margin_low",             "Phase margin, first stage, low range",      LAYOUT),
+    ("phase_margin_settle_high",     "Phase margin, settle high, high range",     LAYOUT),
+    ("phase_margin_settle_low",      "Phase margin, settle high, low range",      LAYOUT),
+    ("phase_margin_antialias",       "Phase margin, antialias follower",          SCHEMATIC),
+    ("enable_settle_high",           "Settling after enable, high range",         LAYOUT),
+    ("enable_settle_low",            "Settling after enable, low range",          LAYOUT),
+    ("enable_level_out",             "Level error of out after enable, high",     LAYOUT),
+    ("enable_level_out1",            "Level error of out1 after enable, low",     LAYOUT),
+    ("range_settle_fall",            "Settling after range falls",                LAYOUT),
+    ("range_settle_rise",            "Settling after range rises",                LAYOUT),
+    ("function_high",                "Spike gain, high range",                    LAYOUT),
+    ("function_low",                 "Spike gain, low range",                     LAYOUT),
+    ("function_high_tt",             "Spike gain at tt, high range",              LAYOUT),
+    ("function_low_tt",              "Spike gain at tt, low range",               LAYOUT),
+    ("thd_200hz_high",               "THD, 1 mV peak at 200 Hz, high range",      LAYOUT),
+    ("thd_200hz_low",                "THD, 1 mV peak at 200 Hz, low range",       LAYOUT),
+    ("thd_1khz_high",                "THD, 1 mV peak at 1 kHz, high range",       LAYOUT),
+    ("thd_1khz_low",                 "THD, 1 mV peak at 1 kHz, low range",        LAYOUT),
+    ("out1_shift_high",              "Shift of out1 at 200 Hz, high range",       LAYOUT),
+    ("out1_shift_low",               "Shift of out1 at 200 Hz, low range",        LAYOUT),
+    ("vref_load_settle",             "vref current while settle is high",         LAYOUT),
+    ("model_noise_high",             "Model noise against transistors, high",     MODEL),
+    ("model_noise_low",              "Model noise against transistors, low",      MODEL),
+    ("pseudo_resistance_n",          "Pseudo-resistance, feedback side",          SCHEMATIC),
+    ("pseudo_resistance_p",          "Pseudo-resistance, reference side",         SCHEMATIC),
+    ("tail_headroom_high",           "Tail source-drain voltage, high range",     SCHEMATIC),
+    ("tail_headroom_low",            "Tail source-drain voltage, low range",      SCHEMATIC),
+    ("saturation_margin_high",       "Least saturation margin, high range",       SCHEMATIC),
+    ("saturation_margin_low",        "Least saturation margin, low range",        SCHEMATIC),
+    ("fold_share_high",              "Least folded branch, high range",           SCHEMATIC),
+    ("fold_share_low",               "Least folded branch, low range",            SCHEMATIC),
+    ("settle_pulse_enable",          "Settle pulse after enable",                 SCHEMATIC),
+    ("settle_discharge",             "Settle discharge pulse",                    SCHEMATIC),
+    ("settle_quiescent",             "Settle timer current after its pulse",      SCHEMATIC),
+    ("antialias_corner",             "Antialias corner",                          SCHEMATIC),
+]
+
+
+# ------------------------------------------------------------------ inputs
+
+def read_values_csv(path):
+    path = str(path)
+    lines = read_text(path).splitlines()
+    if not lines or lines[0].split(",")[:4] != ["row", "where", "value", "unit"]:
+        raise DataError(f"{path}: no 'row,where,value,unit' header")
+    rows = {}
+    for number, record in enumerate(csv.reader(lines[1:]), start=2):
+        if len(record) < 4:
+            raise DataError(f"{path}: line {number} has {len(record)} fields")
+        name, where, value, unit = record[:4]
+        match = re.fullmatch(r"(\w+)(?: sample (\d+))?", where)
+        if not match:
+            raise DataError(f"{path}: line {number} has place {where!r}")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise DataError(f"{path}: line {number} has value {value!r}") from None
+        entry = rows.setdefault(name, {"unit": unit, "values": []})
+        entry["values"].append((match.group(1), match.group(2) is not None, number_value))
+    if not rows:
+        raise DataError(f"{path}: no values")
+    return rows
+
+
+def read_limits(paths):
+    limits = {}
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                document = tomllib.load(handle)
+        except OSError as error:
+            raise DataError(f"{path}: cannot read ({error.strerror})") from None
+        except tomllib.TOMLDecodeError as error:
+            raise DataError(f"{path}: {error}") from None
+        for row in document.get("spec", []):
+            limits[row["name"]] = (row.get("min"), row.get("max"))
+    return limits
+
+
+# ------------------------------------------------------------------ table
+
+def summary(values):
+    figures = np.array([value for _, _, value in values])
+    typical = [value for where, _, value in values if where == "tt"]
+    if not typical:
+        raise DataError("no value at tt")
+    return float(figures.min()), float(np.median(typical)), float(figures.max())
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    return f"at most {high:g}"
+
+
+def table(values, limits):
+    unknown = sorted(set(values) - {row for row, _, _ in ROWS})
+    if unknown:
+        raise DataError(f"rows with no datasheet line: {', '.join(unknown)}")
+    header = ["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Source"]
+    lines = []
+    for row, parameter, source in ROWS:
+        if row not in values:
+            raise DataError(f"row {row} has no value")
+        if row not in limits:
+            raise DataError(f"row {row} has no limit")
+        try:
+            least, typical, greatest = summary(values[row]["values"])
+        except DataError as error:
+            raise DataError(f"row {row}: {error}") from None
+        lines.append([parameter, limit_text(*limits[row]), f"{least:.4g}", f"{typical:.4g}",
+                      f"{greatest:.4g}", values[row]["unit"] or "", source])
+
+    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths))
+    text = [rule, line(header).rstrip(), rule] + [line(cells).rstrip() for cells in lines] + [rule]
+    return "\n".join(text) + "\n"
+
+
+def main():
+    if len(sys.argv) < 4:
+        raise DataError("usage: python3 -m petalyn.characteristics VALUES.csv DATASHEET.rst "
+                        "CONFIG.toml...")
+    values = read_values_csv(sys.argv[1])
+    limits = read_limits(sys.argv[3:])
+    text = table(values, limits)
+    replace_block(sys.argv[2], "characteristics", text)
+    print(text)
+
+
+if __name__ == "__main__":
+    run_main(main)

@@ -39,9 +39,9 @@ The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatc
 | NEF, high range (stretch) | at most 3.5 | 3.50 | ss_cold | extracted first stage |
 | lower corner (stretch) | under 100 Hz | 41.7 Hz | ff_hot | extracted first stage |
 | core gain of the drawn first stage alone | 39 to 41 dB | 39.96 dB | ss_cold | extracted first stage |
-| model noise agreement | at most 15% | not built | | |
+| model noise against the transistors, high and low range | at most 15% | 2.34% and 1.19% | ss_cold | Verilog-A model against the extracted channel |
 
-`signoff run signoff/first_stage.toml` ends SIGNOFF PASS and `signoff run signoff/channel.toml` ends SIGNOFF OPEN, with only the model's rows, the model and its fault in [signoff/pending](signoff/pending).
+`signoff run signoff/first_stage.toml` and `signoff run signoff/channel.toml` both end SIGNOFF PASS, and [signoff/pending](signoff/pending) is empty. The four planted faults (datasheet section 11) are each caught.
 
 ## Layout
 
@@ -55,16 +55,24 @@ The figures below come from `signoff run signoff/first_stage.toml` in the same C
 | extracted wiring capacitance | 3,806 fF |
 | gain of the core alone at 1 kHz, high range | 39.96 to 39.99 dB |
 
+## Model
+
+model/channel.va is a continuous-time Verilog-A model of the enabled channel, compiled by OpenVAF. It carries the gain, the lower corner, two upper poles, the output swing as a soft limit, and white and 1/f input noise for each range. The `model` bench of signoff/channel.toml fits every parameter at each corner from its own runs of the channel with the extracted first stage, then integrates the model's noise from 300 Hz to 5 kHz against the transistors'. `make thd` runs THD against amplitude on the model at each corner. The model's THD holds near its swing only: at 1 mV peak it reads 13 to 580 times below the transistors in the high range and more than 900 times below in the low range, whose distortion there comes from the first stage and the pseudo-resistors (datasheet section 10).
+
 ## Use
 
 The sign-off command `signoff` is a tool that this project needs. It is installed on the design machine and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 ```
 make             # spike run of the whole channel at tt, figures and doc/spike_tt.png
-make check       # pytest on the measurements, the layout, then signoff run on each configuration
+make check       # pytest on the measurements and the model, the layout, then signoff run on each configuration
 make layout      # build/layout/first_stage.gds from layout/first_stage.tcl
 make layout-png  # doc/first_stage_layout.png, with PLOT_PYTHON (default $PYTHON_EXE) a Python with klayout
-make crossings   # block testbenches at four corner crossings, outside CI (datasheet section 7)
+make crossings   # block testbenches at four corner crossings, outside CI (datasheet section 8)
+make model       # build/model/channel.osdi from model/channel.va
+make plots       # doc/gain_tt.png, doc/noise_tt.png and doc/range_tt.png from tt runs
+make thd         # model THD against amplitude at each corner: doc/thd.png and datasheet section 10
+make characteristics  # datasheet section 4 from the last make check
 ```
 
-Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45, Magic, netgen and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and prints signoff/pending.
+Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45, OpenVAF, Magic, netgen and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and prints signoff/pending.
