@@ -215,7 +215,8 @@ each range against the input scaled by 100, as sampled by the ADC at
 .. image:: spike_tt.png
 
 The range-change plot is from ``make plots`` (the range_change testbench).
-Range falls at 2 ms and rises at 8 ms, and each edge fires the settle pulse.
+It shows out and out1 against their final means around each range edge, and
+the settle pulse that each edge fires.
 
 .. image:: range_tt.png
 
@@ -330,19 +331,25 @@ draw no current.
 ^^^^^^^^^^^^^^
 
 The model is a band-pass amplifier with the input-referred noise in front of
-it and a soft limit at its output::
+it, the pseudo-resistors' saturation in its lower corner, and a weak second
+harmonic and a soft limit at its output::
 
-    e_n(f)^2 = white + flicker / f
-    H(s)     = gain * (s / w_lower) / (1 + s / w_lower)
-                    / (1 + s / w_upper) / (1 + s / w_second)
-    x        = H applied to (v(inp) - v(inn) + e_n)
-    out      = vref + offset + x / (1 + |x / swing|^knee)^(1 / knee)
+    e_n(f)^2  = white + flicker / f
+    y         : dy/dt / w_lower + saturation * tanh(y / saturation)
+                  = gain * d(v(inp) - v(inn) + e_n)/dt / w_lower
+    x         = y / (1 + s / w_upper) / (1 + s / w_second)
+    out       = vref + offset + limit(x + curvature * x^2)
+    limit(x)  = x / (1 + |x / swing|^knee)^(1 / knee)
 
-swing is swing_top where x is positive and swing_bottom where it is
-negative.  Each pole is an internal node with a ddt term, and the noise is a
-current into a one-ohm internal node in series with the input, so the
-filter shapes signal and noise alike.  The model uses no cross, timer,
-transition, idtmod or absdelay, which OpenVAF compiles wrongly.
+For small y the second line is the high-pass gain * (s / w_lower) /
+(1 + s / w_lower).  The tanh stands for the pseudo-resistors' current, which
+saturates as the voltage across them grows, so its third harmonic is largest
+near the lower corner and falls with frequency.  swing is swing_top where x
+is positive and swing_bottom where it is negative.  Each pole is an internal
+node with a ddt term, and the noise is a current into a one-ohm internal
+node in series with the input, so the filter shapes signal and noise alike.
+The model uses no cross, timer, transition, idtmod or absdelay, which
+OpenVAF compiles wrongly.
 
 10.2 Fitting
 ^^^^^^^^^^^^
@@ -369,6 +376,15 @@ with the transistors.  It shares no results with the other testbenches.
   rms) are printed.  The overdriven channel recentres its output through the
   AC coupling and shows some hysteresis, and the memoryless limit carries
   neither.
+- The distortion comes from a 200 Hz sine of 1 mV peak, run for 40 ms in
+  each range, whose last two periods give the second and third harmonics
+  within a few percent of a 120 ms run.  saturation is solved from the size
+  of the third harmonic, which must lead the fundamental as a saturating
+  element's does (it leads by 63 to 80 degrees in the frame where the
+  fundamental is a sine).  curvature takes the size of the second harmonic
+  only.  The transistors' second harmonic is near 0 degrees in that frame,
+  about 90 degrees away from that of x + curvature x^2, so the model has its
+  size but not its phase.
 - Finally the model's own .noise from 300 Hz to 5 kHz is integrated as the
   noise testbench does it and compared with the whole channel's integrated
   noise from the same testbench's run.
@@ -397,37 +413,39 @@ each corner, for the comparison at 1 mV peak.
 
 The parameters fitted by the model testbench at each corner, and its noise from 300 Hz to 5 kHz against the transistors', are listed below.
 
-=============================  ========  =======  =============  ============  ============  ===========
-Parameter                      tt, high  tt, low  ss_cold, high  ss_cold, low  ff_hot, high  ff_hot, low
-=============================  ========  =======  =============  ============  ============  ===========
-Gain (V/V)                     98.13     99.08    98.23          99.27         97.76         97.40
-Lower pole (Hz)                30.0      30.3     18.5           18.7          42.5          42.3
-First upper pole (kHz)         7.59      7.86     6.87           7.14          8.27          8.86
-Second upper pole (kHz)        36.8      28.0     34.2           26.9          38.5          27.7
-White density (nV/rtHz)        28.3      63.2     26.0           57.3          32.2          75.4
-1/f density at 1 Hz (nV/rtHz)  985       1487     920            1334          1096          1833
-Rest level above vref (mV)     308.7     308.7    449.3          449.4         137.8         137.9
-Swing above rest (mV)          611       585      414            398           647           669
-Swing below rest (mV)          506       516      486            569           438           436
-Knee                           5.2       15.0     4.5            15.9          6.0           9.4
-Transistor noise (uV rms)      2.594     5.057    2.413          4.576         2.908         6.078
-Model noise (uV rms)           2.547     5.001    2.356          4.522         2.874         6.012
-=============================  ========  =======  =============  ============  ============  ===========
+===============================  ========  =======  =============  ============  ============  ===========
+Parameter                        tt, high  tt, low  ss_cold, high  ss_cold, low  ff_hot, high  ff_hot, low
+===============================  ========  =======  =============  ============  ============  ===========
+Gain (V/V)                       98.13     99.08    98.23          99.27         97.76         97.40
+Lower pole (Hz)                  30.0      30.3     18.5           18.7          42.5          42.3
+First upper pole (kHz)           7.59      7.86     6.87           7.14          8.27          8.86
+Second upper pole (kHz)          36.8      28.0     34.2           26.9          38.5          27.7
+White density (nV/rtHz)          28.3      63.2     26.0           57.3          32.2          75.4
+1/f density at 1 Hz (nV/rtHz)    985       1487     920            1334          1096          1833
+Rest level above vref (mV)       308.7     308.7    449.3          449.4         137.8         137.9
+Swing above rest (mV)            611       585      414            398           647           669
+Swing below rest (mV)            506       516      486            569           438           436
+Knee                             5.2       15.0     4.5            15.9          6.0           9.4
+Curvature (1/V)                  -0.0222   -0.0233  0.0185         -0.0195       -0.0238       -0.0252
+Pseudo-resistor saturation (mV)  106       106      95             96            125           125
+Transistor noise (uV rms)        2.594     5.057    2.413          4.576         2.908         6.078
+Model noise (uV rms)             2.547     5.001    2.356          4.522         2.874         6.012
+===============================  ========  =======  =============  ============  ============  ===========
 
 The model's THD in % at tt, with the parameters fitted at tt, is listed below.
 
 =========  ============  ===========  ===========  ==========
 Peak (mV)  200 Hz, high  200 Hz, low  1 kHz, high  1 kHz, low
 =========  ============  ===========  ===========  ==========
-0.01       < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.02       < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.05       < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.1        < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.2        < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.5        < 0.0001      < 0.0001     < 0.0001     < 0.0001
-1          0.0011        < 0.0001     0.0011       < 0.0001
-2          0.039         < 0.0001     0.039        < 0.0001
-5          3.2           0.7          3.2          0.72
+0.01       0.0011        0.0011       0.0011       0.0011
+0.02       0.0022        0.0023       0.0022       0.0023
+0.05       0.0055        0.0058       0.0054       0.0057
+0.1        0.011         0.012        0.011        0.011
+0.2        0.026         0.027        0.022        0.023
+0.5        0.095         0.099        0.056        0.059
+1          0.26          0.27         0.12         0.12
+2          0.5           0.52         0.22         0.24
+5          3.3           0.89         3.1          0.71
 10         18            20           18           20
 =========  ============  ===========  ===========  ==========
 
@@ -436,15 +454,15 @@ The model's THD in % at ss_cold, with the parameters fitted at ss_cold, is liste
 =========  ============  ===========  ===========  ==========
 Peak (mV)  200 Hz, high  200 Hz, low  1 kHz, high  1 kHz, low
 =========  ============  ===========  ===========  ==========
-0.01       < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.02       < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.05       < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.1        < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.2        < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.5        0.00041       < 0.0001     0.00039      < 0.0001
-1          0.0091        < 0.0001     0.0089       < 0.0001
-2          0.2           < 0.0001     0.2          < 0.0001
-5          6.9           6.7          6.8          6.5
+0.01       0.00089       0.00098      0.0009       0.00095
+0.02       0.0018        0.0019       0.0018       0.0019
+0.05       0.0046        0.0049       0.0045       0.0048
+0.1        0.0094        0.01         0.009        0.0096
+0.2        0.021         0.022        0.018        0.019
+0.5        0.075         0.078        0.046        0.049
+1          0.19          0.2          0.092        0.1
+2          0.36          0.36         0.21         0.2
+5          6.8           6.6          6.7          6.5
 10         22            24           22           24
 =========  ============  ===========  ===========  ==========
 
@@ -453,55 +471,50 @@ The model's THD in % at ff_hot, with the parameters fitted at ff_hot, is listed 
 =========  ============  ===========  ===========  ==========
 Peak (mV)  200 Hz, high  200 Hz, low  1 kHz, high  1 kHz, low
 =========  ============  ===========  ===========  ==========
-0.01       < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.02       < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.05       < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.1        < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.2        < 0.0001      < 0.0001     < 0.0001     < 0.0001
-0.5        < 0.0001      < 0.0001     < 0.0001     < 0.0001
-1          0.0005        < 0.0001     0.00053      < 0.0001
-2          0.033         0.0013       0.035        0.0015
-5          4.7           3.8          5            4.1
-10         20            20           20           20
+0.01       0.0011        0.0012       0.0011       0.0012
+0.02       0.0023        0.0024       0.0023       0.0024
+0.05       0.0057        0.0061       0.0058       0.0061
+0.1        0.012         0.012        0.012        0.012
+0.2        0.026         0.028        0.023        0.025
+0.5        0.098         0.099        0.06         0.063
+1          0.29          0.29         0.13         0.13
+2          0.62          0.63         0.24         0.27
+5          5             4.2          4.9          4
+10         20            21           20           20
 =========  ============  ===========  ===========  ==========
 
 The model is set against the transistor rows at 1 mV peak below, in %, with the ratio of the two THD figures.
 
-=======  ======  =====  =========  ==============  ==============  ==============  ======
-Corner   Tone    Range  Model THD  Transistor THD  Transistor HD2  Transistor HD3  Ratio
-=======  ======  =====  =========  ==============  ==============  ==============  ======
-tt       200 Hz  high   0.0011     0.265           0.107           0.242           245
-tt       200 Hz  low    < 0.0001   0.273           0.113           0.248           689100
-tt       1 kHz   high   0.0011     0.121           0.113           0.0414          111
-tt       1 kHz   low    < 0.0001   0.116           0.111           0.0355          23021
-ss_cold  200 Hz  high   0.0091     0.194           0.0858          0.174           21
-ss_cold  200 Hz  low    < 0.0001   0.199           0.0921          0.176           9035
-ss_cold  1 kHz   high   0.0089     0.115           0.11            0.0314          13
-ss_cold  1 kHz   low    < 0.0001   0.0946          0.0928          0.018           15522
-ff_hot   200 Hz  high   0.0005     0.288           0.11            0.266           582
-ff_hot   200 Hz  low    < 0.0001   0.288           0.117           0.263           154093
-ff_hot   1 kHz   high   0.00053    0.126           0.114           0.0538          239
-ff_hot   1 kHz   low    < 0.0001   0.129           0.118           0.0506          7028
-=======  ======  =====  =========  ==============  ==============  ==============  ======
+=======  ======  =====  =========  ==============  ==============  ==============  ==================
+Corner   Tone    Range  Model THD  Transistor THD  Transistor HD2  Transistor HD3  Transistor / model
+=======  ======  =====  =========  ==============  ==============  ==============  ==================
+tt       200 Hz  high   0.26       0.265           0.107           0.242           1.00
+tt       200 Hz  low    0.27       0.273           0.113           0.248           1.00
+tt       1 kHz   high   0.12       0.121           0.113           0.0414          1.03
+tt       1 kHz   low    0.12       0.116           0.111           0.0355          0.94
+ss_cold  200 Hz  high   0.19       0.194           0.0858          0.174           1.00
+ss_cold  200 Hz  low    0.2        0.199           0.0921          0.176           0.99
+ss_cold  1 kHz   high   0.092      0.115           0.11            0.0314          1.24
+ss_cold  1 kHz   low    0.1        0.0946          0.0928          0.018           0.94
+ff_hot   200 Hz  high   0.29       0.288           0.11            0.266           1.00
+ff_hot   200 Hz  low    0.29       0.288           0.117           0.263           1.00
+ff_hot   1 kHz   high   0.13       0.126           0.114           0.0538          1.00
+ff_hot   1 kHz   low    0.13       0.129           0.118           0.0506          0.97
+=======  ======  =====  =========  ==============  ==============  ==============  ==================
 
 .. generated model: end
 
 .. image:: thd.png
 
-The model departs from the transistors below its swing.  At 1 mV peak it
-reads 13 to 580 times lower than the transistor rows in the high range, and
-more than 900 times lower in the low range, whose fitted knee is sharper.
-Both are far outside a factor of two.  The model's only nonlinearity is the output limit,
-which is fitted to an overdriven run, so its THD describes the compression
-as out nears its swing (a few millivolts of input and above) and nothing
-below that.  The transistors' THD at 1 mV peak has a second harmonic near
-0.11% at both tones, already present at out1 and so made in the first stage,
-and a third harmonic that falls from about 0.24% at 200 Hz to 0.04% at
-1 kHz.  A third harmonic that grows toward the lower corner points at the
-pseudo-resistors, whose conduction under signal matters only there.  The
-model carries neither mechanism, so its THD must not be used under a few
-millivolts of input.  The harmonics are printed by the linearity testbench
-(hd2 and hd3 figures) in the same runs.
+At 1 mV peak the model's THD is within 25% of the transistor rows at every
+corner, tone and range.  The 200 Hz figures agree by construction, because
+the model's distortion is fitted to a 200 Hz run of the same channel.  The
+1 kHz figures are the check of the model's form: the saturating
+pseudo-resistors' third harmonic falls by about five from 200 Hz to 1 kHz in
+the model as in the transistors, and the second harmonic, near 0.1% at both
+tones, is carried as a size only.  Above about 3 mV peak the output limit
+dominates, and that region rests on the swing fit alone, with no transistor
+THD run to set against it.
 
 11. Verification summary
 ------------------------
@@ -531,8 +544,9 @@ transistors' figure, and was expected near 100%.
 
 signoff/pending is empty.  The items below are known and carry no row.
 
-- The model's THD under a few millivolts of input is far below the
-  transistors' (section 10.3).
+- The model carries the size but not the phase of the transistors' second
+  harmonic, and its THD above about 3 mV peak has no transistor run to
+  check it (section 10.3).
 - Step recovery is slow (section 4) and has no row, so the step testbench is
   not run in CI.
 - The replica loop was checked by transients only, with no ac loop-gain run.

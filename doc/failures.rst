@@ -184,3 +184,24 @@ recentres out through its AC coupling, so its transfer curve sits about
 200 mV off the origin along x.  The fit now takes that shift as a free
 parameter and reports it, and the limit's knee is fitted for each range
 (5.2 high, 15.0 low at tt).  The same run leaves 19 and 25 mV.
+
+17. Model THD far below the transistors
+---------------------------------------
+
+The first model carried no distortion but its output limit.  ``make thd``
+read 0.0005 to 0.009% at 1 mV peak in the high range, 13 to 580 times under
+the transistor rows, and under 0.0001% in the low range.  The linearity
+testbench's harmonics showed why: a second harmonic near 0.11% at both tones,
+already at out1, and a third harmonic of 0.24% at 200 Hz that fell to 0.04%
+at 1 kHz.  A third harmonic that falls with frequency above the lower corner
+comes from the pseudo-resistors.
+
+A cubic conductance in the model's high-pass, held to the sign of a growing
+conductance, fitted to zero at every corner in the model testbench runs of
+``make thd``, because the transistors' third
+harmonic leads the fundamental by 63 to 80 degrees, the phase of a current
+that saturates.  The high-pass now carries the pseudo-resistors' current as
+saturation times tanh(y / saturation), solved from the third harmonic of a
+40 ms run at 200 Hz, and a memoryless curvature carries the size of the
+second harmonic.  ``make thd`` then read the model within 25% of the
+transistor rows at both tones and every corner (datasheet section 10.3).

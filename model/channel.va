@@ -4,18 +4,25 @@
 //
 // The channel is a band-pass amplifier with its input-referred noise in
 // front.  Each range has its own gain, lower corner, two upper poles,
-// white and 1/f noise, output swing and rest level.  Every parameter is
-// fitted from block simulations by petalyn.model at one corner.
+// white and 1/f noise, weak distortion, output swing and rest level.
+// Every parameter is fitted from block simulations by petalyn.model at
+// one corner.
 //
-//   e_n(f)^2 = white + flicker / f
-//   H(s)     = gain * (s / w_lower) / (1 + s / w_lower)
-//                   / (1 + s / w_upper) / (1 + s / w_second)
-//   out      = vref + offset + limit(x)
-//   limit(x) = x / (1 + |x / swing|^knee)^(1 / knee)
+//   e_n(f)^2  = white + flicker / f
+//   y         : dy/dt / w_lower + saturation tanh(y / saturation)
+//                 = gain d(v_in + e_n)/dt / w_lower
+//   x         = y / (1 + s / w_upper) / (1 + s / w_second)
+//   out       = vref + offset + limit(x + curvature x^2)
+//   limit(x)  = x / (1 + |x / swing|^knee)^(1 / knee)
 //
-// swing is swing_top for x above zero and swing_bottom below.  OpenVAF
-// compiles continuous-time models only, so each pole is an internal node
-// with ddt and the range pin is read as a level, never as an event.
+// For small y the first line is the high-pass gain (s / w_lower) /
+// (1 + s / w_lower).  The tanh is the pseudo-resistors' current, which
+// saturates as the voltage across them grows, so its third harmonic falls
+// with frequency above the lower corner.  curvature carries the size of
+// the first stage's second harmonic.  swing is swing_top for x above zero
+// and swing_bottom below.  OpenVAF compiles continuous-time models only,
+// so each pole is an internal node with ddt and the range pin is read as
+// a level, never as an event.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -25,7 +32,7 @@ module petalyn_channel(inp, inn, range, vref, out);
     electrical inp, inn, range, vref, out;
 
     // Internal nodes carry voltages through unit conductances
-    electrical noisy, baseline, stage, filtered;
+    electrical noisy, coupled, stage, filtered;
 
     // ---------------------------------------------------------- high range
     parameter real gain_high         = 100     from (0:inf);
@@ -38,6 +45,8 @@ module petalyn_channel(inp, inn, range, vref, out);
     parameter real swing_top_high    = 0.6     from (0:inf);    // V
     parameter real swing_bottom_high = 0.6     from (0:inf);    // V
     parameter real knee_high         = 4       from (1:inf);
+    parameter real curvature_high    = 0;                       // 1/V
+    parameter real saturation_high   = 1e3     from (0:inf);    // V
 
     // ---------------------------------------------------------- low range
     parameter real gain_low          = 100     from (0:inf);
@@ -50,35 +59,54 @@ module petalyn_channel(inp, inn, range, vref, out);
     parameter real swing_top_low     = 0.6     from (0:inf);
     parameter real swing_bottom_low  = 0.6     from (0:inf);
     parameter real knee_low          = 4       from (1:inf);
+    parameter real curvature_low     = 0;
+    parameter real saturation_low    = 1e3     from (0:inf);
 
     // ---------------------------------------------------------- shared
     parameter real range_threshold   = 0.9;                     // V
 
     real high, gain, f_lower, f_upper, f_second, white, flicker;
-    real offset, swing, knee, x;
+    real offset, top, bottom, knee, curvature, saturation, x;
+
+    analog function real limit;
+        input signal, rise, fall, sharpness;
+        real signal, rise, fall, sharpness, swing;
+        begin
+            swing = signal > 0 ? rise : fall;
+            limit = signal / pow(1 + pow(abs(signal) / swing, sharpness), 1 / sharpness);
+        end
+    endfunction
 
     analog begin
 
         // range select
         high = V(range) > range_threshold;
         if (high > 0.5) begin
-            gain     = gain_high;
-            f_lower  = lower_high;
-            f_upper  = upper_high;
-            f_second = second_high;
-            white    = white_high;
-            flicker  = flicker_high;
-            offset   = offset_high;
-            knee     = knee_high;
+            gain       = gain_high;
+            f_lower    = lower_high;
+            f_upper    = upper_high;
+            f_second   = second_high;
+            white      = white_high;
+            flicker    = flicker_high;
+            offset     = offset_high;
+            top        = swing_top_high;
+            bottom     = swing_bottom_high;
+            knee       = knee_high;
+            curvature  = curvature_high;
+            saturation = saturation_high;
         end else begin
-            gain     = gain_low;
-            f_lower  = lower_low;
-            f_upper  = upper_low;
-            f_second = second_low;
-            white    = white_low;
-            flicker  = flicker_low;
-            offset   = offset_low;
-            knee     = knee_low;
+            gain       = gain_low;
+            f_lower    = lower_low;
+            f_upper    = upper_low;
+            f_second   = second_low;
+            white      = white_low;
+            flicker    = flicker_low;
+            offset     = offset_low;
+            top        = swing_top_low;
+            bottom     = swing_bottom_low;
+            knee       = knee_low;
+            curvature  = curvature_low;
+            saturation = saturation_low;
         end
 
         // input-referred noise, one ohm to a voltage
@@ -86,22 +114,18 @@ module petalyn_channel(inp, inn, range, vref, out);
         I(noisy) <+ white_noise(white, "white");
         I(noisy) <+ flicker_noise(flicker, 1.0, "flicker");
 
-        // lower corner, as the input less its low-pass
-        I(baseline) <+ V(baseline) - V(noisy);
-        I(baseline) <+ ddt(V(baseline)) / (2 * `M_PI * f_lower);
+        // lower corner, through the saturating pseudo-resistors
+        I(coupled) <+ saturation * tanh(V(coupled) / saturation);
+        I(coupled) <+ ddt(V(coupled) - gain * V(noisy)) / (2 * `M_PI * f_lower);
 
-        // gain and the two upper poles
-        I(stage) <+ V(stage) - gain * (V(noisy) - V(baseline));
+        // the two upper poles
+        I(stage) <+ V(stage) - V(coupled);
         I(stage) <+ ddt(V(stage)) / (2 * `M_PI * f_upper);
         I(filtered) <+ V(filtered) - V(stage);
         I(filtered) <+ ddt(V(filtered)) / (2 * `M_PI * f_second);
 
-        // output swing
-        x = V(filtered);
-        if (high > 0.5)
-            swing = x > 0 ? swing_top_high : swing_bottom_high;
-        else
-            swing = x > 0 ? swing_top_low : swing_bottom_low;
-        V(out) <+ V(vref) + offset + x / pow(1 + pow(abs(x) / swing, knee), 1 / knee);
+        // second harmonic and output swing
+        x = V(filtered) + curvature * V(filtered) * V(filtered);
+        V(out) <+ V(vref) + offset + limit(x, top, bottom, knee);
     end
 endmodule

@@ -46,17 +46,22 @@ def last_periods(t, frequency, length=WINDOW):
 
 # ------------------------------------------------------------------ harmonics
 
-def harmonic_amplitudes(t, v, frequency, count=HARMONICS, length=WINDOW):
+def harmonic_phasors(t, v, frequency, count=HARMONICS, length=WINDOW):
+    """Harmonic k of v as P_k, with v_k(t) = Im(P_k exp(j k w t))."""
     start, stop, periods = last_periods(t, frequency, length)
     grid, values = uniform(t, v, start, stop, periods * count * POINTS)
 
     # Offset and slope take up what is left of the slow settling
-    phase = 2 * np.pi * frequency * (grid - start)
+    phase = 2 * np.pi * frequency * grid
     columns = [np.ones_like(grid), (grid - start) / (stop - start)]
     for k in range(1, count + 1):
         columns += [np.cos(k * phase), np.sin(k * phase)]
     solution = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)[0]
-    return np.hypot(solution[2::2], solution[3::2])
+    return solution[3::2] + 1j * solution[2::2]
+
+
+def harmonic_amplitudes(t, v, frequency, count=HARMONICS, length=WINDOW):
+    return np.abs(harmonic_phasors(t, v, frequency, count, length))
 
 
 def thd_pct(amplitudes, floor=FLOOR):

@@ -8,10 +8,11 @@ import re
 import subprocess
 
 import numpy as np
-from scipy.optimize import least_squares, nnls
+from scipy.optimize import brentq, least_squares, nnls
 
 from petalyn.ac import band_corners, gain_db_at
 from petalyn.data import DataError, print_figures, read_columns, read_values, run_main
+from petalyn.linearity import harmonic_phasors
 from petalyn.noise import range_noise
 
 RANGES      = ("high", "low")
@@ -22,6 +23,8 @@ SWING_PEAK  = 10e-3          # differential, V
 SWING_START = 2e-3
 SWING_SPAN  = 5              # periods at the end of the run
 FIT_DROP_DB = 20             # the band fit stops this far below mid-band
+TONE        = 200.0          # distortion run, Hz
+TONE_WINDOW = 10e-3          # its last two periods
 KNEE_RANGE  = (1.5, 40.0)
 TIMEOUT     = 1800           # s, for one ngspice run
 
@@ -33,7 +36,7 @@ set ngbehavior=hsa
 """
 
 PARAMETERS = ("gain", "lower", "upper", "second", "white", "flicker",
-              "offset", "swing_top", "swing_bottom", "knee")
+              "offset", "swing_top", "swing_bottom", "knee", "curvature", "saturation")
 
 
 # ------------------------------------------------------------------ model equations
@@ -100,6 +103,46 @@ def fit_noise(f, density):
     return {"white": float(white), "flicker": float(flicker)}
 
 
+def fit_distortion(t, out, frequency, lower):
+    phasors = harmonic_phasors(t, out, frequency, count=3, length=TONE_WINDOW)
+    amplitude = abs(phasors[0])
+    if amplitude <= 0:
+        raise DataError("no fundamental")
+
+    # Harmonics in the frame where the fundamental is amplitude sin(theta)
+    unit = phasors[0] / amplitude
+    second = phasors[1] * unit ** -2
+    third = phasors[2] * unit ** -3
+
+    # x + c x^2 gives -c X^2 / 2 cos(2 theta), and only its size is kept
+    curvature = -np.sign(second.imag) * 2 * abs(second) / amplitude ** 2
+
+    # The pseudo-resistors' current s tanh(y / s) in the high-pass gives a
+    # third harmonic of -h3(s) / (1 + 3 j w tau), where h3 is that of
+    # s tanh(y / s) - y, so s is found from its size.
+    if third.imag <= 0:
+        raise DataError("third harmonic is not in the phase of a saturating "
+                        f"pseudo-resistor's (it is at {np.degrees(np.angle(third)):.0f} deg)")
+    forcing = abs(third) * math.hypot(1, 3 * frequency / lower)
+    if not tanh_harmonic(amplitude, amplitude / 2) > forcing:
+        raise DataError(f"third harmonic of {abs(third) / amplitude * 100:.3g}% is too large "
+                        "for a saturating pseudo-resistor")
+    saturation = brentq(lambda scale: tanh_harmonic(amplitude, scale) - forcing,
+                        amplitude / 2, amplitude * 1e6, xtol=amplitude * 1e-9)
+    return {"curvature": float(curvature), "saturation": float(saturation),
+            "hd2_pct": float(abs(second) / amplitude * 100),
+            "hd3_pct": float(abs(third) / amplitude * 100),
+            "hd2_deg": float(np.degrees(np.angle(second))),
+            "hd3_deg": float(np.degrees(np.angle(third)))}
+
+
+def tanh_harmonic(amplitude, scale, points=720):
+    theta = 2 * np.pi * np.arange(points) / points
+    y = amplitude * np.sin(theta)
+    residue = scale * np.tanh(y / scale) - y
+    return float(2 * np.mean(residue * np.sin(3 * theta)))
+
+
 def reference_sine(t, amplitude, frequency, start, h):
     t = np.asarray(t, dtype=float)
     phase = 2 * np.pi * frequency * (t - start) + np.angle(h)
@@ -161,6 +204,8 @@ def display_parameters(parameters):
         shown[f"swing_top_{range_name}_mv"]    = value("swing_top") * 1e3
         shown[f"swing_bottom_{range_name}_mv"] = value("swing_bottom") * 1e3
         shown[f"knee_{range_name}"]            = value("knee")
+        shown[f"curvature_{range_name}"]       = value("curvature")
+        shown[f"saturation_{range_name}_mv"]   = value("saturation") * 1e3
     return shown
 
 
@@ -241,6 +286,15 @@ def _swing(folder, range_name, h_tone):
         raise DataError(f"{path}: {error}") from None
 
 
+def _distortion(folder, range_name, lower):
+    path = os.path.join(folder, f"distortion_{range_name}.txt")
+    table = read_columns(path, ["time", "v(out)"])
+    try:
+        return fit_distortion(table["time"], table["v(out)"], TONE, lower)
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
+
+
 # ------------------------------------------------------------------ main
 
 def main():
@@ -265,6 +319,9 @@ def main():
     run_deck(f"{DECKS}/transistor.sp", transistor, f"model fit, transistors, {corner}",
              (header, netlist))
     run_deck(f"{DECKS}/swing.sp", swing, f"model fit, swing, {corner}", (header, netlist))
+    distortion = os.path.join(folder, "distortion")
+    run_deck(f"{DECKS}/distortion.sp", distortion, f"model fit, distortion, {corner}",
+             (header, netlist))
 
     parameters, figures = {}, {}
     for range_name in RANGES:
@@ -282,12 +339,17 @@ def main():
         fitted["offset"] = read_values(os.path.join(transistor, f"rest_{range_name}.txt"),
                                        ["offset"])["offset"]
         fitted.update(_swing(swing, range_name, h_tone))
+        fitted.update(_distortion(distortion, range_name, fitted["lower"]))
 
         for name in PARAMETERS:
             parameters[f"{name}_{range_name}"] = fitted[name]
         figures[f"band_fit_error_{range_name}_db"] = fitted["band_fit_error_db"]
         figures[f"swing_fit_error_{range_name}_mv"] = fitted["swing_fit_error_mv"]
         figures[f"swing_shift_{range_name}_mv"] = fitted["swing_shift_mv"]
+        figures[f"hd2_200hz_{range_name}_pct"] = fitted["hd2_pct"]
+        figures[f"hd3_200hz_{range_name}_pct"] = fitted["hd3_pct"]
+        figures[f"hd2_200hz_{range_name}_deg"] = fitted["hd2_deg"]
+        figures[f"hd3_200hz_{range_name}_deg"] = fitted["hd3_deg"]
     write_parameters(os.path.join(folder, "parameters.txt"), dict(parameters, vdd=vdd))
 
     # model runs

@@ -95,20 +95,31 @@ def noise_plot(folder, output):
 
 def range_plot(folder, output):
     table = read_columns(os.path.join(folder, "range.txt"), ["time", "v(out)", OUT1, SETTLE])
-    t = table["time"] * 1e3
-    figure, axes = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    axes[0].plot(t, table["v(out)"], label="out")
-    axes[0].plot(t, table[OUT1], label="out1")
-    axes[0].set_ylabel("V")
-    axes[0].legend(fontsize=8)
-    axes[1].plot(t, table[SETTLE], color="tab:green")
-    axes[1].set_ylabel("settle (V)")
-    axes[1].set_xlabel("time (ms)")
-    for axis in axes:
-        for edge in (FALL_AT, RISE_AT):
-            axis.axvline(edge * 1e3, color="grey", linewidth=0.5)
-        axis.grid(True, linewidth=0.3)
-    axes[0].set_title("range falls at 2 ms and rises at 8 ms", fontsize=9)
+    t = table["time"]
+    stop = 2 * RISE_AT - FALL_AT
+    if t[-1] < stop * (1 - 1e-6):
+        raise DataError(f"{folder}/range.txt: run ends at {t[-1]:g} s, before {stop:g} s")
+
+    # Each trace against its final mean in the range that the edge selects
+    figure, axes = plt.subplots(2, 2, figsize=(7, 4.2), sharex=True, sharey="row")
+    for column, (edge, end, title) in enumerate(((FALL_AT, RISE_AT, "range falls"),
+                                                 (RISE_AT, stop, "range rises"))):
+        inside = (t >= edge - 0.2e-3) & (t < edge + 1e-3)
+        final = (t >= end - 1e-3) & (t < end)
+        since = (t[inside] - edge) * 1e3
+        for name, label in (("v(out)", "out"), (OUT1, "out1")):
+            level = np.mean(table[name][final])
+            axes[0, column].plot(since, (table[name][inside] - level) * 1e3, label=label)
+        axes[1, column].plot(since, table[SETTLE][inside], color="tab:green")
+        for level in (-10, 10):
+            axes[0, column].axhline(level, color="grey", linewidth=0.5, linestyle="--")
+        axes[0, column].set_title(f"{title} (dashed: 10 mV band)", fontsize=9)
+        axes[1, column].set_xlabel("time from the edge (ms)")
+        for axis in axes[:, column]:
+            axis.grid(True, linewidth=0.3)
+    axes[0, 0].set_ylabel("from final mean (mV)")
+    axes[0, 0].legend(fontsize=8)
+    axes[1, 0].set_ylabel("settle (V)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

@@ -128,23 +128,26 @@ def _rst_table(header, rows):
 
 
 PARAMETER_ROWS = [
-    ("gain",         "Gain (V/V)",                    "{:.2f}"),
-    ("lower",        "Lower pole (Hz)",               "{:.1f}"),
-    ("upper",        "First upper pole (kHz)",        "{:.2f}"),
-    ("second",       "Second upper pole (kHz)",       "{:.1f}"),
-    ("white",        "White density (nV/rtHz)",       "{:.1f}"),
-    ("flicker",      "1/f density at 1 Hz (nV/rtHz)", "{:.0f}"),
-    ("offset",       "Rest level above vref (mV)",    "{:.1f}"),
-    ("swing_top",    "Swing above rest (mV)",         "{:.0f}"),
-    ("swing_bottom", "Swing below rest (mV)",         "{:.0f}"),
-    ("knee",         "Knee",                          "{:.1f}"),
+    ("gain",         "Gain (V/V)",                      "{:.2f}"),
+    ("lower",        "Lower pole (Hz)",                 "{:.1f}"),
+    ("upper",        "First upper pole (kHz)",          "{:.2f}"),
+    ("second",       "Second upper pole (kHz)",         "{:.1f}"),
+    ("white",        "White density (nV/rtHz)",         "{:.1f}"),
+    ("flicker",      "1/f density at 1 Hz (nV/rtHz)",   "{:.0f}"),
+    ("offset",       "Rest level above vref (mV)",      "{:.1f}"),
+    ("swing_top",    "Swing above rest (mV)",           "{:.0f}"),
+    ("swing_bottom", "Swing below rest (mV)",           "{:.0f}"),
+    ("knee",         "Knee",                            "{:.1f}"),
+    ("curvature",    "Curvature (1/V)",                 "{:.4f}"),
+    ("saturation",   "Pseudo-resistor saturation (mV)", "{:.0f}"),
 ]
 
 
 def parameter_table(parameters, figures):
     shown = {corner: model.display_parameters(parameters[corner]) for corner in CORNERS}
     units = {"lower": "_hz", "upper": "_khz", "second": "_khz", "white": "_nv",
-             "flicker": "_nv", "offset": "_mv", "swing_top": "_mv", "swing_bottom": "_mv"}
+             "flicker": "_nv", "offset": "_mv", "swing_top": "_mv", "swing_bottom": "_mv",
+             "saturation": "_mv"}
     header = ["Parameter"] + [f"{corner}, {range_name}" for corner in CORNERS
                               for range_name in model.RANGES]
     rows = []
@@ -165,7 +168,7 @@ def shown_thd(value):
 def shown_ratio(measured, simulated):
     if simulated < SHOWN_FLOOR:
         return f"> {measured / SHOWN_FLOOR:.0f}"
-    return f"{measured / simulated:.0f}"
+    return f"{measured / simulated:.2f}"
 
 
 def write_table(path, results, transistors, parameters, figures):
@@ -198,7 +201,7 @@ def write_table(path, results, transistors, parameters, figures):
             rows.append([corner, names[tone], range_name, shown_thd(simulated), f"{measured:.3g}",
                          f"{second:.3g}", f"{third:.3g}", shown_ratio(measured, simulated)])
     out += [_rst_table(["Corner", "Tone", "Range", "Model THD", "Transistor THD",
-                        "Transistor HD2", "Transistor HD3", "Ratio"], rows), ""]
+                        "Transistor HD2", "Transistor HD3", "Transistor / model"], rows), ""]
     replace_block(path, "model", "\n".join(out))
 
 

@@ -110,13 +110,62 @@ def test_reference_sine_takes_phase_of_response():
     assert values == pytest.approx([-0.1, 0.0], abs=1e-9)
 
 
+# ------------------------------------------------------------------ distortion
+
+def _harmonic_wave(curvature, saturation, lower=30.0, frequency=200.0, amplitude=0.1,
+                   phase=0.7, expanding=False):
+    t = np.arange(0, 0.04, 5e-6)
+    theta = 2 * np.pi * frequency * t + phase
+    x = amplitude * np.sin(theta)
+    harmonic = model.tanh_harmonic(amplitude, saturation) * (-1 if expanding else 1)
+    third = -harmonic / (1 + 3j * frequency / lower)
+    return t, 1.2 + x + curvature * x ** 2 + np.imag(third * np.exp(3j * theta))
+
+
+@pytest.mark.parametrize("curvature", [0.02, -0.02])
+def test_distortion_fit_recovers_both_terms(curvature):
+    t, out = _harmonic_wave(curvature, 0.13)
+    fitted = model.fit_distortion(t, out, 200.0, 30.0)
+    assert fitted["curvature"] == pytest.approx(curvature, rel=1e-3)
+    assert fitted["saturation"] == pytest.approx(0.13, rel=1e-3)
+    assert fitted["hd2_pct"] == pytest.approx(100 * 0.02 * 0.1 / 2, rel=1e-3)
+    assert fitted["hd2_deg"] == pytest.approx(-90 if curvature > 0 else 90, abs=0.1)
+    # -h3 / (1 + 20 j) leads by a little over 90 degrees
+    assert fitted["hd3_deg"] == pytest.approx(math.degrees(math.atan2(20, -1)), abs=0.1)
+
+
+def test_distortion_fit_tells_a_factor_of_two():
+    t, out = _harmonic_wave(0.01, 0.26)
+    fitted = model.fit_distortion(t, out, 200.0, 30.0)
+    assert fitted["curvature"] == pytest.approx(0.01, rel=1e-3)
+    assert fitted["saturation"] == pytest.approx(0.26, rel=1e-3)
+
+
+def test_distortion_fit_refuses_an_expanding_third_harmonic():
+    t, out = _harmonic_wave(0.0, 0.13, expanding=True)
+    with pytest.raises(DataError, match="third harmonic"):
+        model.fit_distortion(t, out, 200.0, 30.0)
+
+
+def test_tanh_harmonic_of_a_weak_saturation():
+    # tanh(u) - u is -u^3 / 3 to first order, so h3 is Y^3 / (12 s^2)
+    assert model.tanh_harmonic(0.01, 1.0) == pytest.approx(0.01 ** 3 / 12, rel=1e-3)
+
+
+def test_distortion_fit_refuses_a_short_run():
+    t, out = _harmonic_wave(0.02, 0.13)
+    with pytest.raises(DataError):
+        model.fit_distortion(t[:1000], out[:1000], 200.0, 30.0)
+
+
 # ------------------------------------------------------------------ parameter files
 
 def _parameters():
     parameters = {}
     for range_name, scale in (("high", 1.0), ("low", 2.0)):
         values = dict(KNOWN, white=(30e-9 * scale) ** 2, flicker=(30e-9 * scale) ** 2 * 1e3,
-                      offset=0.3, swing_top=0.6, swing_bottom=0.5, knee=5.0)
+                      offset=0.3, swing_top=0.6, swing_bottom=0.5, knee=5.0,
+                      curvature=0.0, saturation=1e3)
         for name in model.PARAMETERS:
             parameters[f"{name}_{range_name}"] = values[name]
     return parameters
@@ -187,6 +236,21 @@ def test_compiled_model_has_its_band_and_noise(osdi, tmp_path, monkeypatch):
                           tmp_path / f"model_gain_{range_name}.txt")
         assert rms == pytest.approx(math.sqrt(white * 4700 + flicker * math.log(5000 / 300)),
                                     rel=1e-3)
+
+
+def test_compiled_model_distorts_as_fitted(osdi, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    parameters = _parameters()
+    parameters["curvature_high"], parameters["saturation_high"] = -0.03, 0.2
+    card = model.model_card(parameters, 1.8)
+    card += ".param peak = 1e-3\n.param tone = 200\n.param range_level = 1.8\n"
+    (tmp_path / "parameters.inc").write_text(card)
+    model.run_deck("benches/model/thd.sp", tmp_path, "test", osdi=str(osdi))
+
+    table = read_columns(tmp_path / "sine.txt", ["time", "v(out)"])
+    fitted = model.fit_distortion(table["time"], table["v(out)"], 200.0, KNOWN["lower"])
+    assert fitted["curvature"] == pytest.approx(-0.03, rel=0.03)
+    assert fitted["saturation"] == pytest.approx(0.2, rel=0.05)
 
 
 def test_compiled_model_swings_to_its_limits(osdi, tmp_path, monkeypatch):

@@ -75,4 +75,5 @@ def test_values_under_the_floor_are_shown_as_bounds():
     assert thd.shown_thd(0.5e-4) == "< 0.0001"
     assert thd.shown_thd(0.0011) == "0.0011"
     assert thd.shown_ratio(0.2, 0.5e-4) == "> 2000"
-    assert thd.shown_ratio(0.2, 0.001) == "200"
+    assert thd.shown_ratio(0.2, 0.001) == "200.00"
+    assert thd.shown_ratio(0.115, 0.092) == "1.25"

@@ -57,7 +57,7 @@ The figures below come from `signoff run signoff/first_stage.toml` in the same C
 
 ## Model
 
-model/channel.va is a continuous-time Verilog-A model of the enabled channel, compiled by OpenVAF. It carries the gain, the lower corner, two upper poles, the output swing as a soft limit, and white and 1/f input noise for each range. The `model` bench of signoff/channel.toml fits every parameter at each corner from its own runs of the channel with the extracted first stage, then integrates the model's noise from 300 Hz to 5 kHz against the transistors'. `make thd` runs THD against amplitude on the model at each corner. The model's THD holds near its swing only: at 1 mV peak it reads 13 to 580 times below the transistors in the high range and more than 900 times below in the low range, whose distortion there comes from the first stage and the pseudo-resistors (datasheet section 10).
+model/channel.va is a continuous-time Verilog-A model of the enabled channel, compiled by OpenVAF. It carries the gain, the lower corner through saturating pseudo-resistors, two upper poles, a weak second harmonic, the output swing as a soft limit, and white and 1/f input noise for each range. The `model` bench of signoff/channel.toml fits every parameter at each corner from its own runs of the channel with the extracted first stage, then integrates the model's noise from 300 Hz to 5 kHz against the transistors'. `make thd` runs THD against amplitude on the model at each corner; at 1 mV peak the model is within 25% of the transistor THD rows at 200 Hz (where its distortion is fitted) and at 1 kHz (where it is not), as datasheet section 10 shows.
 
 ## Use
 
