@@ -96,8 +96,8 @@ characteristics: $(STAMP)
 	    doc/datasheet.rst signoff/channel.toml signoff/channel.limits.toml
 
 # THD against amplitude on the model fitted at each corner, beside the
-# transistor THD rows at the same corners; outside CI.  It rewrites the
-# model's generated block in doc/datasheet.rst.
+# transistors at 0.3, 1, 3 and 10 mV peak at the same corners; outside CI.
+# It rewrites the model's generated block in doc/datasheet.rst.
 THD_CORNERS := tt ss_cold ff_hot
 
 thd: $(STAMP) layout model
@@ -107,8 +107,10 @@ thd: $(STAMP) layout model
 	        > build/thd/model_$$corner.log 2>&1 & \
 	    signoff sim $(CONFIG) linearity --corner $$corner --out build/thd/linearity_$$corner \
 	        > build/thd/linearity_$$corner.log 2>&1 & \
+	    signoff sim sweeps/thd.toml linearity_sweep --corner $$corner \
+	        --out build/thd/sweep_$$corner > build/thd/sweep_$$corner.log 2>&1 & \
 	done; wait
-	$(PYTHON) -m petalyn.thd build/thd doc/datasheet.rst doc/thd.png
+	$(PYTHON) -m petalyn.thd report build/thd doc/datasheet.rst doc/thd.png
 
 # ---------------------------------------------------------------- layout
 # Magic writes the GDS from the script every time; it takes seconds.

@@ -6,9 +6,12 @@
 .include benches/fixture.inc
 
 * electrodes, 1 mV peak differential from 2 ms
+* The THD sweep of make thd sets thd_peak again after this line.
+.param thd_peak = 1m
+.csparam half = {thd_peak/2}
 vcm       cm   0  {vdd/2}
-vp        ep   cm sin(0 0.5m 200 2m)
-vn        em   cm sin(0 -0.5m 200 2m)
+vp        ep   cm sin(0 {thd_peak/2} 200 2m)
+vn        em   cm sin(0 {-thd_peak/2} 200 2m)
 relec_p   ep   inp 800k
 relec_n   em   inn 800k
 
@@ -35,8 +38,8 @@ set wr_vecnames
 * high range
 tran 5u 120m 0 5u
 wrdata linearity_200hz_high.txt v(out) v(xdut.out1)
-alter @vp[sin] = [ 0 0.5e-3 1000 2e-3 ]
-alter @vn[sin] = [ 0 -0.5e-3 1000 2e-3 ]
+alter @vp[sin] = [ 0 $&half 1000 2e-3 ]
+alter @vn[sin] = [ 0 -$&half 1000 2e-3 ]
 tran 5u 120m 0 5u
 wrdata linearity_1khz_high.txt v(out) v(xdut.out1)
 
@@ -44,8 +47,8 @@ wrdata linearity_1khz_high.txt v(out) v(xdut.out1)
 alter vrange dc=0
 tran 5u 120m 0 5u
 wrdata linearity_1khz_low.txt v(out) v(xdut.out1)
-alter @vp[sin] = [ 0 0.5e-3 200 2e-3 ]
-alter @vn[sin] = [ 0 -0.5e-3 200 2e-3 ]
+alter @vp[sin] = [ 0 $&half 200 2e-3 ]
+alter @vn[sin] = [ 0 -$&half 200 2e-3 ]
 tran 5u 120m 0 5u
 wrdata linearity_200hz_low.txt v(out) v(xdut.out1)
 .endc

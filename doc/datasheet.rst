@@ -187,6 +187,14 @@ out1 over the same window at 200 Hz less its mean from 1.5 to 2 ms.  Before
 the pseudo-resistors were made symmetric the same testbench read 1.2 to 4.5%
 at 200 Hz and shifts of 46 to 56 mV.
 
+The testbench also prints the shift at 1 kHz (out1_shift_1khz figures),
+which has no row.  On the extracted first stage it reads 8 to 25 mV, over
+the 10 mV that the 200 Hz rows allow, against 1.4 mV on the schematic at tt.
+Each drawn pseudo-resistor midpoint carries about 4 fF to vss, mostly its
+n-well, so it lags the average of its two ends above a few hundred hertz
+and the elements rectify (doc/failures.rst entry 18).  This is not fixed
+and stands in signoff/pending.
+
 The step testbench applies a 10 mV differential step at 2 ms in the high
 range and gives the time until out1 is back within 10 mV of its value before
 the step (``signoff sim signoff/channel.toml step``, extracted first stage).
@@ -341,7 +349,7 @@ harmonic and a soft limit at its output::
     out       = vref + offset + limit(x + curvature * x^2)
     limit(x)  = x / (1 + |x / swing|^knee)^(1 / knee)
 
-For small y the second line is the high-pass gain * (s / w_lower) /
+For small y the equation of y is the high-pass gain * (s / w_lower) /
 (1 + s / w_lower).  The tanh stands for the pseudo-resistors' current, which
 saturates as the voltage across them grows, so its third harmonic is largest
 near the lower corner and falls with frequency.  swing is swing_top where x
@@ -407,7 +415,9 @@ counts the later stages, which the noise testbench gives as 1.2% (high) and
 models at 200 Hz and 1 kHz, from 10 uV to 10 mV peak, in both ranges and at
 each corner, for 120 ms, and reads THD (harmonics 2 to 5) as the linearity
 testbench does.  It also runs the linearity testbench on the transistors at
-each corner, for the comparison at 1 mV peak.
+each corner, at 1 mV peak as in the sign-off and at 0.3, 3 and 10 mV peak
+through the linearity_sweep command of sweeps/thd.toml, which sets the
+testbench's thd_peak parameter.
 
 .. generated model: begin
 
@@ -442,9 +452,11 @@ Peak (mV)  200 Hz, high  200 Hz, low  1 kHz, high  1 kHz, low
 0.05       0.0055        0.0058       0.0054       0.0057
 0.1        0.011         0.012        0.011        0.011
 0.2        0.026         0.027        0.022        0.023
+0.3        0.044         0.046        0.033        0.035
 0.5        0.095         0.099        0.056        0.059
 1          0.26          0.27         0.12         0.12
 2          0.5           0.52         0.22         0.24
+3          0.58          0.6          0.32         0.35
 5          3.3           0.89         3.1          0.71
 10         18            20           18           20
 =========  ============  ===========  ===========  ==========
@@ -459,9 +471,11 @@ Peak (mV)  200 Hz, high  200 Hz, low  1 kHz, high  1 kHz, low
 0.05       0.0046        0.0049       0.0045       0.0048
 0.1        0.0094        0.01         0.009        0.0096
 0.2        0.021         0.022        0.018        0.019
+0.3        0.036         0.037        0.027        0.029
 0.5        0.075         0.078        0.046        0.049
 1          0.19          0.2          0.092        0.1
 2          0.36          0.36         0.21         0.2
+3          1.1           0.42         1.1          0.3
 5          6.8           6.6          6.7          6.5
 10         22            24           22           24
 =========  ============  ===========  ===========  ==========
@@ -476,9 +490,11 @@ Peak (mV)  200 Hz, high  200 Hz, low  1 kHz, high  1 kHz, low
 0.05       0.0057        0.0061       0.0058       0.0061
 0.1        0.012         0.012        0.012        0.012
 0.2        0.026         0.028        0.023        0.025
+0.3        0.046         0.047        0.035        0.037
 0.5        0.098         0.099        0.06         0.063
 1          0.29          0.29         0.13         0.13
 2          0.62          0.63         0.24         0.27
+3          0.75          0.76         0.33         0.35
 5          5             4.2          4.9          4
 10         20            21           20           20
 =========  ============  ===========  ===========  ==========
@@ -502,6 +518,25 @@ ff_hot   1 kHz   high   0.13       0.126           0.114           0.0538       
 ff_hot   1 kHz   low    0.13       0.129           0.118           0.0506          0.97
 =======  ======  =====  =========  ==============  ==============  ==============  ==================
 
+Across amplitude the two read as below.  Each cell gives the model's THD in %, then the transistors'.
+
+=======  ======  =====  ==============  =============  ============  =========
+Corner   Tone    Range  0.3 mV          1 mV           3 mV          10 mV
+=======  ======  =====  ==============  =============  ============  =========
+tt       200 Hz  high   0.044 / 0.0379  0.26 / 0.265   0.58 / 0.679  18 / 27.4
+tt       200 Hz  low    0.046 / 0.0418  0.27 / 0.273   0.6 / 0.587   20 / 29.3
+tt       1 kHz   high   0.033 / 0.044   0.12 / 0.121   0.32 / 1.57   18 / 51.8
+tt       1 kHz   low    0.035 / 0.046   0.12 / 0.116   0.35 / 0.404  20 / 56.2
+ss_cold  200 Hz  high   0.036 / 0.0269  0.19 / 0.194   1.1 / 0.803   22 / 26.8
+ss_cold  200 Hz  low    0.037 / 0.0325  0.2 / 0.199    0.42 / 0.374  24 / 28.4
+ss_cold  1 kHz   high   0.027 / 0.0365  0.092 / 0.115  1.1 / 5.75    22 / 47.5
+ss_cold  1 kHz   low    0.029 / 0.036   0.1 / 0.0946   0.3 / 0.367   24 / 53.9
+ff_hot   200 Hz  high   0.046 / 0.0523  0.29 / 0.288   0.75 / 0.875  20 / 30.4
+ff_hot   200 Hz  low    0.047 / 0.0566  0.29 / 0.288   0.76 / 0.837  21 / 31.6
+ff_hot   1 kHz   high   0.035 / 0.0546  0.13 / 0.126   0.33 / 1.06   20 / 56.1
+ff_hot   1 kHz   low    0.037 / 0.058   0.13 / 0.129   0.35 / 0.882  20 / 57.6
+=======  ======  =====  ==============  =============  ============  =========
+
 .. generated model: end
 
 .. image:: thd.png
@@ -512,9 +547,18 @@ the model's distortion is fitted to a 200 Hz run of the same channel.  The
 1 kHz figures are the check of the model's form: the saturating
 pseudo-resistors' third harmonic falls by about five from 200 Hz to 1 kHz in
 the model as in the transistors, and the second harmonic, near 0.1% at both
-tones, is carried as a size only.  Above about 3 mV peak the output limit
-dominates, and that region rests on the swing fit alone, with no transistor
-THD run to set against it.
+tones, is carried as a size only.
+
+At 0.3 mV peak the model reads 0.64 to 1.34 times the transistors.  At 3 mV
+peak it stays within a factor of two at 200 Hz and in the low range at
+1 kHz, except at ff_hot in the low range (0.35 against 0.88%).  In the high
+range at 1 kHz the transistors read 1.06 to 5.75%, three to five times the
+model.  At tt and ss_cold that distortion is already present at out1,
+whose mean has fallen by 108 to 154 mV under the same input (the
+rectification of doc/failures.rst entry 18) and whose lower peak is
+compressed.  The model carries neither the
+shift nor that compression, so it reads low there.  At 10 mV peak both
+clip, the model at 18 to 24% and the transistors at 27 to 58%.
 
 11. Verification summary
 ------------------------
@@ -542,7 +586,10 @@ pseudo-resistance row, which it misses at every corner.  The model fault
 gives the high range the low range's noise density, about twice the
 transistors' figure, and was expected near 100%.
 
-signoff/pending is empty.  The items below are known and carry no row.
+signoff/pending holds one item, out1_shift_1khz: out1's mean moves 8 to
+25 mV under 1 mV peak at 1 kHz on the drawn first stage (section 4).  It
+has no row and is not fixed.  The items below are also known and carry no
+row.
 
 - The model carries the size but not the phase of the transistors' second
   harmonic, and its THD above about 3 mV peak has no transistor run to

@@ -205,3 +205,23 @@ saturation times tanh(y / saturation), solved from the third harmonic of a
 40 ms run at 200 Hz, and a memoryless curvature carries the size of the
 second harmonic.  ``make thd`` then read the model within 25% of the
 transistor rows at both tones and every corner (datasheet section 10.3).
+
+18. out1 shift at 1 kHz on the drawn first stage
+------------------------------------------------
+
+The transistor runs of ``make thd`` showed out1's mean moving by 8 to 25 mV
+under 1 mV peak at 1 kHz (16 mV at tt, 25 mV at ss_cold), against 0.5 to
+3.4 mV at 200 Hz, and by 108 to 154 mV at 3 mV peak and 1 kHz in the high
+range.  The
+project's out1 rows are held at 200 Hz only, so CI did not catch it.  On
+the schematic first stage the same 1 kHz run at tt reads 1.4 mV.  Each
+pseudo-resistor midpoint carries about 4 fF to vss in the extraction, mostly
+its n-well, against two element devices of about 13 GOhm each, which puts a
+pole near 3 kHz.  Above a few hundred hertz the midpoint lags the average
+of its two ends, the element no longer conducts alike for either sign, and
+the rectified current moves out1.  Adding only those four capacitors to the
+schematic moves the tt figure from 1.4 to 10.4 mV (a run of the schematic
+with the capacitors added by hand, not kept).  The cause is not fixed in
+this revision.  The linearity testbench prints the 1 kHz shift
+(out1_shift_1khz figures) in every sign-off run, and signoff/pending lists
+it.

@@ -15,7 +15,7 @@
 //   out       = vref + offset + limit(x + curvature x^2)
 //   limit(x)  = x / (1 + |x / swing|^knee)^(1 / knee)
 //
-// For small y the first line is the high-pass gain (s / w_lower) /
+// For small y the equation of y is the high-pass gain (s / w_lower) /
 // (1 + s / w_lower).  The tanh is the pseudo-resistors' current, which
 // saturates as the voltage across them grows, so its third harmonic falls
 // with frequency above the lower corner.  curvature carries the size of

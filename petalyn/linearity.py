@@ -100,17 +100,21 @@ def main():
                 for order in (2, 3):
                     harmonics[f"hd{order}_{tone}_{range_name}_pct"] = \
                         amplitudes[order - 1] / amplitudes[0] * 100
-                if tone == "200hz":
-                    shift[range_name] = out1_shift(table["time"], table[OUT1], frequency)
+                shift[tone, range_name] = out1_shift(table["time"], table[OUT1], frequency)
             except DataError as error:
                 raise DataError(f"{path}: {error}") from None
 
+    # The 200 Hz shift keeps the names of its rows
     figures = dict(thd)
     for range_name in RANGES:
-        figures[f"out1_shift_{range_name}_mv"] = shift[range_name] * 1e3
+        figures[f"out1_shift_{range_name}_mv"] = shift["200hz", range_name] * 1e3
     for range_name in RANGES:
-        figures[f"out1_shift_abs_{range_name}_mv"] = abs(shift[range_name]) * 1e3
+        figures[f"out1_shift_abs_{range_name}_mv"] = abs(shift["200hz", range_name]) * 1e3
     figures.update(harmonics)
+    for range_name in RANGES:
+        figures[f"out1_shift_1khz_{range_name}_mv"] = shift["1khz", range_name] * 1e3
+    for range_name in RANGES:
+        figures[f"out1_shift_abs_1khz_{range_name}_mv"] = abs(shift["1khz", range_name]) * 1e3
     print_figures(figures)
 
 

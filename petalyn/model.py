@@ -297,7 +297,7 @@ def _distortion(folder, range_name, lower):
 
 # ------------------------------------------------------------------ main
 
-def main():
+def command_inputs():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -311,7 +311,11 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd):
         raise DataError("SIGNOFF_VDD is not set")
-    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    return folder, header, netlist, vdd, os.environ.get("SIGNOFF_CORNER", "corner")
+
+
+def main():
+    folder, header, netlist, vdd, corner = command_inputs()
 
     # transistor runs
     transistor = os.path.join(folder, "transistor")
@@ -361,9 +365,9 @@ def main():
 
     for range_name in RANGES:
         transistor_noise = range_noise(os.path.join(transistor, f"noise_{range_name}.txt"),
-                                        os.path.join(transistor, f"gain_{range_name}.txt"))
+                                       os.path.join(transistor, f"gain_{range_name}.txt"))
         model_noise = range_noise(os.path.join(model, f"model_noise_{range_name}.txt"),
-                                   os.path.join(model, f"model_gain_{range_name}.txt"))
+                                  os.path.join(model, f"model_gain_{range_name}.txt"))
         band_path = os.path.join(model, f"model_band_{range_name}.txt")
         band = read_columns(band_path, ["frequency", "v(out)"], ["v(out)"])
         try:

@@ -185,9 +185,9 @@ def range_noise(noise_path, gain_path):
 def main():
     folder = signoff_dir()
     noise_high = range_noise(os.path.join(folder, "noise_high.txt"),
-                              os.path.join(folder, "gain_high.txt"))
+                             os.path.join(folder, "gain_high.txt"))
     noise_low = range_noise(os.path.join(folder, "noise_low.txt"),
-                             os.path.join(folder, "gain_low.txt"))
+                            os.path.join(folder, "gain_low.txt"))
     stage = read_values(os.path.join(folder, "first_stage_current.txt"),
                         ["i_first_stage_ua", "temp_c"])
     if stage["i_first_stage_ua"] <= 0:

@@ -10,13 +10,16 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from petalyn import model
-from petalyn.data import DataError, read_columns, read_text, read_values, run_main
+from petalyn.data import DataError, print_figures, read_columns, read_text, read_values, run_main
 from petalyn.docs import replace_block
-from petalyn.linearity import RUN, TONES, harmonic_amplitudes, thd_pct
+from petalyn.linearity import RUN, TONES, harmonic_amplitudes, read_run, thd_pct
 
 CORNERS     = ("tt", "ss_cold", "ff_hot")
-AMPLITUDES  = (10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 500e-6, 1e-3, 2e-3, 5e-3, 10e-3)
+AMPLITUDES  = (10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 300e-6, 500e-6, 1e-3, 2e-3, 3e-3, 5e-3,
+               10e-3)
 ROW_PEAK    = 1e-3           # the amplitude of the transistor THD rows
+SWEEP_PEAKS = (0.3e-3, 3e-3, 10e-3)
+LINEARITY   = "benches/linearity.sp"
 FLOOR       = 1e-5           # least fundamental at out, V
 SHOWN_FLOOR = 1e-4           # %, above the integration error of the model runs
 WORKERS     = 4
@@ -58,7 +61,20 @@ def transistor_thd(folder, corner):
              for range_name in model.RANGES]
     path = os.path.join(folder, f"linearity_{corner}", "spec", "linearity", corner, "post.log")
     rows.update(read_values(path, names))
+
+    # the other amplitudes, from the sweep
+    names = [f"thd_{tone}_{range_name}_{peak_name(peak)}_pct" for tone in TONES
+             for range_name in model.RANGES for peak in SWEEP_PEAKS]
+    path = os.path.join(folder, f"sweep_{corner}", "spec", "linearity_sweep", corner,
+                        "command.log")
+    rows.update(read_values(path, names))
     return rows
+
+
+def transistor_value(transistors, tone, range_name, peak):
+    if peak == ROW_PEAK:
+        return transistors[f"thd_{tone}_{range_name}"]
+    return transistors[f"thd_{tone}_{range_name}_{peak_name(peak)}_pct"]
 
 
 def _model_folder(folder, corner):
@@ -78,6 +94,53 @@ def model_figures(folder, corner):
              for range_name in model.RANGES]
     figures = read_values(os.path.join(_model_folder(folder, corner), "command.log"), names)
     return figures
+
+
+# ------------------------------------------------------------------ transistor runs
+
+def peak_name(peak):
+    return f"{round(peak * 1e6)}uv"
+
+
+def linearity_deck(text, peak):
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise DataError(f"{LINEARITY}: no .end line")
+    lines.insert(ends[-1], f".param thd_peak = {peak:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def transistor_run(folder, header, netlist, corner, peak):
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "linearity.sp")
+    with open(deck, "w") as handle:
+        handle.write(linearity_deck(read_text(LINEARITY), peak))
+    model.run_deck(deck, folder, f"THD sweep, transistors, {corner}, {peak:g} V peak",
+                   (header, netlist))
+
+    figures = {}
+    for tone, frequency in TONES.items():
+        for range_name in model.RANGES:
+            path = os.path.join(folder, f"linearity_{tone}_{range_name}.txt")
+            table = read_run(path)
+            try:
+                value = thd_pct(harmonic_amplitudes(table["time"], table["v(out)"], frequency))
+            except DataError as error:
+                raise DataError(f"{path}: {error}") from None
+            figures[f"thd_{tone}_{range_name}_{peak_name(peak)}_pct"] = value
+    return figures
+
+
+def transistor_sweep():
+    folder, header, netlist, _, corner = model.command_inputs()
+    with ThreadPoolExecutor(len(SWEEP_PEAKS)) as pool:
+        jobs = [pool.submit(transistor_run, os.path.join(folder, peak_name(peak)), header,
+                            netlist, corner, peak) for peak in SWEEP_PEAKS]
+    figures = {}
+    for job in jobs:
+        figures.update(job.result())
+    print_figures(figures)
 
 
 # ------------------------------------------------------------------ model runs
@@ -202,6 +265,20 @@ def write_table(path, results, transistors, parameters, figures):
                          f"{second:.3g}", f"{third:.3g}", shown_ratio(measured, simulated)])
     out += [_rst_table(["Corner", "Tone", "Range", "Model THD", "Transistor THD",
                         "Transistor HD2", "Transistor HD3", "Transistor / model"], rows), ""]
+
+    peaks = sorted(SWEEP_PEAKS + (ROW_PEAK,))
+    out.append("Across amplitude the two read as below.  Each cell gives the model's THD in %, "
+               "then the transistors'.")
+    out.append("")
+    rows = []
+    for corner in CORNERS:
+        for tone, range_name in columns:
+            rows.append([corner, names[tone], range_name] + [
+                f"{shown_thd(results[corner][tone, range_name, peak])} / "
+                f"{transistor_value(transistors[corner], tone, range_name, peak):.3g}"
+                for peak in peaks])
+    out += [_rst_table(["Corner", "Tone", "Range"] + [f"{peak * 1e3:g} mV" for peak in peaks],
+                       rows), ""]
     replace_block(path, "model", "\n".join(out))
 
 
@@ -220,8 +297,11 @@ def write_plot(path, results, transistors):
                 values = [results[corner][tone, range_name, peak] for peak in AMPLITUDES]
                 axis.loglog(peaks, values, styles[corner], color=colours[range_name],
                             label=f"model, {range_name}, {corner}")
-                axis.loglog([ROW_PEAK * 1e3], [transistors[corner][f"thd_{tone}_{range_name}"]],
-                            "o", color=colours[range_name], markersize=4)
+                measured = sorted(SWEEP_PEAKS + (ROW_PEAK,))
+                axis.loglog([peak * 1e3 for peak in measured],
+                            [transistor_value(transistors[corner], tone, range_name, peak)
+                             for peak in measured],
+                            "o", color=colours[range_name], markersize=3)
         axis.set_ylim(SHOWN_FLOOR, 100)
         axis.set_title(f"{frequency:g} Hz (dots: transistors)")
         axis.set_xlabel("input peak, differential (mV)")
@@ -233,9 +313,14 @@ def write_plot(path, results, transistors):
 
 
 def main():
-    if len(sys.argv) != 4:
-        raise DataError("usage: python3 -m petalyn.thd BUILD_FOLDER DATASHEET.rst PLOT.png")
-    folder, table, plot = sys.argv[1:]
+    if sys.argv[1:] == ["transistors"]:
+        transistor_sweep()
+        return
+    if len(sys.argv) != 5 or sys.argv[1] != "report":
+        raise DataError("usage: python3 -m petalyn.thd transistors, in a signoff command "
+                        "bench, or python3 -m petalyn.thd report BUILD_FOLDER DATASHEET.rst "
+                        "PLOT.png")
+    folder, table, plot = sys.argv[2:]
     transistors = {corner: transistor_thd(folder, corner) for corner in CORNERS}
     parameters = {corner: model_parameters(folder, corner) for corner in CORNERS}
     figures = {corner: model_figures(folder, corner) for corner in CORNERS}

@@ -116,6 +116,7 @@ def test_interval_mean_is_time_weighted():
 # ------------------------------------------------------------------ main
 
 SHIFTS = {"high": -53e-3, "low": 6e-3}
+SHIFTS_1KHZ = {"high": -16e-3, "low": 8e-3}
 THD    = {("200hz", "high"): 2.0, ("1khz", "high"): 0.5, ("200hz", "low"): 1.5,
           ("1khz", "low"): 0.25}
 
@@ -127,7 +128,7 @@ def write_runs(write_table, folder, skip=None):
             continue
         frequency = 200.0 if name == "200hz" else 1e3
         out = OUT + tone(t, frequency, [0.1, percent * 1e-3])
-        out1 = shifted_out1(t, SHIFTS[range_name] if name == "200hz" else 0.0)
+        out1 = shifted_out1(t, SHIFTS[range_name] if name == "200hz" else SHIFTS_1KHZ[range_name])
         write_table(folder / f"linearity_{name}_{range_name}.txt",
                     {"time": t, "v(out)": out, "v(xdut.out1)": out1})
 
@@ -142,7 +143,9 @@ def test_main(tmp_path, write_table, run_module, figures):
         "out1_shift_high_mv", "out1_shift_low_mv",
         "out1_shift_abs_high_mv", "out1_shift_abs_low_mv",
         "hd2_200hz_high_pct", "hd3_200hz_high_pct", "hd2_200hz_low_pct", "hd3_200hz_low_pct",
-        "hd2_1khz_high_pct", "hd3_1khz_high_pct", "hd2_1khz_low_pct", "hd3_1khz_low_pct"]
+        "hd2_1khz_high_pct", "hd3_1khz_high_pct", "hd2_1khz_low_pct", "hd3_1khz_low_pct",
+        "out1_shift_1khz_high_mv", "out1_shift_1khz_low_mv",
+        "out1_shift_abs_1khz_high_mv", "out1_shift_abs_1khz_low_mv"]
     for (name, range_name), percent in THD.items():
         assert printed[f"thd_{name}_{range_name}_pct"] == pytest.approx(percent, rel=1e-3)
         assert printed[f"hd2_{name}_{range_name}_pct"] == pytest.approx(percent, rel=1e-3)
@@ -151,6 +154,9 @@ def test_main(tmp_path, write_table, run_module, figures):
     assert printed["out1_shift_low_mv"] == pytest.approx(6.0, abs=0.05)
     assert printed["out1_shift_abs_high_mv"] == pytest.approx(53.0, abs=0.05)
     assert printed["out1_shift_abs_low_mv"] == pytest.approx(6.0, abs=0.05)
+    assert printed["out1_shift_1khz_high_mv"] == pytest.approx(-16.0, abs=0.05)
+    assert printed["out1_shift_1khz_low_mv"] == pytest.approx(8.0, abs=0.05)
+    assert printed["out1_shift_abs_1khz_high_mv"] == pytest.approx(16.0, abs=0.05)
 
 
 def test_main_missing_file(tmp_path, write_table, run_module):

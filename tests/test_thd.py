@@ -8,6 +8,8 @@ import pytest
 from petalyn import thd
 from petalyn.data import DataError
 
+from conftest import ROOT
+
 ROWS = "row,where,value,unit,netlist\n"
 
 
@@ -77,3 +79,37 @@ def test_values_under_the_floor_are_shown_as_bounds():
     assert thd.shown_ratio(0.2, 0.5e-4) == "> 2000"
     assert thd.shown_ratio(0.2, 0.001) == "200.00"
     assert thd.shown_ratio(0.115, 0.092) == "1.25"
+
+
+# ------------------------------------------------------------------ transistor sweep
+
+def test_sweep_deck_sets_the_peak_last():
+    text = "* deck\n.param thd_peak = 1m\nv1 a 0 {thd_peak}\n.end\n"
+    lines = thd.linearity_deck(text, 3e-3).splitlines()
+    assert lines[-2:] == [".param thd_peak = 0.003", ".end"]
+    assert lines[1] == ".param thd_peak = 1m"
+
+
+def test_sweep_deck_needs_an_end():
+    with pytest.raises(DataError, match="no .end"):
+        thd.linearity_deck("* deck\nv1 a 0 1\n", 3e-3)
+
+
+def test_linearity_deck_takes_its_peak_from_one_parameter():
+    # The sweep sets thd_peak again, so no amplitude may be written out
+    text = (ROOT / thd.LINEARITY).read_text()
+    assert ".param thd_peak = 1m" in text
+    assert "0.5m" not in text and "0.5e-3" not in text
+
+
+def test_transistor_values_by_peak():
+    values = {"thd_1khz_high": 0.12, "thd_1khz_high_300uv_pct": 0.04,
+              "thd_1khz_high_10000uv_pct": 20.0}
+    assert thd.transistor_value(values, "1khz", "high", 1e-3) == 0.12
+    assert thd.transistor_value(values, "1khz", "high", 0.3e-3) == 0.04
+    assert thd.transistor_value(values, "1khz", "high", 10e-3) == 20.0
+
+
+def test_usage(run_module, tmp_path):
+    done = run_module("thd", tmp_path)
+    assert done.returncode == 2 and "usage" in done.stderr

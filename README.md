@@ -41,7 +41,7 @@ The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatc
 | core gain of the drawn first stage alone | 39 to 41 dB | 39.96 dB | ss_cold | extracted first stage |
 | model noise against the transistors, high and low range | at most 15% | 2.34% and 1.19% | ss_cold | Verilog-A model against the extracted channel |
 
-`signoff run signoff/first_stage.toml` and `signoff run signoff/channel.toml` both end SIGNOFF PASS, and [signoff/pending](signoff/pending) is empty. The four planted faults (datasheet section 11) are each caught.
+`signoff run signoff/first_stage.toml` and `signoff run signoff/channel.toml` both end SIGNOFF PASS, and the four planted faults (datasheet section 11) are each caught. [signoff/pending](signoff/pending) holds one item with no row: under 1 mV peak at 1 kHz, out1's mean moves 8 to 25 mV on the drawn first stage (1.4 mV on the schematic at tt), because the pseudo-resistor midpoints carry about 4 fF of layout capacitance to ground. It is printed by the linearity bench in every run and is not fixed.
 
 ## Layout
 
@@ -57,7 +57,7 @@ The figures below come from `signoff run signoff/first_stage.toml` in the same C
 
 ## Model
 
-model/channel.va is a continuous-time Verilog-A model of the enabled channel, compiled by OpenVAF. It carries the gain, the lower corner through saturating pseudo-resistors, two upper poles, a weak second harmonic, the output swing as a soft limit, and white and 1/f input noise for each range. The `model` bench of signoff/channel.toml fits every parameter at each corner from its own runs of the channel with the extracted first stage, then integrates the model's noise from 300 Hz to 5 kHz against the transistors'. `make thd` runs THD against amplitude on the model at each corner; at 1 mV peak the model is within 25% of the transistor THD rows at 200 Hz (where its distortion is fitted) and at 1 kHz (where it is not), as datasheet section 10 shows.
+model/channel.va is a continuous-time Verilog-A model of the enabled channel, compiled by OpenVAF. It carries the gain, the lower corner through saturating pseudo-resistors, two upper poles, a weak second harmonic, the output swing as a soft limit, and white and 1/f input noise for each range. The `model` bench of signoff/channel.toml fits every parameter at each corner from its own runs of the channel with the extracted first stage, then integrates the model's noise from 300 Hz to 5 kHz against the transistors'. `make thd` runs THD against amplitude on the model at each corner, beside the transistors at 0.3, 1, 3 and 10 mV peak. At 1 mV peak the model is within 25% of the transistor THD rows at 200 Hz (where its distortion is fitted) and at 1 kHz (where it is not). It reads three to five times low at 3 mV and 1 kHz in the high range, where the transistors' out1 has shifted (datasheet section 10).
 
 ## Use
 
@@ -71,7 +71,7 @@ make layout-png  # doc/first_stage_layout.png, with PLOT_PYTHON (default $PYTHON
 make crossings   # block testbenches at four corner crossings, outside CI (datasheet section 8)
 make model       # build/model/channel.osdi from model/channel.va
 make plots       # doc/gain_tt.png, doc/noise_tt.png and doc/range_tt.png from tt runs
-make thd         # model THD against amplitude at each corner: doc/thd.png and datasheet section 10
+make thd         # THD against amplitude, model and transistors, at each corner: doc/thd.png and datasheet section 10
 make characteristics  # datasheet section 4 from the last make check
 ```
 
