@@ -385,8 +385,8 @@ with the transistors.  It shares no results with the other testbenches.
   AC coupling and shows some hysteresis, and the memoryless limit carries
   neither.
 - The distortion comes from a 200 Hz sine of 1 mV peak, run for 40 ms in
-  each range, whose last two periods give the second and third harmonics
-  within a few percent of a 120 ms run.  saturation is solved from the size
+  each range.  Its last two periods give the second harmonic within 6% and
+  the third within 0.2% of the 120 ms linearity runs of ``make thd``.  saturation is solved from the size
   of the third harmonic, which must lead the fundamental as a saturating
   element's does (it leads by 63 to 80 degrees in the frame where the
   fundamental is a sine).  curvature takes the size of the second harmonic
