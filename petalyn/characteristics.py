@@ -2,15 +2,13 @@
 # characteristics.py   datasheet table from a signoff run's values
 # ------------------------------------------------------------------
 
-import csv
-import re
 import sys
 import tomllib
 
 import numpy as np
 
-from petalyn.data import DataError, read_text, run_main
-from petalyn.docs import replace_block
+from petalyn.data import DataError, read_values_csv, run_main
+from petalyn.docs import replace_block, rst_table
 
 # Sources of each row's figure
 LAYOUT    = "extracted"
@@ -75,30 +73,6 @@ ROWS = [
 
 # ------------------------------------------------------------------ inputs
 
-def read_values_csv(path):
-    path = str(path)
-    lines = read_text(path).splitlines()
-    if not lines or lines[0].split(",")[:4] != ["row", "where", "value", "unit"]:
-        raise DataError(f"{path}: no 'row,where,value,unit' header")
-    rows = {}
-    for number, record in enumerate(csv.reader(lines[1:]), start=2):
-        if len(record) < 4:
-            raise DataError(f"{path}: line {number} has {len(record)} fields")
-        name, where, value, unit = record[:4]
-        match = re.fullmatch(r"(\w+)(?: sample (\d+))?", where)
-        if not match:
-            raise DataError(f"{path}: line {number} has place {where!r}")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise DataError(f"{path}: line {number} has value {value!r}") from None
-        entry = rows.setdefault(name, {"unit": unit, "values": []})
-        entry["values"].append((match.group(1), match.group(2) is not None, number_value))
-    if not rows:
-        raise DataError(f"{path}: no values")
-    return rows
-
-
 def read_limits(paths):
     limits = {}
     for path in paths:
@@ -150,11 +124,7 @@ def table(values, limits):
         lines.append([parameter, limit_text(*limits[row]), f"{least:.4g}", f"{typical:.4g}",
                       f"{greatest:.4g}", values[row]["unit"] or "", source])
 
-    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths))
-    text = [rule, line(header).rstrip(), rule] + [line(cells).rstrip() for cells in lines] + [rule]
-    return "\n".join(text) + "\n"
+    return rst_table(header, lines) + "\n"
 
 
 def main():

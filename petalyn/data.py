@@ -2,6 +2,7 @@
 # data.py   wrdata tables, value files and figure output
 # ------------------------------------------------------------------
 
+import csv
 import math
 import os
 import re
@@ -131,6 +132,32 @@ def read_values(path, names):
     if missing:
         raise DataError(f"{path}: missing {', '.join(missing)}")
     return values
+
+
+# ------------------------------------------------------------------ signoff values
+
+def read_values_csv(path):
+    path = str(path)
+    lines = read_text(path).splitlines()
+    if not lines or lines[0].split(",")[:4] != ["row", "where", "value", "unit"]:
+        raise DataError(f"{path}: no 'row,where,value,unit' header")
+    rows = {}
+    for number, record in enumerate(csv.reader(lines[1:]), start=2):
+        if len(record) < 4:
+            raise DataError(f"{path}: line {number} has {len(record)} fields")
+        name, where, value, unit = record[:4]
+        match = re.fullmatch(r"(\w+)(?: sample (\d+))?", where)
+        if not match:
+            raise DataError(f"{path}: line {number} has place {where!r}")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise DataError(f"{path}: line {number} has value {value!r}") from None
+        entry = rows.setdefault(name, {"unit": unit, "values": []})
+        entry["values"].append((match.group(1), match.group(2) is not None, number_value))
+    if not rows:
+        raise DataError(f"{path}: no values")
+    return rows
 
 
 # ------------------------------------------------------------------ run folder and figures

@@ -5,6 +5,13 @@
 from petalyn.data import DataError, read_text
 
 
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
+
+
 def markers(name):
     return (f".. generated {name}: begin", f".. generated {name}: end")
 

@@ -11,7 +11,8 @@ import numpy as np
 from scipy.optimize import brentq, least_squares, nnls
 
 from petalyn.ac import band_corners, gain_db_at
-from petalyn.data import DataError, print_figures, read_columns, read_values, run_main
+from petalyn.data import (DataError, print_figures, read_columns, read_text, read_values,
+                          run_main)
 from petalyn.linearity import harmonic_phasors
 from petalyn.noise import range_noise
 
@@ -190,23 +191,31 @@ def write_parameters(path, parameters):
             handle.write(f"{name} = {value:.9g}\n")
 
 
+# Each parameter's unit and scale in printed figures and tables
+DISPLAY = {
+    "gain":         ("",    lambda value: value),
+    "lower":        ("hz",  lambda value: value),
+    "upper":        ("khz", lambda value: value / 1e3),
+    "second":       ("khz", lambda value: value / 1e3),
+    "white":        ("nv",  lambda value: math.sqrt(value) * 1e9),
+    "flicker":      ("nv",  lambda value: math.sqrt(value) * 1e9),
+    "offset":       ("mv",  lambda value: value * 1e3),
+    "swing_top":    ("mv",  lambda value: value * 1e3),
+    "swing_bottom": ("mv",  lambda value: value * 1e3),
+    "knee":         ("",    lambda value: value),
+    "curvature":    ("",    lambda value: value),
+    "saturation":   ("mv",  lambda value: value * 1e3),
+}
+
+
+def display_name(name, range_name):
+    unit = DISPLAY[name][0]
+    return f"{name}_{range_name}_{unit}" if unit else f"{name}_{range_name}"
+
+
 def display_parameters(parameters):
-    shown = {}
-    for range_name in RANGES:
-        value = lambda name: parameters[f"{name}_{range_name}"]
-        shown[f"gain_{range_name}"]            = value("gain")
-        shown[f"lower_{range_name}_hz"]        = value("lower")
-        shown[f"upper_{range_name}_khz"]       = value("upper") / 1e3
-        shown[f"second_{range_name}_khz"]      = value("second") / 1e3
-        shown[f"white_{range_name}_nv"]        = math.sqrt(value("white")) * 1e9
-        shown[f"flicker_{range_name}_nv"]      = math.sqrt(value("flicker")) * 1e9
-        shown[f"offset_{range_name}_mv"]       = value("offset") * 1e3
-        shown[f"swing_top_{range_name}_mv"]    = value("swing_top") * 1e3
-        shown[f"swing_bottom_{range_name}_mv"] = value("swing_bottom") * 1e3
-        shown[f"knee_{range_name}"]            = value("knee")
-        shown[f"curvature_{range_name}"]       = value("curvature")
-        shown[f"saturation_{range_name}_mv"]   = value("saturation") * 1e3
-    return shown
+    return {display_name(name, range_name): DISPLAY[name][1](parameters[f"{name}_{range_name}"])
+            for range_name in RANGES for name in PARAMETERS}
 
 
 def read_parameters(path):
@@ -227,7 +236,7 @@ def run_deck(deck, folder, title, includes=(), osdi=None):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(init)
 
-    body = open(os.path.join(root, deck)).read()
+    body = read_text(os.path.join(root, deck))
     lines = [f"* {title}"] + [f".include {os.path.abspath(path)}" for path in includes]
     run = os.path.join(folder, "run.sp")
     with open(run, "w") as handle:
@@ -242,7 +251,7 @@ def run_deck(deck, folder, title, includes=(), osdi=None):
             raise DataError("ngspice is not on the PATH") from None
         except subprocess.TimeoutExpired:
             raise DataError(f"{run}: ngspice took over {TIMEOUT} s") from None
-    text = open(log).read()
+    text = read_text(log)
     if done.returncode != 0:
         raise DataError(f"{run}: ngspice exited {done.returncode}, see {log}")
     errors = [line for line in text.splitlines()

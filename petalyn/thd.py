@@ -2,7 +2,6 @@
 # thd.py   model parameters and THD against amplitude, per corner
 # ------------------------------------------------------------------
 
-import csv
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,8 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from petalyn import model
-from petalyn.data import DataError, print_figures, read_columns, read_text, read_values, run_main
-from petalyn.docs import replace_block
+from petalyn.data import (DataError, print_figures, read_columns, read_text, read_values,
+                          read_values_csv, run_main)
+from petalyn.docs import replace_block, rst_table
 from petalyn.linearity import RUN, TONES, harmonic_amplitudes, read_run, thd_pct
 
 CORNERS     = ("tt", "ss_cold", "ff_hot")
@@ -29,22 +29,9 @@ DECK        = "benches/model/thd.sp"
 # ------------------------------------------------------------------ inputs
 
 def read_row_values(path, corner, names):
-    path = str(path)
-    text = read_text(path)
-    lines = text.splitlines()
-    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
-        raise DataError(f"{path}: no 'row,where,value' header")
-    found = {}
-    for number, record in enumerate(csv.reader(lines[1:]), start=2):
-        if len(record) < 3:
-            raise DataError(f"{path}: line {number} has {len(record)} fields")
-        name, where, value = record[:3]
-        if where != corner or name not in names:
-            continue
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise DataError(f"{path}: line {number} has value {value!r}") from None
+    rows = read_values_csv(path)
+    found = {name: value for name in names if name in rows
+             for where, sample, value in rows[name]["values"] if where == corner and not sample}
     missing = [name for name in names if name not in found]
     if missing:
         raise DataError(f"{path}: no {', '.join(missing)} at {corner}")
@@ -183,13 +170,6 @@ def sweep(folder, corner):
 
 # ------------------------------------------------------------------ outputs
 
-def _rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
-    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
-
-
 PARAMETER_ROWS = [
     ("gain",         "Gain (V/V)",                      "{:.2f}"),
     ("lower",        "Lower pole (Hz)",                 "{:.1f}"),
@@ -208,20 +188,17 @@ PARAMETER_ROWS = [
 
 def parameter_table(parameters, figures):
     shown = {corner: model.display_parameters(parameters[corner]) for corner in CORNERS}
-    units = {"lower": "_hz", "upper": "_khz", "second": "_khz", "white": "_nv",
-             "flicker": "_nv", "offset": "_mv", "swing_top": "_mv", "swing_bottom": "_mv",
-             "saturation": "_mv"}
     header = ["Parameter"] + [f"{corner}, {range_name}" for corner in CORNERS
                               for range_name in model.RANGES]
     rows = []
     for name, label, form in PARAMETER_ROWS:
-        rows.append([label] + [form.format(shown[corner][f"{name}_{range_name}{units.get(name, '')}"])
+        rows.append([label] + [form.format(shown[corner][model.display_name(name, range_name)])
                                for corner in CORNERS for range_name in model.RANGES])
     for kind, label in (("transistor_noise", "Transistor noise (uV rms)"),
                         ("model_noise", "Model noise (uV rms)")):
         rows.append([label] + [f"{figures[corner][f'{kind}_{range_name}_uv']:.3f}"
                                for corner in CORNERS for range_name in model.RANGES])
-    return _rst_table(header, rows)
+    return rst_table(header, rows)
 
 
 def shown_thd(value):
@@ -249,7 +226,7 @@ def write_table(path, results, transistors, parameters, figures):
         rows = [[f"{peak * 1e3:g}"] + [shown_thd(results[corner][tone, range_name, peak])
                                         for tone, range_name in columns]
                 for peak in AMPLITUDES]
-        out += [_rst_table(header, rows), ""]
+        out += [rst_table(header, rows), ""]
 
     out.append(f"The model is set against the transistor rows at {ROW_PEAK * 1e3:g} mV peak "
                "below, in %, with the ratio of the two THD figures.")
@@ -263,7 +240,7 @@ def write_table(path, results, transistors, parameters, figures):
             third = transistors[corner][f"hd3_{tone}_{range_name}_pct"]
             rows.append([corner, names[tone], range_name, shown_thd(simulated), f"{measured:.3g}",
                          f"{second:.3g}", f"{third:.3g}", shown_ratio(measured, simulated)])
-    out += [_rst_table(["Corner", "Tone", "Range", "Model THD", "Transistor THD",
+    out += [rst_table(["Corner", "Tone", "Range", "Model THD", "Transistor THD",
                         "Transistor HD2", "Transistor HD3", "Transistor / model"], rows), ""]
 
     peaks = sorted(SWEEP_PEAKS + (ROW_PEAK,))
@@ -277,7 +254,7 @@ def write_table(path, results, transistors, parameters, figures):
                 f"{shown_thd(results[corner][tone, range_name, peak])} / "
                 f"{transistor_value(transistors[corner], tone, range_name, peak):.3g}"
                 for peak in peaks])
-    out += [_rst_table(["Corner", "Tone", "Range"] + [f"{peak * 1e3:g} mV" for peak in peaks],
+    out += [rst_table(["Corner", "Tone", "Range"] + [f"{peak * 1e3:g} mV" for peak in peaks],
                        rows), ""]
     replace_block(path, "model", "\n".join(out))
 
