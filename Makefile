@@ -25,7 +25,7 @@ OSDI := build/model/channel.osdi
 # main job: the whole channel on spikes at tt
 all: spike
 
-spike: $(STAMP)
+spike: $(STAMP) layout
 	signoff sim $(CONFIG) spike --corner tt
 	$(PYTHON) -m petalyn.plots spike $(SPIKE) doc/spike_tt.png
 

@@ -10,8 +10,8 @@
 .include cells/ota.spice
 
 * ---------------------------------------------------------------- first stage and bias
-xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias vdd 0 bias
-xnet      inp inn vref out1 in_p in_n pr_bias settle settle_b vdd 0 input_network
+xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias pr_well rep_e rep_e vdd 0 bias
+xnet      inp inn vref out1 in_p in_n pr_bias pr_well settle settle_b vdd 0 input_network
 xota      in_p in_n out1 range settle vref ibias_tail ibias_sink vdd 0 ota
 
 * ---------------------------------------------------------------- supplies and references

@@ -7,7 +7,7 @@
 * The first stage has its own supply source so that its current for the
 * NEF can be read.
 xdut      inp inn range en iref vref out vdd 0
-+ vdd_fs out1 out1 aa_out aa_out settle settle_b settle settle_b channel_open
++ vdd_fs out1 out1 aa_out aa_out settle settle_b settle settle_b rep_e rep_e channel_open
 
 * supplies and references
 vsupply   vdd        0    {vdd}

@@ -21,10 +21,10 @@ vclk_b    clk_b 0 0
 * A second input network, biased by a second bias block, has its amplifier
 * side held by sources so that a DC current flows through each pair.  It is
 * the subcircuit that first_stage instantiates, at the same pr_bias.
-xbias2    iref2 vref range en vdd 0 vdd vdd vdd pr_bias2 vdd 0 bias
+xbias2    iref2 vref range en vdd 0 vdd vdd vdd pr_bias2 pr_well2 rep_e2 rep_e2 vdd 0 bias
 viref2    iref2_sup 0 {vdd}
 iref2     iref2_sup iref2 1u
-xnet2     cm cm vref fb2 in_p2 in_n2 pr_bias2 settle_off settle_b_off vdd 0 input_network
+xnet2     cm cm vref fb2 in_p2 in_n2 pr_bias2 pr_well2 settle_off settle_b_off vdd 0 input_network
 vstep     vref_step vref 10m
 vfb2      vref_step fb2   0
 vin_n2    in_n2 vref 0

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* stability.sp   first-stage and antialias loop gains, two injections
+* stability.sp   first-stage, antialias and replica loop gains
 * ------------------------------------------------------------------
 
 .include cells/channel.spice
@@ -7,13 +7,15 @@
 * Each loop is opened by a series source (voltage injection) and a shunt
 * source (current injection).  The settle timer's own outputs float.
 xdut      inp inn range en iref vref out vdd 0
-+ vdd fs_a fs_b aa_out aa_fb settle_free settle_b_free settle settle_b channel_open
++ vdd fs_a fs_b aa_out aa_fb settle_free settle_b_free settle settle_b rep_a rep_b channel_open
 
 * loop openings
 vfs       fs_b  fs_a   dc 0 ac 0
 ifs       0     fs_b   dc 0 ac 0
 vaa       aa_fb aa_out dc 0 ac 0
 iaa       0     aa_fb  dc 0 ac 0
+vrep      rep_b rep_a  dc 0 ac 0
+irep      0     rep_b  dc 0 ac 0
 
 * supplies and references
 vsupply   vdd        0    {vdd}
@@ -129,5 +131,22 @@ let iab_i  = -i(vaa)
 let iinj_i = 0*i(vaa) + 1
 wrdata loop_antialias.txt va_v vb_v iab_i iinj_i
 alter iaa acmag=0
+
+* pseudo-resistor replica loop, opened at the gate of its steal device
+* Its dominant pole sits on rep_e, far below 1 Hz, so the sweep starts
+* at 1 mHz.
+alter vrep acmag=1
+alter irep acmag=0
+ac dec 20 1m 10meg
+set vplot = $curplot
+alter vrep acmag=0
+alter irep acmag=1
+ac dec 20 1m 10meg
+let va_v   = {$vplot}.v(rep_a)
+let vb_v   = {$vplot}.v(rep_b)
+let iab_i  = -i(vrep)
+let iinj_i = 0*i(vrep) + 1
+wrdata loop_replica.txt va_v vb_v iab_i iinj_i
+alter irep acmag=0
 .endc
 .end

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
 * bias.spice   reference mirrors, range scaling, pseudo-resistor replica
 * ------------------------------------------------------------------
-.subckt bias iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias vdd vss
+.subckt bias iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias pr_well rep_e rep_fb vdd vss
 
 * control inverters
 XIen_n en_b  en    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4     $ minimum logic
@@ -64,23 +64,29 @@ XNset  ibias_settle vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=
 * 10 nA is divided by 100 in two tenfold steps, and the 100 pA is forced
 * through a replica of the element devices, 50 in parallel with their source
 * on vref, so each element device carries 2 pA at the same Vsg.  A follower
-* like those of the elements sets that Vsg; the loop trims the followers'
-* sink current through pr_bias.
-XNrd   vgr   vnd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=0.29 pd=1.2 ps=2.6     $ 2 fingers, 10 nA
-XPrd   vgr   vgr   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=10 ad=0.73 as=0.87 pd=6 ps=7        $ 10 fingers of 0.5/4
-XProff vgr   en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
-XPro   vnr   vgr   vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 1 nA
+* like those of the elements sets that Vsg and a well follower like theirs
+* lifts the replica's well; the loop trims the followers' sink current
+* through pr_bias.  pr_well, the divider's pMOS gate, also feeds the
+* element well sources.  rep_e and rep_fb are one node in the channel; the
+* stability testbench opens the loop between them.
+XNrd   pr_well vnd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=0.29 pd=1.2 ps=2.6     $ 2 fingers, 10 nA
+XPrd   pr_well pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=10 ad=0.73 as=0.87 pd=6 ps=7        $ 10 fingers of 0.5/4
+XProff pr_well en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
+XPro   vnr   pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 1 nA
 XNrn   vnr   vnr   vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=10 ad=0.73 as=0.87 pd=6 ps=7        $ 10 fingers of 0.5/4
 XNno   rep_e vnr   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 100 pA
-XPrep  rep_e rep_g vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=50 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ 50 element devices, one mismatch draw
-XNfr   vdd   vref  rep_g rep_g sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6        $ matches the element followers
+XPrep  rep_e rep_g vref rep_w sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=50 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ 50 element devices, one mismatch draw
+XNfr   vdd   vref  rep_g rep_g sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4       $ matches the element gate followers
 XNsr   rep_g pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ matches the element sinks
-XPc    pr_bias vgr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=8 ad=0.58 as=0.73 pd=5 ps=6.1      $ 8 fingers, 8 nA
-XNsd   pr_bias pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sink diode
-XNx    pr_bias rep_e vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ steals from the diode as rep_e rises
-XCe    rep_e vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                           $ dominant pole of the loop
+XWr    vss   rep_g rep_w rep_w sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches the element well followers
+XIr    rep_w pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4       $ matches the element well sources
+XPc    pr_bias pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=8 ad=0.58 as=0.73 pd=5 ps=6.1      $ 8 fingers, 8 nA
+XNsd   pr_bias pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sink units, for a fast pr_bias
+XNx    pr_bias rep_fb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ steals from the diode as rep_e rises
+XCe    rep_e vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                           $ dominant pole of the loop
 XNeoff rep_e en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ starts the loop from full sink current
 Crg    rep_g vss   10f                                                                              $ wire estimate
 Cprb   pr_bias vss 50f                                                                              $ runs to every element sink
+Crw    rep_w vss   10f                                                                              $ wire estimate
 
 .ends bias

@@ -48,22 +48,30 @@ set sizes {
    XSpp     pfet_01v8             1     0.15  1   vref        settle_b    in_p        vdd
    XSnn     nfet_01v8             1     0.15  1   fb          settle      in_n        vss
    XSnp     pfet_01v8             1     0.15  1   fb          settle_b    in_n        vdd
-   XRp1     pfet_01v8             0.42  1     1   vref        gp1         mp1         mp1
-   XRp2     pfet_01v8             0.42  1     1   jp          gp1         mp1         mp1
-   XRp3     pfet_01v8             0.42  1     1   jp          gp2         mp2         mp2
-   XRp4     pfet_01v8             0.42  1     1   in_p        gp2         mp2         mp2
-   XFp1     nfet_01v8             0.5   2     1   vdd         mp1         gp1         gp1
-   XFp2     nfet_01v8             0.5   2     1   vdd         mp2         gp2         gp2
+   XRp1     pfet_01v8             0.42  0.5   1   vref        gp1         mp1         wp1
+   XRp2     pfet_01v8             0.42  0.5   1   jp          gp1         mp1         wp1
+   XRp3     pfet_01v8             0.42  0.5   1   jp          gp2         mp2         wp2
+   XRp4     pfet_01v8             0.42  0.5   1   in_p        gp2         mp2         wp2
+   XFp1     nfet_01v8             0.42  4     1   vdd         mp1         gp1         gp1
+   XFp2     nfet_01v8             0.42  4     1   vdd         mp2         gp2         gp2
    XBp1     nfet_01v8             1     4     1   gp1         pr_bias     vss         vss
    XBp2     nfet_01v8             1     4     1   gp2         pr_bias     vss         vss
-   XRn1     pfet_01v8             0.42  1     1   fb          gn1         mn1         mn1
-   XRn2     pfet_01v8             0.42  1     1   jn          gn1         mn1         mn1
-   XRn3     pfet_01v8             0.42  1     1   jn          gn2         mn2         mn2
-   XRn4     pfet_01v8             0.42  1     1   in_n        gn2         mn2         mn2
-   XFn1     nfet_01v8             0.5   2     1   vdd         mn1         gn1         gn1
-   XFn2     nfet_01v8             0.5   2     1   vdd         mn2         gn2         gn2
+   XWp1     pfet_01v8             4     0.5   1   vss         gp1         wp1         wp1
+   XWp2     pfet_01v8             4     0.5   1   vss         gp2         wp2         wp2
+   XIp1     pfet_01v8             0.42  8     1   wp1         pr_well     vdd         vdd
+   XIp2     pfet_01v8             0.42  8     1   wp2         pr_well     vdd         vdd
+   XRn1     pfet_01v8             0.42  0.5   1   fb          gn1         mn1         wn1
+   XRn2     pfet_01v8             0.42  0.5   1   jn          gn1         mn1         wn1
+   XRn3     pfet_01v8             0.42  0.5   1   jn          gn2         mn2         wn2
+   XRn4     pfet_01v8             0.42  0.5   1   in_n        gn2         mn2         wn2
+   XFn1     nfet_01v8             0.42  4     1   vdd         mn1         gn1         gn1
+   XFn2     nfet_01v8             0.42  4     1   vdd         mn2         gn2         gn2
    XBn1     nfet_01v8             1     4     1   gn1         pr_bias     vss         vss
    XBn2     nfet_01v8             1     4     1   gn2         pr_bias     vss         vss
+   XWn1     pfet_01v8             4     0.5   1   vss         gn1         wn1         wn1
+   XWn2     pfet_01v8             4     0.5   1   vss         gn2         wn2         wn2
+   XIn1     pfet_01v8             0.42  8     1   wn1         pr_well     vdd         vdd
+   XIn2     pfet_01v8             0.42  8     1   wn2         pr_well     vdd         vdd
 }
 
 #  name     model                 w     l     a           b           body
@@ -192,8 +200,32 @@ set risers     {}
 set landings   {}
 
 proc riser {net x y} {
-    global risers
+    global risers local_nets local_points
+    if {$net in $local_nets} {
+        dict lappend local_points $net [list [on_grid $x] [on_grid $y]]
+        return
+    }
     lappend risers [list $net [on_grid $x] [on_grid $y]]
+}
+
+# Element midpoints never enter the channel.  Each is joined to its
+# follower's gate on metal 4, across the element's well and the
+# follower's deep n-well, which both follow the midpoint, so that the
+# midpoint carries almost no capacitance to a fixed node.
+set local_nets   {mp1 mp2 mn1 mn2}
+set local_points [dict create]
+
+proc local_links {} {
+    global local_points
+    foreach net [dict keys $local_points] {
+        lassign [dict get $local_points $net] first second
+        lassign $first x1 y1
+        lassign $second x2 y2
+        via3 $x1 $y1
+        via3 $x2 $y2
+        horizontal metal4 $y1 [expr {min($x1, $x2) - 0.25}] [expr {max($x1, $x2) + 0.25}] 0.5
+        vertical metal4 $x2 [expr {min($y1, $y2) - 0.25}] [expr {max($y1, $y2) + 0.25}] 0.5
+    }
 }
 
 # row A sits above the channel with gates up, row B below with gates down
@@ -224,11 +256,12 @@ proc strips_of {shapes} {
 # evenly spaced slots for body, source, gate and drain.  body is 1 for
 # a slot of its own, left for one in the margin before an abutted
 # group, 0 for a unit whose ring is shared.  A series pair is two
-# fingers whose shared middle strip is the body net.
+# fingers whose shared middle strip takes a fifth net, on a slot of its
+# own between gate and drain.
 proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
     global pitch last_centre
     lassign [row_edge $row] edge s
-    lassign $nets d g src b
+    lassign $nets d g src b mid
     lassign $params gen w l nf
     if {$s > 0} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
     lassign [make_cell $gen [list w $w l $l nf $nf guard 1 {*}$contacts \
@@ -236,7 +269,7 @@ proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
     lassign [dict get $shapes bbox] bx1 by1 bx2 by2
     set half_w $bx2
     set half_h $by2
-    set slots [expr {$body eq "1" ? 4 : 3}]
+    set slots [expr {($body eq "1" ? 4 : 3) + ($series ? 1 : 0)}]
     set width [expr {max(2 * $half_w + $gap, $slots * $pitch + 0.4)}]
     set xc [expr {$x + $width / 2.0}]
     set yc [expr {$edge + $s * $half_h}]
@@ -247,7 +280,9 @@ proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
     for {set k 0} {$k < $slots} {incr k} {
         lappend slot_x [expr {$x + 0.6 + ($width - 1.2) * $k / ($slots - 1.0)}]
     }
-    if {$body eq "1"} {
+    if {$series} {
+        lassign $slot_x xb x1 xg xm x2
+    } elseif {$body eq "1"} {
         lassign $slot_x xb x1 xg x2
     } else {
         lassign $slot_x x1 xg x2
@@ -303,14 +338,20 @@ proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
     via2 $xg $vy
     riser $g $xg $vy
 
-    # guard ring, left side, and the shared middle strip of a series pair
+    # guard ring, left side
     if {$body ne "0"} {
         set rx [expr {$xc - $half_w}]
-        set right [expr {$series ? $body_x : $rx}]
         via1 $rx $body_y
-        horizontal metal2 $body_y [expr {min($rx, $xb) - 0.16}] [expr {max($right, $xb) + 0.16}] 0.32
+        horizontal metal2 $body_y [expr {min($rx, $xb) - 0.16}] [expr {max($rx, $xb) + 0.16}] 0.32
         via2 $xb $body_y
         riser $b $xb $body_y
+    }
+
+    # shared middle strip of a series pair
+    if {$series} {
+        horizontal metal2 $body_y [expr {min($body_x, $xm) - 0.16}] [expr {max($body_x, $xm) + 0.16}] 0.32
+        via2 $xm $body_y
+        riser $mid $xm $body_y
     }
     return [expr {$x + $width}]
 }
@@ -384,34 +425,45 @@ proc resistor {name row x {gap 1.4}} {
 }
 
 # pseudo-resistor element: two devices in series on one gate, their
-# shared strip and well on the midpoint
+# shared strip on the midpoint and their well on the well follower
 proc element {first second row x} {
     global device
     lassign [dict get $device $first] model w l nf d1 g s b
     lassign [dict get $device $second] model w l nf d2 g s b
-    return [mos $first$second $row $x [list $d2 $g $d1 $b] [list $model $w $l 2] 2.0 1 1]
+    return [mos $first$second $row $x [list $d2 $g $d1 $b $s] [list $model $w $l 2] 2.0 1 1]
 }
 
-# follower with its body on its source, alone in a deep n-well tied to vdd
+# follower with its body on its source, alone in a deep n-well
+# left and right are the margins from the device to its neighbours: 6.5 um
+# keeps the deep n-well 4.5 um from a neighbour's n-well, and an nMOS
+# neighbour needs less.
+# The deep n-well is tied to the element's well node, which rides above the
+# midpoint, so that the gate wiring over it sees a node that follows the
+# midpoint rather than vdd.
 set dnwell_margin 2.0
-proc follower {name row x} {
+proc follower {name row x ring left right} {
     global last_centre dnwell_margin
-    set x_tap [expr {$x + 0.5}]
-    set x_end [device $name $row [expr {$x + 1.0}] 14.0]
+    set gap [expr {2 * min($left, $right)}]
+    set x_start [expr {$x + max(0, $left - $right)}]
+    set x_end [device $name $row $x_start $gap]
     lassign $last_centre xc yc half_w half_h
     set m $dnwell_margin
     box values [on_grid [expr {$xc - $half_w - $m}]]um [on_grid [expr {$yc - $half_h - $m}]]um \
         [on_grid [expr {$xc + $half_w + $m}]]um [on_grid [expr {$yc + $half_h + $m}]]um
     sky130::deep_nwell_draw
-    set tx [on_grid [expr {$xc - $half_w - $m - 0.03}]]
+
+    # ring tap on the side with the wider margin, clear of the device's slots
+    set side [expr {$left > $right ? -1 : 1}]
+    set tx [on_grid [expr {$xc + $side * ($half_w + $m + 0.03)}]]
+    set x_tap [expr {$side > 0 ? $x_end + 1.0 : $x_start - 1.0}]
     set ty [expr {$yc + 1.0}]
     square viali $tx $ty 0.17
     square metal1 $tx $ty 0.32
     via1 $tx $ty
-    horizontal metal2 $ty [expr {$x_tap - 0.16}] [expr {$tx + 0.16}] 0.32
+    horizontal metal2 $ty [expr {min($x_tap, $tx) - 0.16}] [expr {max($x_tap, $tx) + 0.16}] 0.32
     via2 $x_tap $ty
-    riser vdd $x_tap $ty
-    return $x_end
+    riser $ring $x_tap $ty
+    return [expr {$x_end + max(0, $right - $left)}]
 }
 
 # ---------------------------------------------------------------- channel tracks
@@ -421,7 +473,7 @@ proc follower {name row x} {
 # shields, with fb and out1 well away from them.
 
 set track_order {
-    vdd vss in_p vss in_n vss mp1 mp2 gp1 gp2 jp mn1 mn2 gn1 gn2 jn pr_bias
+    vdd vss in_p vss in_n vss gn1 wn1 gn2 wn2 gp1 wp1 gp2 wp2 jp jn pr_bias pr_well
     vref settle settle_b fb range seg seg_b gx tail fold_p fold_n out1
     tail fold_p fold_n out1 seg seg_b seg1 seg2 seg3 vref mir pm1 pm2
     ibias_tail ibias_sink sdd sd1 sd2 sd3 sd4 sd5 sp sn vss vdd
@@ -449,14 +501,20 @@ cellname create $top
 load $top
 
 # ---------------------------------------------------------------- row A
-# input network mirrored about the pair, then the segment logic
+# input network mirrored about the pair, then the segment logic.  The well
+# followers stand outboard, so that the elements on in_p and in_n stay as
+# near the pair as before.
 
 set x $row_start
+set x [device XIp2 A $x]
+set x [device XWp2 A $x]
+set x [device XIp1 A $x]
+set x [device XWp1 A $x]
 set x [device XBp1 A $x]
-set x [follower XFp1 A $x]
+set x [follower XFp1 A $x wp1 3.5 6.5]
 set x [element XRp1 XRp2 A $x]
 set x [element XRp3 XRp4 A $x]
-set x [follower XFp2 A $x]
+set x [follower XFp2 A $x wp2 6.5 3.5]
 set x [device XBp2 A $x]
 set x [device XSpp A $x]
 set x [device XSpn A $x]
@@ -478,16 +536,22 @@ set x [expr {$x + 1.0}]
 set x [device XSnn A $x]
 set x [device XSnp A $x]
 set x [device XBn2 A $x]
-set x [follower XFn2 A $x]
+set x [follower XFn2 A $x wn2 3.5 6.5]
 set x [element XRn4 XRn3 A $x]
 set x [element XRn2 XRn1 A $x]
-set x [follower XFn1 A $x]
+set x [follower XFn1 A $x wn1 6.5 3.5]
 set x [device XBn1 A $x]
+set x [device XWn1 A $x]
+set x [device XIn1 A $x]
+set x [device XWn2 A $x]
+set x [device XIn2 A $x]
 
 foreach name {XGn1 XGn2 XGn3 XGp1 XGp2 XGp3} {
     set x [device $name A $x]
 }
 set end_a $x
+
+local_links
 
 # ---------------------------------------------------------------- row B
 # tail units about their diode, sinks of both sides about theirs, then
@@ -807,7 +871,7 @@ foreach net [dict keys $track_y] {
     set join_x [expr {$join_x + $pitch}]
 }
 
-set ports {vref out1 fb range settle settle_b pr_bias ibias_tail ibias_sink vdd vss}
+set ports {vref out1 fb range settle settle_b pr_bias pr_well ibias_tail ibias_sink vdd vss}
 set port_x [expr {$x_end + 1.0}]
 foreach net $ports {
     widen_extent "$net [lindex [dict get $track_y $net] 0]" [expr {$port_x + 1.0}]

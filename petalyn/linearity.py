@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -87,30 +88,48 @@ def read_run(path):
     return table
 
 
-def main():
-    folder = signoff_dir()
+def measure(folder, prefix):
     thd, shift, harmonics = {}, {}, {}
     for tone, frequency in TONES.items():
         for range_name in RANGES:
-            path = os.path.join(folder, f"linearity_{tone}_{range_name}.txt")
+            path = os.path.join(folder, f"{prefix}_{tone}_{range_name}.txt")
             table = read_run(path)
             try:
                 amplitudes = harmonic_amplitudes(table["time"], table["v(out)"], frequency)
-                thd[f"thd_{tone}_{range_name}_pct"] = thd_pct(amplitudes)
+                thd[tone, range_name] = thd_pct(amplitudes)
                 for order in (2, 3):
-                    harmonics[f"hd{order}_{tone}_{range_name}_pct"] = \
-                        amplitudes[order - 1] / amplitudes[0] * 100
+                    harmonics[order, tone, range_name] = amplitudes[order - 1] / amplitudes[0] * 100
                 shift[tone, range_name] = out1_shift(table["time"], table[OUT1], frequency)
             except DataError as error:
                 raise DataError(f"{path}: {error}") from None
+    return thd, harmonics, shift
+
+
+def main():
+    folder = signoff_dir()
+
+    # 3 mV peak runs, printed for the datasheet only
+    if sys.argv[1:] == ["large"]:
+        thd, _, shift = measure(folder, "linearity_large")
+        figures = {f"thd_{tone}_{range_name}_3mv_pct": value
+                   for (tone, range_name), value in thd.items()}
+        figures.update({f"out1_shift_{tone}_{range_name}_3mv_mv": value * 1e3
+                        for (tone, range_name), value in shift.items()})
+        print_figures(figures)
+        return
+    if sys.argv[1:]:
+        raise DataError(f"unknown arguments {' '.join(sys.argv[1:])}; expected none or 'large'")
+
+    thd, harmonics, shift = measure(folder, "linearity")
 
     # The 200 Hz shift keeps the names of its rows
-    figures = dict(thd)
+    figures = {f"thd_{tone}_{range_name}_pct": value for (tone, range_name), value in thd.items()}
     for range_name in RANGES:
         figures[f"out1_shift_{range_name}_mv"] = shift["200hz", range_name] * 1e3
     for range_name in RANGES:
         figures[f"out1_shift_abs_{range_name}_mv"] = abs(shift["200hz", range_name]) * 1e3
-    figures.update(harmonics)
+    for (order, tone, range_name), value in harmonics.items():
+        figures[f"hd{order}_{tone}_{range_name}_pct"] = value
     for range_name in RANGES:
         figures[f"out1_shift_1khz_{range_name}_mv"] = shift["1khz", range_name] * 1e3
     for range_name in RANGES:

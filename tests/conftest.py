@@ -31,9 +31,9 @@ def _write_table(path, columns):
     return Path(path)
 
 
-def _run_module(module, folder, **environment):
+def _run_module(module, folder, *arguments, **environment):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), **environment)
-    return subprocess.run([sys.executable, "-m", f"petalyn.{module}"], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", f"petalyn.{module}", *arguments], cwd=ROOT,
                           env=env, capture_output=True, text=True, timeout=60)
 
 

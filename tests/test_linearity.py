@@ -121,15 +121,16 @@ THD    = {("200hz", "high"): 2.0, ("1khz", "high"): 0.5, ("200hz", "low"): 1.5,
           ("1khz", "low"): 0.25}
 
 
-def write_runs(write_table, folder, skip=None):
+def write_runs(write_table, folder, skip=None, prefix="linearity", scale=1.0):
     t = time_axis()
     for (name, range_name), percent in THD.items():
         if (name, range_name) == skip:
             continue
         frequency = 200.0 if name == "200hz" else 1e3
-        out = OUT + tone(t, frequency, [0.1, percent * 1e-3])
-        out1 = shifted_out1(t, SHIFTS[range_name] if name == "200hz" else SHIFTS_1KHZ[range_name])
-        write_table(folder / f"linearity_{name}_{range_name}.txt",
+        out = OUT + tone(t, frequency, [0.1 * scale, percent * 1e-3 * scale ** 2])
+        shift = SHIFTS[range_name] if name == "200hz" else SHIFTS_1KHZ[range_name]
+        out1 = shifted_out1(t, shift * scale)
+        write_table(folder / f"{prefix}_{name}_{range_name}.txt",
                     {"time": t, "v(out)": out, "v(xdut.out1)": out1})
 
 
@@ -191,3 +192,38 @@ def test_main_dead_output(tmp_path, write_table, run_module):
     result = run_module("linearity", tmp_path)
     assert result.returncode == 2
     assert "linearity_1khz_high.txt: fundamental of" in result.stderr
+
+
+# ------------------------------------------------------------------ 3 mV runs
+
+def test_main_large(tmp_path, write_table, run_module, figures):
+    write_runs(write_table, tmp_path, prefix="linearity_large", scale=3.0)
+    result = run_module("linearity", tmp_path, "large")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == [
+        "thd_200hz_high_3mv_pct", "thd_200hz_low_3mv_pct", "thd_1khz_high_3mv_pct",
+        "thd_1khz_low_3mv_pct", "out1_shift_200hz_high_3mv_mv", "out1_shift_200hz_low_3mv_mv",
+        "out1_shift_1khz_high_3mv_mv", "out1_shift_1khz_low_3mv_mv"]
+
+    # the second harmonic grows with the square of the drive, so THD triples
+    for (name, range_name), percent in THD.items():
+        assert printed[f"thd_{name}_{range_name}_3mv_pct"] == pytest.approx(3 * percent, rel=1e-3)
+    assert printed["out1_shift_200hz_high_3mv_mv"] == pytest.approx(-159.0, abs=0.1)
+    assert printed["out1_shift_1khz_low_3mv_mv"] == pytest.approx(24.0, abs=0.1)
+
+
+def test_main_large_reads_its_own_files(tmp_path, write_table, run_module):
+    write_runs(write_table, tmp_path)
+    result = run_module("linearity", tmp_path, "large")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "linearity_large_200hz_high.txt: cannot read" in result.stderr
+
+
+def test_main_unknown_argument(tmp_path, write_table, run_module):
+    write_runs(write_table, tmp_path)
+    result = run_module("linearity", tmp_path, "huge")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "unknown arguments huge" in result.stderr

@@ -5,7 +5,7 @@
 .include cells/channel.spice
 
 xdut      inp inn range en iref vref out vdd 0
-+ vdd out1 out1 aa_out aa_out settle settle_b settle settle_b channel_open
++ vdd out1 out1 aa_out aa_out settle settle_b settle settle_b rep_e rep_e channel_open
 
 * supplies and references
 vsupply   vdd        0    {vdd}
