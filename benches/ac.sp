@@ -3,7 +3,10 @@
 * ------------------------------------------------------------------
 
 .include cells/channel.spice
+.include benches/channel_rest.inc
 .include benches/fixture.inc
+
+xdut      inp inn range en blank iref vref out vdd 0 channel_rest
 
 * electrodes, 1 V differential
 vcm       cm   0  {vdd/2}
@@ -17,16 +20,22 @@ ven       en_drive    0 {vdd}
 ren       en_drive    en 1k
 vrange    range_drive 0 {vdd}
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 vclk      clk   0 {vdd}
 vclk_b    clk_b 0 0
 
 .control
-save v(out) v(xdut.out1) v(vref)
+save v(out) v(xdut.out1) v(vref) v(xdut.settle) v(vdd)
 set wr_singlescale
 set wr_vecnames
 
 * high range
 op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let out1_offset_high_mv = (v(xdut.out1) - v(vref))*1e3
 echo "out1_offset_high_mv = $&out1_offset_high_mv"
 ac dec 20 0.1 1meg
@@ -35,6 +44,10 @@ wrdata ac_high.txt v(out)
 * low range
 alter vrange dc=0
 op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let out1_offset_low_mv = (v(xdut.out1) - v(vref))*1e3
 echo "out1_offset_low_mv = $&out1_offset_low_mv"
 ac dec 20 0.1 1meg

@@ -3,7 +3,10 @@
 * ------------------------------------------------------------------
 
 .include cells/channel.spice
+.include benches/channel_rest.inc
 .include benches/fixture.inc
+
+xdut      inp inn range en blank iref vref out vdd 0 channel_rest
 
 * electrodes, 1 V differential from vp and vn, 1 V common mode from vcm
 vcm       cm   0  dc {vdd/2} ac 0
@@ -16,15 +19,22 @@ ven       en_drive    0 {vdd}
 ren       en_drive    en 1k
 vrange    range_drive 0 {vdd}
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 vclk      clk   0 {vdd}
 vclk_b    clk_b 0 0
 
 .control
-save v(out)
+save v(out) v(xdut.settle) v(vdd)
 set wr_singlescale
 set wr_vecnames
 
 * high range
+op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 alter vcm acmag=0
 alter vp acmag=0.5
 alter vn acmag=0.5
@@ -40,6 +50,11 @@ wrdata cmrr_high.txt out_dm out_cm
 
 * low range
 alter vrange dc=0
+op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 alter vcm acmag=0
 alter vp acmag=0.5
 alter vn acmag=0.5

@@ -13,8 +13,9 @@ viref_sup iref_sup   0    {vdd}
 iref      iref_sup   iref 1u
 
 * bias, core and the antialias stage as its load
-* The buffer and settle timer are absent, so their bias outputs go to vdd.
-xbias     iref vref range en ibias_tail ibias_sink ibias_aa vdd vdd pr_bias pr_well rep_e rep_e vdd 0 bias
+* The buffer, settle timer and detector are absent, so their bias outputs
+* go to vdd.
+xbias     iref vref range en ibias_tail ibias_sink ibias_aa vdd vdd pr_bias pr_well rep_e rep_e vdd 0 vdd bias
 xfs       inp inn vref out1 out1 range settle settle_b pr_bias pr_well ibias_tail ibias_sink vdd 0 first_stage
 xaa       out1 aa_out aa_out ibias_aa vdd 0 antialias
 cw1       out1 0 30f                                 $ wire to the antialias stage, estimate as in channel.spice

@@ -3,7 +3,12 @@
 * ------------------------------------------------------------------
 
 .include cells/channel.spice
+.include benches/channel_rest.inc
 .include benches/fixture.inc
+
+xdut      inp inn range en blank iref vref out vdd 0 loop channel_gated
+* The detector loop is open for the target operating points only.
+vloop     loop 0 0
 
 * electrodes at rest
 vcm       cm   0  {vdd/2}
@@ -16,6 +21,8 @@ ven_hold  en_drive    en_pulse 0
 ren       en_drive    en 1k
 vrange    range_drive 0 {vdd}
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 vclk      clk   0 {vdd}
 vclk_b    clk_b 0 0
 
@@ -35,6 +42,10 @@ let vdd_now = v(vdd)
 set vdd_level = "$&vdd_now"
 alter ven_hold dc=$vdd_level
 op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let shift_high = v(out) - v(xdut.aa_out)
 let vref_op = v(vref)
 echo "vref = $&vref_op" > enable_targets.txt
@@ -42,9 +53,14 @@ echo "vdd = $vdd_level" >> enable_targets.txt
 echo "shift_high = $&shift_high" >> enable_targets.txt
 alter vrange dc=0
 op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let shift_low = v(out) - v(xdut.aa_out)
 echo "shift_low = $&shift_low" >> enable_targets.txt
 alter ven_hold dc=0
+alter vloop dc=$vdd_level
 
 * low range
 tran 2u 20m 0 10u

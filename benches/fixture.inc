@@ -10,9 +10,6 @@ rvref     vref_drive vref 10k
 viref_sup iref_sup   0    {vdd}
 iref      iref_sup   iref 1u
 
-* channel
-xdut      inp inn range en iref vref out vdd 0 channel
-
 * ADC sampling switch and capacitor
 xadc_n    out clk   adc 0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xadc_p    out clk_b adc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

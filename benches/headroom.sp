@@ -10,7 +10,8 @@
 .include cells/ota.spice
 
 * ---------------------------------------------------------------- first stage and bias
-xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias pr_well rep_e rep_e vdd 0 bias
+xbias     iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias pr_well rep_e rep_e vdd 0
++ ibias_detector bias
 xnet      inp inn vref out1 in_p in_n pr_bias pr_well settle settle_b vdd 0 input_network
 xota      in_p in_n out1 range settle vref ibias_tail ibias_sink vdd 0 ota
 
@@ -23,6 +24,7 @@ iref      iref_sup   iref 1u
 vaa_load  ibias_aa   0    {vdd/2}
 vbuf_load ibias_buf  0    {vdd/2}
 vset_load ibias_settle 0  {vdd/2}
+vdet_load ibias_detector 0 {vdd/2}
 
 * ---------------------------------------------------------------- electrodes and controls
 vcm       cm   0  {vdd/2}
@@ -52,6 +54,7 @@ let margin = min(margin, abs(@m.xota.xns1a.msky130_fd_pr__nfet_01v8[vds]) - abs(
 let margin = min(margin, abs(@m.xota.xns2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xns2a.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin = min(margin, abs(@m.xota.xnc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xnc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xota.xnc3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xnc3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xpm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xpm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xpm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xpm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -75,6 +78,7 @@ let margin = min(margin, abs(@m.xota.xns1a.msky130_fd_pr__nfet_01v8[vds]) - abs(
 let margin = min(margin, abs(@m.xota.xns2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xns2a.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin = min(margin, abs(@m.xota.xnc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xnc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xota.xnc3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xnc3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xpm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xpm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xpm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xpm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

@@ -5,6 +5,8 @@
 .include cells/channel.spice
 .include benches/fixture.inc
 
+xdut      inp inn range en blank iref vref out vdd 0 channel
+
 * electrodes, 1 mV peak differential from 2 ms
 * The THD sweep of make thd sets thd_peak again after this line.
 .param thd_peak = 1m
@@ -20,6 +22,8 @@ ven       en_drive    0 pulse(0 {vdd} 0 20n 20n 1 2)
 ren       en_drive    en 1k
 vrange    range_drive 0 {vdd}
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 vclk      clk   0 {vdd}
 vclk_b    clk_b 0 0
 

@@ -5,6 +5,8 @@
 .include cells/channel.spice
 .include benches/fixture.inc
 
+xdut      inp inn range en blank iref vref out vdd 0 channel
+
 * electrodes, 3 mV peak differential from 2 ms
 vcm       cm   0  {vdd/2}
 vp        ep   cm sin(0 1.5m 200 2m)

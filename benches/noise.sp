@@ -6,8 +6,8 @@
 
 * The first stage has its own supply source so that its current for the
 * NEF can be read.
-xdut      inp inn range en iref vref out vdd 0
-+ vdd_fs out1 out1 aa_out aa_out settle settle_b settle settle_b rep_e rep_e channel_open
+xdut      inp inn range en blank iref vref out vdd 0
++ vdd_fs out1 out1 aa_out aa_out settle settle_b settle settle_b rep_e rep_e trigger_free 0 channel_open
 
 * supplies and references
 vsupply   vdd        0    {vdd}
@@ -35,6 +35,8 @@ ven       en_drive    0 {vdd}
 ren       en_drive    en 1k
 vrange    range_drive 0 {vdd}
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 .control
 set wr_singlescale
@@ -42,6 +44,10 @@ set wr_vecnames
 
 * high range
 op
+if v(settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let i_first_stage_ua = -i(vfs)*1e6
 echo "i_first_stage_ua = $&i_first_stage_ua" > first_stage_current.txt
 echo "temp_c = $temp" >> first_stage_current.txt
@@ -56,6 +62,10 @@ print all > noise_summary_high.txt
 * low range
 alter vrange dc=0
 op
+if v(settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 ac lin 95 300 5k
 wrdata gain_low.txt v(out)
 noise v(out) vd lin 95 300 5k 1

@@ -3,7 +3,10 @@
 * ------------------------------------------------------------------
 
 .include cells/channel.spice
+.include benches/channel_rest.inc
 .include benches/fixture.inc
+
+xdut      inp inn range en blank iref vref out vdd 0 channel_rest
 .include cells/input_network.spice
 
 * electrodes at rest
@@ -15,13 +18,15 @@ ven       en_drive    0 {vdd}
 ren       en_drive    en 1k
 vrange    range_drive 0 {vdd}
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 vclk      clk   0 {vdd}
 vclk_b    clk_b 0 0
 
 * A second input network, biased by a second bias block, has its amplifier
 * side held by sources so that a DC current flows through each pair.  It is
 * the subcircuit that first_stage instantiates, at the same pr_bias.
-xbias2    iref2 vref range en vdd 0 vdd vdd vdd pr_bias2 pr_well2 rep_e2 rep_e2 vdd 0 bias
+xbias2    iref2 vref range en vdd 0 vdd vdd vdd pr_bias2 pr_well2 rep_e2 rep_e2 vdd 0 vdd bias
 viref2    iref2_sup 0 {vdd}
 iref2     iref2_sup iref2 1u
 xnet2     cm cm vref fb2 in_p2 in_n2 pr_bias2 pr_well2 settle_off settle_b_off vdd 0 input_network
@@ -34,6 +39,10 @@ vsetb_off settle_b_off 0 {vdd}
 
 .control
 op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let out1_offset_mv = (v(xdut.out1) - v(vref))*1e3
 echo "out1_offset_mv = $&out1_offset_mv"
 
@@ -44,6 +53,10 @@ set in_pos = "$&in_pos"
 set ip_pos = "$&ip_pos"
 alter vstep dc=-10m
 op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let pr_res_n_gohm = 20e-3/($in_pos + abs(i(vin_n2)))/1e9
 let pr_res_p_gohm = 20e-3/($ip_pos + abs(i(vin_p2)))/1e9
 echo "pr_res_n_gohm = $&pr_res_n_gohm"

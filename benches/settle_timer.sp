@@ -5,7 +5,7 @@
 .include cells/settle.spice
 
 * ---------------------------------------------------------------- device
-x1        en  range  ibias  settle  settle_b  vdd  0  settle
+x1        en  range  0  0  ibias  settle  settle_b  vdd  0  settle
 csettle   settle    0  50f
 csettleb  settle_b  0  50f
 

@@ -5,6 +5,8 @@
 .include cells/channel.spice
 .include benches/fixture.inc
 
+xdut      inp inn range en blank iref vref out vdd 0 channel
+
 * electrodes driven from the spike file, half on each side
 vcm       cm   0  {vdd/2}
 aspike_p  %vd([ep cm]) spike_p
@@ -19,6 +21,8 @@ ven       en_drive    0 pulse(0 {vdd} 0 20n 20n 1 2)
 ren       en_drive    en 1k
 vrange    range_drive 0 pulse({vdd} 0 24m 20n 20n 1 2)
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 * ADC at 20 kS/s: track 20 us, hold 30 us, discharge from 35 to 45 us
 vclk      clk_drive   0 pulse(0 {vdd} 0 20n 20n 20u 50u)

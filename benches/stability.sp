@@ -6,8 +6,8 @@
 
 * Each loop is opened by a series source (voltage injection) and a shunt
 * source (current injection).  The settle timer's own outputs float.
-xdut      inp inn range en iref vref out vdd 0
-+ vdd fs_a fs_b aa_out aa_fb settle_free settle_b_free settle settle_b rep_a rep_b channel_open
+xdut      inp inn range en blank iref vref out vdd 0
++ vdd fs_a fs_b aa_out aa_fb settle_free settle_b_free settle settle_b rep_a rep_b trigger_free 0 channel_open
 
 * loop openings
 vfs       fs_b  fs_a   dc 0 ac 0
@@ -41,6 +41,8 @@ ven       en_drive    0 {vdd}
 ren       en_drive    en 1k
 vrange    range_drive 0 {vdd}
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 vsettle   settle      0 0
 vsettle_b settle_b    0 {vdd}
 
@@ -48,6 +50,10 @@ vsettle_b settle_b    0 {vdd}
 set wr_singlescale
 set wr_vecnames
 op
+if v(settle_free) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let vdd_now = v(vdd)
 set vdd_level = "$&vdd_now"
 

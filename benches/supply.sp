@@ -5,6 +5,8 @@
 .include cells/channel.spice
 .include benches/fixture.inc
 
+xdut      inp inn range en blank iref vref out vdd 0 channel
+
 * electrodes at rest
 vcm       cm   0  {vdd/2}
 relec_p   cm   inp 800k
@@ -15,6 +17,8 @@ ven       en_drive    0 pulse(0 {vdd} 0.1m 20n 20n 10m 20m)
 ren       en_drive    en 1k
 vrange    range_drive 0 pulse({vdd} 0 2m 20n 20n 10m 20m)
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 vclk      clk   0 {vdd}
 vclk_b    clk_b 0 0
 

@@ -2,6 +2,7 @@
 * bias.spice   reference mirrors, range scaling, pseudo-resistor replica
 * ------------------------------------------------------------------
 .subckt bias iref vref range en ibias_tail ibias_sink ibias_aa ibias_buf ibias_settle pr_bias pr_well rep_e rep_fb vdd vss
++ ibias_detector
 
 * control inverters
 XIen_n en_b  en    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4     $ minimum logic
@@ -59,6 +60,7 @@ XPn0   vnd   vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16
 XNnd   vnd   vnd   vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=4 nf=25 ad=1.8 as=1.9 pd=14 ps=15      $ 25 fingers of 0.5/4
 XNoff2 vnd   en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
 XNset  ibias_settle vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=0.29 pd=1.2 ps=2.6 $ 2 fingers, 10 nA
+XNdet  ibias_detector vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=0.29 pd=1.2 ps=2.6 $ 2 fingers, 10 nA
 
 * pseudo-resistor replica loop
 * 10 nA is divided by 100 in two tenfold steps, and the 100 pA is forced

@@ -51,14 +51,21 @@ XRs2   sn   vss  vss  sky130_fd_pr__res_high_po w=0.35 l=117
 * nMOS cascodes
 * Gates share the sink diode; the lvt cascode's lower Vgs leaves the
 * sinks about 0.2 V of drain-source voltage with no extra bias branch.
-XNc1   mir  ibias_sink fold_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt and wide, low Vgs
+* mir follows vdd, and a single cascode passed 1.3% of it to fold_p, where
+* the pair's drain conductance turned it into a differential current.  XNc3
+* stacks on XNc1 with the same gate and 12 times its W/L, so XNc1 keeps
+* 80 to 100 mV and fold_p moves 0.08% of a supply step.
+XNc1   mid_p ibias_sink fold_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt and wide, low Vgs
+XNc3   mir  ibias_sink mid_p vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.32 $ wide, its Vgs sets XNc1's Vds
 XNc2   out1 ibias_sink fold_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * cascoded pMOS mirror
-XPm1   pm1  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6      $ low gm/Id for low noise
-XPm2   pm2  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XPc1   mir  mir  pm1  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ self-biased cascode, wide for low Vsg
-XPc2   out1 mir  pm2  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* The cascodes are wide and have their wells on their sources, so XPm
+* keeps 0.2 V over its Vdsat and XPc2 passes little of the supply to out1.
+XPm1   pm1  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.6 ps=2.6     $ low gm/Id for low noise
+XPm2   pm2  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XPc1   mir  mir  pm1  pm1  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ self-biased cascode, own well
+XPc2   out1 mir  pm2  pm2  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * load segments
 * One segment is fixed; three join out1 in the high range only, so C_L

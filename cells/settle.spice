@@ -2,7 +2,7 @@
 * settle.spice   settle timer for enable and range edges
 * ------------------------------------------------------------------
 
-.subckt settle en range ibias settle settle_b vdd vss
+.subckt settle en range blank trigger ibias settle settle_b vdd vss
 
 * Logic pfets are drawn at L=0.35 because a minimum-length pfet leaks up
 * to 25 nA at ff and 70 C, which is most of the quiescent budget.
@@ -20,6 +20,8 @@ xenn       en_b         en        vss          vss  sky130_fd_pr__nfet_01v8    w
 xcharge    ramp         ibias     vdd          vdd  sky130_fd_pr__pfet_01v8    w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same as the diode, 10 nA
 xtimer     ramp         vss                         sky130_fd_pr__cap_mim_m3_1 w=48   l=48                                         $ 4.6 pF, 0.5 ms to the upper trip point
 xclear     ramp         reset     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ empties 4.6 pF in tens of ns, L for leakage
+xblank     ramp         blank     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as xclear
+xtrigger   ramp         trigger   vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as xclear
 
 * ---------------------------------------------------------------- ramp schmitt trigger
 xrampp1    ramp_upper   ramp      vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar to about 1 uA
@@ -33,7 +35,17 @@ xramppf    vss          running   ramp_upper   vdd  sky130_fd_pr__pfet_01v8    w
 xsetbp     settle_b     running   vdd          vdd  sky130_fd_pr__pfet_01v8    w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 50 fF in a few ns, L for leakage
 xsetbn     settle_b     running   vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 50 fF in a few ns
 xsetp      settle       settle_b  vdd          vdd  sky130_fd_pr__pfet_01v8    w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 50 fF in a few ns, L for leakage
-xsetn      settle       settle_b  vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 50 fF in a few ns
+* settle falls through a starved pull-down, about 10 us, after settle_b has
+* risen.  The nMOS switches then turn off slowly and return their channel
+* charge to out1 and vref, not to the floating inputs, which cut the step
+* that each pulse left on out1 from 11 mV to under 4 mV.  Once settle is
+* below mid-rail, xsetkeep ends the edge and holds settle low; without it
+* the operating point fails to converge in the low range.
+xsetn      settle       settle_b  settle_foot  vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsetst     settle_foot  nbias     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ one nbias unit, sets the slow fall
+xsetkeep   settle_foot  settle_n  vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xsetnp     settle_n     settle    vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ one gate load, L for leakage
+xsetnn     settle_n     settle    vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- range delay
 * The bypass pair lets the delay follow range while en is low and the
@@ -61,7 +73,8 @@ xlagbp     lagged_b     lagged    vdd          vdd  sky130_fd_pr__pfet_01v8    w
 xlagbn     lagged_b     lagged    vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ two gate loads
 
 * ---------------------------------------------------------------- reset gate
-* reset = !en | (range ^ lagged)
+* reset = !en | (range ^ lagged); blank and the detector's trigger clear
+* the ramp beside it through their own devices.
 xresetp0   reset        en        vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ drives only xclear, L for leakage
 xresetp1   reset_head   range     vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ drives only xclear, L for leakage
 xresetp2   reset_head   lagged    vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ drives only xclear, L for leakage
@@ -84,5 +97,8 @@ cwire_lagged    lagged    vss  2f
 cwire_range_b   range_b   vss  1f
 cwire_reset     reset     vss  2f
 cwire_en_b      en_b      vss  2f
+cwire_settle_n  settle_n  vss  1f
+cwire_blank     blank     vss  2f
+cwire_trigger   trigger   vss  1f
 
 .ends settle

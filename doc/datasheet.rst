@@ -79,17 +79,32 @@ settle         10 nA into 4.6 pF with a Schmitt trigger, range-edge detector
 ^^^^^^^^^^^^^^^^^^^^
 
 Each feedback element is two elements in series, and each element is two
-0.42/1 um pMOS in series with their well on the element's midpoint.  An nMOS
-follower (0.5/2 um, in a deep n-well with its body on its source) holds the
-element's gates one Vgs below the midpoint, and an nMOS sink on pr_bias sets
-its current.  The element therefore conducts alike for either sign of
-voltage, and the follower draws no current from the midpoint.  In the bias
-block, 100 pA is forced through 50 element devices whose source is vref, and
-a loop trims the sink current through pr_bias until a matching follower holds
-their gates at the Vgs that carries it.  Each element device then carries
-2 pA at saturation, and a side measures 39 to 68 GOhm.  vref carries only the
-replica's 100 pA in every state.  While settle is high the settle switches
-short in_n to out1 and in_p to vref.
+0.42/0.5 um pMOS in series whose shared source is the element's midpoint.
+An nMOS gate follower (0.42/4 um, in a deep n-well with its body on its
+source) holds the element's gates one Vgs below the midpoint, and an nMOS
+sink on pr_bias sets its current.  A pMOS well follower (4/0.5 um) from the
+gate node, fed by a 0.42/8 um source on pr_well, holds the element's well
+0.20 to 0.21 V above the midpoint at every corner.  The element therefore
+conducts alike for either sign of voltage, and the midpoint carries neither
+its well nor a current.  In the bias block, 100 pA is forced through 50
+element devices whose source is vref, with a gate follower and a well
+follower like those of the elements, and a loop trims the sink current
+through pr_bias until they carry it.  Each element device then carries 2 pA
+at saturation.  vref carries only the replica's 100 pA in every state.
+While settle is high the settle switches short in_n to out1 and in_p to
+vref.
+
+The midpoint must follow the mean of its two ends, because a midpoint that
+lags rectifies the signal into a shift of out1.  Its well and every wire of
+it that faces a fixed node would make it lag at 1 kHz, since it is driven
+only by picoamperes.  In the drawn core the well is on the follower node,
+each midpoint runs on metal 4 from its element to its gate follower over
+wells that follow it, and it carries 1.0 to 1.2 fF to vss and vdd.
+
+The replica loop is opened at the gate of its steal device by the
+stability testbench.  Its dominant pole is 3.2 pF on rep_e, and the
+pr_bias diode is four sink units, so that the pole on pr_bias stays above
+the crossover at ff_hot.
 
 4. Electrical characteristics
 -----------------------------

@@ -225,3 +225,63 @@ with the capacitors added by hand, not kept).  The cause is not fixed in
 this revision.  The linearity testbench prints the 1 kHz shift
 (out1_shift_1khz figures) in every sign-off run, and signoff/pending lists
 it.
+
+19. Midpoint still loaded by its wiring
+---------------------------------------
+
+The first repair of entry 18 moved each element's well onto a node driven by
+a well follower, but kept the midpoint's wiring in the channel and drew the
+gate follower 16 um long for a low current.  On the extracted first stage
+each n-side midpoint still carried 2.2 to 4.6 fF to vss and vdd, from its
+channel track and risers and from the follower's field poly, and
+``signoff sim signoff/channel.toml linearity`` read 8.6 mV (tt) and 10.9 mV
+(ss_cold) at 1 kHz.  Shield wells under the tracks and the followers' deep
+n-wells on the well node made it worse: the well node carried 40 fF on a
+0.5 nA source and out1 drifted by 3.8 mV after the settle pulse.  A sweep of
+added midpoint capacitance on the schematic (0, 1, 2 and 4 fF at tt: 1.4,
+2.1, 3.9 and 9.9 mV) showed the shift growing near the square of it.  Each
+midpoint now runs from the element to its follower's gate on metal 4 over
+the element's well and the follower's deep n-well, which is tied to the well
+node, and never enters the channel; the follower is 0.42/4 um.  Each
+midpoint carries 1.1 to 1.2 fF to fixed nodes, and the same bench reads 3.5
+to 5.9 mV at 1 kHz over the three corners.
+
+20. Replica loop near oscillation
+---------------------------------
+
+The stability bench's new replica opening read a phase margin of 16.5
+degrees at tt after the well followers were added, with its crossover at
+14 kHz.  The landed loop, opened the same way, reads 62.5 (tt), 80.4
+(ss_cold) and 11.1 degrees (ff_hot).  The second pole is pr_bias, where one
+sink-unit diode at 0.3 to 2 nA drives the gates of every follower sink, so
+it falls to a few kilohertz at ff_hot.  The diode is now four sink units,
+which moves that pole up four times and divides the loop gain by four, and
+the dominant capacitor on rep_e is 3.2 pF.  ``signoff sim
+signoff/channel.toml stability`` reads 89 (tt), 91 (ss_cold) and 82 degrees
+(ff_hot).
+
+21. Well forward biased at ff_hot
+---------------------------------
+
+With an lvt well follower, 0.42/20 um, the well sat 44 mV (tt) and 92 mV
+(ff_hot) below the midpoint, because the lvt threshold falls faster with
+process and temperature than the nMOS follower's.  At 70 C the element
+junctions then conducted picoamperes, and ``signoff sim
+signoff/channel.toml pseudo --corner ff_hot`` read 4.1 GOhm against the
+20 GOhm row.  The well follower is now a standard-threshold pMOS, 4/0.5 um,
+at a current density near that of the elements, so the well stays 0.20 to
+0.21 V above the midpoint at every corner; the element devices are 0.42/0.5
+um so that the body effect costs no follower current.  The same bench reads
+44.0 GOhm at ff_hot and 70.3 GOhm at ss_cold.
+
+22. Longer input tracks took the NEF margin
+-------------------------------------------
+
+The added followers made row A of the first stage 57 um longer than row B,
+which moved the capacitor array out and lengthened the in_p and in_n tracks
+by 11 fF each.  ``signoff sim signoff/channel.toml noise --corner ss_cold``
+read an NEF of 3.5053 against the stretch row's 3.5.  The well followers
+and their sources now stand outboard of the gate followers, the gate
+followers keep 3.5 um to an nMOS neighbour instead of 7 um, and the current
+sources are 0.42/8 um, so row A ends within 0.5 um of row B.  The input
+tracks carry 3.4 fF more than on the landed core.

@@ -20,12 +20,13 @@ set sizes {
    XNsd     nfet_01v8             8     4     1   ibias_sink  ibias_sink  sdd         vss
    XNs1     nfet_01v8             8     4     1   fold_p      ibias_sink  sp          vss
    XNs2     nfet_01v8             8     4     1   fold_n      ibias_sink  sn          vss
-   XNc1     nfet_01v8_lvt         8     0.5   1   mir         ibias_sink  fold_p      vss
+   XNc1     nfet_01v8_lvt         8     0.5   1   mid_p       ibias_sink  fold_p      vss
+   XNc3     nfet_01v8_lvt         96    0.5   6   mir         ibias_sink  mid_p       vss
    XNc2     nfet_01v8_lvt         8     0.5   1   out1        ibias_sink  fold_n      vss
-   XPm1     pfet_01v8_lvt         1     8     1   pm1         mir         vdd         vdd
-   XPm2     pfet_01v8_lvt         1     8     1   pm2         mir         vdd         vdd
-   XPc1     pfet_01v8_lvt         8     0.5   1   mir         mir         pm1         vdd
-   XPc2     pfet_01v8_lvt         8     0.5   1   out1        mir         pm2         vdd
+   XPm1     pfet_01v8_lvt         1     10    1   pm1         mir         vdd         vdd
+   XPm2     pfet_01v8_lvt         1     10    1   pm2         mir         vdd         vdd
+   XPc1     pfet_01v8_lvt         32    0.5   2   mir         mir         pm1         pm1
+   XPc2     pfet_01v8_lvt         32    0.5   2   out1        mir         pm2         pm2
    XGn1     nfet_01v8             0.42  0.15  1   seg_b       range       vss         vss
    XGn2     nfet_01v8             0.42  0.15  1   seg_b       settle      vss         vss
    XGp1     pfet_01v8             0.84  0.15  1   gx          range       vdd         vdd
@@ -475,7 +476,7 @@ proc follower {name row x ring left right} {
 set track_order {
     vdd vss in_p vss in_n vss gn1 wn1 gn2 wn2 gp1 wp1 gp2 wp2 jp jn pr_bias pr_well
     vref settle settle_b fb range seg seg_b gx tail fold_p fold_n out1
-    tail fold_p fold_n out1 seg seg_b seg1 seg2 seg3 vref mir pm1 pm2
+    tail fold_p fold_n out1 seg seg_b seg1 seg2 seg3 vref mid_p mir pm1 pm2
     ibias_tail ibias_sink sdd sd1 sd2 sd3 sd4 sd5 sp sn vss vdd
 }
 set full_length {vdd vss}
@@ -554,8 +555,9 @@ set end_a $x
 local_links
 
 # ---------------------------------------------------------------- row B
-# tail units about their diode, sinks of both sides about theirs, then
-# the segment and park switches
+# tail units about their diode, sinks of both sides about theirs, the
+# cascodes and mirror next to the sinks, then the resistors and the
+# segment and park switches
 
 set x $row_start
 set x [expr {$x + 1.0}]
@@ -589,13 +591,8 @@ foreach side $sink_order {
 }
 set x [expr {$x + 1.0}]
 
-foreach name {XNc1 XNc2} {
-    set x [device $name B $x]
-}
-foreach name {XRsd1 XRsd2 XRsd3 XRs1 XRs2 XRsd4 XRsd5 XRsd6} {
-    set x [resistor $name B $x]
-}
-foreach name {XPc1 XPc2} {
+# mir and mid_p set the mirror's pole, so their devices stand together
+foreach name {XNc2 XNc1 XNc3 XPc1 XPc2} {
     set x [device $name B $x]
 }
 
@@ -610,6 +607,10 @@ set x [device XPm1 B $x 0 0]
 set x [device XPm2 B $x 0 0]
 set x [device XPm2 B $x 0 0 XPmd_2 0 $vdd_dummy]
 set x [expr {$x + 1.0}]
+
+foreach name {XRsd1 XRsd2 XRsd3 XRs1 XRs2 XRsd4 XRsd5 XRsd6} {
+    set x [resistor $name B $x]
+}
 
 foreach name {XSn1 XKn1 XSn2 XKn2 XSn3 XKn3 XSp1 XKp1 XSp2 XKp2 XSp3 XKp3} {
     set x [device $name B $x]
@@ -858,10 +859,17 @@ foreach l $landings {
 }
 
 # nets with more than one track, joined on metal 4 before the rows start
+# The fold nodes carry the OTA's second pole, so their two tracks are
+# joined under the pair instead and end at their devices.
+set local_joins {fold_p fold_n}
 set join_x 0.6
 foreach net [dict keys $track_y] {
     set ys [dict get $track_y $net]
     if {[llength $ys] < 2} continue
+    if {$net in $local_joins} {
+        set join_x [expr {$join_x + $pitch}]
+        continue
+    }
     foreach ty $ys {
         via2 $join_x $ty
         via3 $join_x $ty
@@ -869,6 +877,47 @@ foreach net [dict keys $track_y] {
     }
     vertical metal4 $join_x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.5
     set join_x [expr {$join_x + $pitch}]
+}
+
+# a local join stands where no riser reaches within 0.9 um of its vias,
+# at the right end of the stretch that both tracks already cover
+set spans {}
+foreach r $risers {
+    lassign $r net x y
+    set best ""
+    foreach ty [dict get $track_y $net] {
+        if {$best eq "" || abs($ty - $y) < abs($best - $y)} { set best $ty }
+    }
+    lappend spans [list $x [expr {min($y, $best)}] [expr {max($y, $best)}]]
+}
+set taken {}
+foreach net $local_joins {
+    lassign [dict get $track_y $net] y_upper y_lower
+    lassign [dict get $extent "$net $y_upper"] lo_upper hi_upper
+    lassign [dict get $extent "$net $y_lower"] lo_lower hi_lower
+    set lo [expr {max($lo_upper, $lo_lower)}]
+    set jx ""
+    for {set x [expr {min($hi_upper, $hi_lower)}]} {$x >= $lo} {set x [expr {$x - 0.05}]} {
+        set clear 1
+        foreach span $spans {
+            lassign $span sx sy1 sy2
+            if {abs($sx - $x) >= 0.9} continue
+            foreach ty [list $y_upper $y_lower] {
+                if {$ty > $sy1 - 0.6 && $ty < $sy2 + 0.6} { set clear 0 }
+            }
+        }
+        foreach t $taken {
+            if {abs($t - $x) < 1.0} { set clear 0 }
+        }
+        if {$clear} { set jx [on_grid $x]; break }
+    }
+    if {$jx eq ""} { error "no room to join $net between its tracks" }
+    lappend taken $jx
+    foreach ty [list $y_upper $y_lower] {
+        via2 $jx $ty
+        via3 $jx $ty
+    }
+    vertical metal4 $jx $y_lower $y_upper 0.5
 }
 
 set ports {vref out1 fb range settle settle_b pr_bias pr_well ibias_tail ibias_sink vdd vss}

@@ -7,13 +7,16 @@ import os
 
 import numpy as np
 
-from petalyn.data import DataError, print_figures, read_columns, run_main, signoff_dir
+from petalyn.data import DataError, print_figures, read_columns, require, run_main, signoff_dir
+from petalyn.enable import SETTLE
 from petalyn.spikegen import read_pwl
+from petalyn.tone import ENABLE, settle_pulses
 
 DEFAULT_SPIKE = os.path.join("tests", "cases", "spike.pwl")
 WINDOWS       = {"high": (3e-3, 23e-3), "low": (33e-3, 55e-3)}
 DELAYS        = np.arange(501) * 1e-6
 MIN_SAMPLES   = 50
+RANGE_PULSE   = (24e-3, 25.5e-3)    # the pulse after range falls, with room to end
 
 
 # ------------------------------------------------------------------ fit
@@ -70,18 +73,28 @@ def adc_samples(folder):
     adc_path = os.path.join(folder, "adc.txt")
     if os.path.exists(samples_path) or not os.path.exists(adc_path):
         table = read_columns(samples_path, ["time", "v(adc)"])
-        return samples_path, table["time"], table["v(adc)"]
+        return samples_path, table["time"], table["v(adc)"], None
 
     table = read_columns(adc_path, ["time", "v(adc)", "v(clk)"])
     threshold = 0.5 * np.max(table["v(clk)"])
     times, values = sample_track_hold(table["time"], table["v(adc)"],
                                       table["time"], table["v(clk)"], threshold)
-    return adc_path, times, values
+    return adc_path, times, values, table
+
+
+def unexpected_pulses(path, table):
+    """Settle pulses other than those after en rises and after range falls."""
+    require(table, [SETTLE], path)
+    threshold = 0.5 * np.max(table["v(clk)"])
+    try:
+        return settle_pulses(table["time"], table[SETTLE], threshold, (ENABLE, RANGE_PULSE))
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
 
 
 def main():
     folder = signoff_dir()
-    path, times, values = adc_samples(folder)
+    path, times, values, table = adc_samples(folder)
     spike_path = os.environ.get("PETALYN_SPIKE", DEFAULT_SPIKE)
     t_in, x_in = read_pwl(spike_path)
 
@@ -100,7 +113,10 @@ def main():
         delays[f"spike_delay_{name}_us"] = delay * 1e6
         residuals[f"spike_residual_{name}_uv"] = rms * 1e6
 
-    print_figures({**gains, **delays, **residuals})
+    pulses = {}
+    if table is not None:
+        pulses["spike_settle_pulses"] = unexpected_pulses(path, table)
+    print_figures({**gains, **delays, **residuals, **pulses})
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from petalyn.data import DataError
-from petalyn.spike import DELAYS, fit_gain, gain_db, sample_track_hold
+from petalyn.spike import DELAYS, fit_gain, gain_db, sample_track_hold, unexpected_pulses
 from petalyn.spikegen import read_pwl, spike_train
 
 SIGMA = 0.2e-3
@@ -162,16 +162,63 @@ def test_falling_edge_sampling():
     assert np.max(np.abs(wrong - signal(rising))) > 0.5
 
 
+# ------------------------------------------------------------------ settle pulses
+
+def pulse(t, rise, fall, high=1.8, edge=20e-6):
+    return high * np.minimum(np.clip((t - rise) / edge + 0.5, 0, 1),
+                             np.clip((fall - t) / edge + 0.5, 0, 1))
+
+
+def settle_trace(t, *pulses):
+    # Pulses after en rises and after range falls, then any others
+    expected = [(0.05e-3, 0.6e-3), (24.05e-3, 24.6e-3)]
+    return np.max([pulse(t, *times) for times in expected + list(pulses)], axis=0)
+
+
+def pulse_table(t, settle, clock_high=1.8):
+    clock = clock_high * ((t % CLOCK_PERIOD) < CLOCK_PERIOD / 2)
+    return {"time": t, "v(clk)": clock, "v(xdut.settle)": settle}
+
+
+@pytest.mark.parametrize("pulses, count", [
+    ((), 0),
+    (((40e-3, 40.5e-3),), 1),
+    (((10e-3, 10.5e-3), (40e-3, 40.5e-3), (50e-3, 50.1e-3)), 3),
+    (((24.1e-3, 26e-3),), 1),
+    (((1e-3, 2e-3),), 1),
+    (((23e-3, 26e-3),), 1),
+    (((40e-3, 40.5e-3, 1.2),), 1),
+    (((40e-3, 40.5e-3, 0.6),), 0),
+])
+def test_unexpected_pulses(pulses, count):
+    t = np.arange(0, 55e-3, 10e-6)
+    assert unexpected_pulses("adc.txt", pulse_table(t, settle_trace(t, *pulses))) == count
+
+
+def test_pulse_threshold_from_the_clock():
+    t = np.arange(0, 55e-3, 10e-6)
+    table = pulse_table(t, settle_trace(t, (40e-3, 40.5e-3, 1.2)), clock_high=3.0)
+    assert unexpected_pulses("adc.txt", table) == 0
+
+
+def test_pulse_table_problems():
+    t = np.arange(0, 25e-3, 10e-6)
+    with pytest.raises(DataError, match="adc.txt: expected pulse window 0.024 to 0.0255 s"):
+        unexpected_pulses("adc.txt", pulse_table(t, settle_trace(t)))
+    with pytest.raises(DataError, match="adc.txt: missing column v\\(xdut.settle\\)"):
+        unexpected_pulses("adc.txt", {"time": t, "v(clk)": 1.8 + 0 * t})
+
+
 # ------------------------------------------------------------------ main
 
 def samples_run(t, gain_high=100.0, gain_low=89.125, delay_high=40e-6, delay_low=60e-6):
     return np.where(t < 24e-3, channel(t, gain_high, delay_high), channel(t, gain_low, delay_low))
 
 
-def check_figures(printed):
+def check_figures(printed, extra=()):
     assert list(printed) == ["spike_gain_high_db", "spike_gain_low_db",
                              "spike_delay_high_us", "spike_delay_low_us",
-                             "spike_residual_high_uv", "spike_residual_low_uv"]
+                             "spike_residual_high_uv", "spike_residual_low_uv", *extra]
     assert printed["spike_gain_high_db"] == pytest.approx(40.0, abs=0.01)
     assert printed["spike_gain_low_db"] == pytest.approx(39.0, abs=0.01)
     assert printed["spike_delay_high_us"] == pytest.approx(40.0, abs=1.0)
@@ -188,13 +235,30 @@ def test_main_samples(tmp_path, write_table, run_module, figures):
     check_figures(figures(result.stdout))
 
 
-def test_main_dense_adc(tmp_path, write_table, run_module, figures):
+def write_adc(write_table, folder, *settle_pulses):
     t = np.arange(0, 55e-3 + 1e-9, 1e-6)
     clock, capacitor = adc_trace(t, samples_run)
-    write_table(tmp_path / "adc.txt", {"time": t, "v(adc)": capacitor, "v(clk)": clock})
+    columns = {"time": t, "v(adc)": capacitor, "v(clk)": clock}
+    if settle_pulses:
+        columns["v(xdut.settle)"] = settle_trace(t, *settle_pulses)
+    write_table(folder / "adc.txt", columns)
+
+
+def test_main_dense_adc(tmp_path, write_table, run_module, figures):
+    write_adc(write_table, tmp_path, (10e-3, 10.5e-3), (40e-3, 40.5e-3))
     result = run_module("spike", tmp_path, PETALYN_SPIKE=str(PWL))
     assert result.returncode == 0, result.stderr
-    check_figures(figures(result.stdout))
+    printed = figures(result.stdout)
+    check_figures(printed, ["spike_settle_pulses"])
+    assert printed["spike_settle_pulses"] == 2
+
+
+def test_main_adc_without_settle(tmp_path, write_table, run_module):
+    write_adc(write_table, tmp_path)
+    result = run_module("spike", tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "adc.txt: missing column v(xdut.settle)" in result.stderr
 
 
 def test_main_inverted(tmp_path, write_table, run_module):

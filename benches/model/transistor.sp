@@ -4,8 +4,8 @@
 
 .include cells/channel.spice
 
-xdut      inp inn range en iref vref out vdd 0
-+ vdd out1 out1 aa_out aa_out settle settle_b settle settle_b rep_e rep_e channel_open
+xdut      inp inn range en blank iref vref out vdd 0
++ vdd out1 out1 aa_out aa_out settle settle_b settle settle_b rep_e rep_e trigger_free 0 channel_open
 
 * supplies and references
 vsupply   vdd        0    {vdd}
@@ -32,6 +32,8 @@ ven       en_drive    0 {vdd}
 ren       en_drive    en 1k
 vrange    range_drive 0 {vdd}
 rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
 
 * Each range gives the band and rest level of out, the first stage's
 * spot noise at out1, and the whole channel's noise in the band.
@@ -41,6 +43,10 @@ set wr_vecnames
 
 * high range
 op
+if v(settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let offset_high = v(out) - v(vref)
 echo "offset = $&offset_high" > rest_high.txt
 ac dec 20 0.1 1meg
@@ -59,6 +65,10 @@ wrdata noise_high.txt onoise_spectrum
 * low range
 alter vrange dc=0
 op
+if v(settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
 let offset_low = v(out) - v(vref)
 echo "offset = $&offset_low" > rest_low.txt
 ac dec 20 0.1 1meg

@@ -1,0 +1,72 @@
+* ------------------------------------------------------------------
+* psrr.sp   supply rejection at 1 kHz, both ranges
+* ------------------------------------------------------------------
+
+.include cells/channel.spice
+.include benches/channel_rest.inc
+.include benches/fixture.inc
+
+xdut      inp inn range en blank iref vref out vdd 0 channel_rest
+
+* electrodes, 1 V differential
+vcm       cm   0  {vdd/2}
+vp        ep   cm dc 0 ac 0.5 0
+vn        em   cm dc 0 ac 0.5 180
+relec_p   ep   inp 800k
+relec_n   em   inn 800k
+
+ven       en_drive    0 {vdd}
+ren       en_drive    en 1k
+vrange    range_drive 0 {vdd}
+rrange    range_drive range 1k
+vblank    blank_drive 0 0
+rblank    blank_drive blank 1k
+vclk      clk   0 {vdd}
+vclk_b    clk_b 0 0
+
+* The ripple is on vsupply alone; vref and iref have their own sources.
+.control
+save v(out) v(xdut.settle) v(vdd)
+set wr_singlescale
+set wr_vecnames
+
+* high range
+op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
+alter vsupply acmag=0
+alter vp acmag=0.5
+alter vn acmag=0.5
+ac lin 1 1k 1k
+set dm_plot = $curplot
+alter vsupply acmag=1
+alter vp acmag=0
+alter vn acmag=0
+ac lin 1 1k 1k
+let out_dm = {$dm_plot}.v(out)
+let out_supply = v(out)
+wrdata psrr_high.txt out_dm out_supply
+
+* low range
+alter vrange dc=0
+op
+if v(xdut.settle) > 0.5*v(vdd)
+  echo "error: settle is high at the operating point, which did not converge"
+  quit 1
+end
+alter vsupply acmag=0
+alter vp acmag=0.5
+alter vn acmag=0.5
+ac lin 1 1k 1k
+set dm_plot = $curplot
+alter vsupply acmag=1
+alter vp acmag=0
+alter vn acmag=0
+ac lin 1 1k 1k
+let out_dm = {$dm_plot}.v(out)
+let out_supply = v(out)
+wrdata psrr_low.txt out_dm out_supply
+.endc
+.end
