@@ -42,7 +42,18 @@ let vdd_now = v(vdd)
 set vdd_level = "$&vdd_now"
 alter ven_hold dc=$vdd_level
 alter vrange dc=$vdd_level
+* The settle timer's Schmitt triggers fold ngspice's gmin steps, so the
+* operating point sometimes falls back to a 10 us transient, which leaves
+* settle high.  The point is then retried with other factors of the gmin
+* steps (the default is 10); a miss after all of them stops the run.
 op
+foreach aid gminfactor=4 gminfactor=3 gminfactor=5 gminfactor=2 gminfactor=7 gminfactor=1.5 gminfactor=9
+  if v(xdut.settle) > 0.5*v(vdd)
+    echo "note: the operating point fell back to a short transient; retried with $aid"
+    option $aid
+    op
+  end
+end
 if v(xdut.settle) > 0.5*v(vdd)
   echo "error: settle is high at the operating point, which did not converge"
   quit 1
@@ -54,6 +65,13 @@ echo "vdd = $vdd_level" >> range_targets.txt
 echo "shift_high = $&shift_high" >> range_targets.txt
 alter vrange dc=0
 op
+foreach aid gminfactor=4 gminfactor=3 gminfactor=5 gminfactor=2 gminfactor=7 gminfactor=1.5 gminfactor=9
+  if v(xdut.settle) > 0.5*v(vdd)
+    echo "note: the operating point fell back to a short transient; retried with $aid"
+    option $aid
+    op
+  end
+end
 if v(xdut.settle) > 0.5*v(vdd)
   echo "error: settle is high at the operating point, which did not converge"
   quit 1

@@ -28,26 +28,38 @@ Ciref  iref  vss 30f                                                            
 
 * tail current, sunk from the OTA's tail diode
 * One unit always on, three more in the high range: 0.5 or 0.125 uA.
-XNt0   ibias_tail iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
+* The tail diode follows vdd, so without XNtc the units' drains would carry
+* the whole supply ripple; their output conductance turned it into a
+* common-mode tail current that the pair's mismatch made differential
+* (PSRR down to 73 dB in 30 samples).  Every cascode of this cell has its
+* gate on vref, which draws no current and is quiet against vss.
+XNtc   ibias_tail vref tail_k vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ cascode, leaves the units 0.25 V
+XNt0   tail_k iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
 XNt1   t1    iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNt2   t2    iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNt3   t3    iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSt1   ibias_tail range t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6    $ range switch, drain side
-XSt2   ibias_tail range t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XSt3   ibias_tail range t3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XSt1   tail_k     range t1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6    $ range switch, drain side
+XSt2   tail_k     range t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XSt3   tail_k     range t3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * sink current, sourced into the OTA's sink diode
-XNp    vgp   iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ unit into the pMOS diode
+XNpc   vgp   vref  np_k vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode, the pMOS diode follows vdd
+XNp    np_k  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ unit into the pMOS diode
 XPd    vgp   vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ pMOS unit diode
 XPoff  vgp   en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ holds the pMOS mirror off while en is low
-XPs0   ibias_sink vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
+XPsc   ibias_sink vref sink_k sink_k sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, lvt on its own well for 0.3 V over the units
+XPs0   sink_k     vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
 XPs1   s1    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPs2   s2    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPs3   s3    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSs1   ibias_sink range_b s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ range switch, drain side
-XSs2   ibias_sink range_b s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XSs3   ibias_sink range_b s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XSs1   sink_k     range_b s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ range switch, drain side
+XSs2   sink_k     range_b s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XSs3   sink_k     range_b s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 Cvgp   vgp   vdd 20f                                                                                $ wire estimate
+Ctk    tail_k vss 5f                                                                                $ wire estimate
+Csk    sink_k vss 5f                                                                                $ wire estimate
+Cnpk   np_k  vss 2f                                                                                 $ wire estimate
+Cn0k   n0_k  vss 2f                                                                                 $ wire estimate
 
 * fixed currents for the later stages
 XNaa   ibias_aa  iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.86 as=1.86 pd=13.6 ps=13.6       $ 0.1 uA
@@ -56,7 +68,8 @@ XNbuf  ibias_buf iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.86 as=1.86 
 * nanoampere divider
 * Ratios below are whole fingers of one geometry, since subthreshold
 * mirrors of unlike W and L differ by several times.
-XPn0   vnd   vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ unit, 0.125 uA
+XPnc   vnd   vref  n0_k n0_k sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ cascode, as XPsc
+XPn0   n0_k  vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ unit, 0.125 uA
 XNnd   vnd   vnd   vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=4 nf=25 ad=1.8 as=1.9 pd=14 ps=15      $ 25 fingers of 0.5/4
 XNoff2 vnd   en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
 XNset  ibias_settle vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=0.29 pd=1.2 ps=2.6 $ 2 fingers, 10 nA

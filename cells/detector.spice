@@ -63,42 +63,33 @@ xcharge_a  hold       above_b    charge_top vdd        sky130_fd_pr__pfet_01v8  
 xcharge_b  hold       below_b    charge_top vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ L for leakage
 xclear_a   hold       above_b    clear_mid  vss        sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ L for leakage
 xclear_b   clear_mid  below_b    vss        vss        sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ L for leakage
-xhold      hold       vss                              sky130_fd_pr__cap_mim_m3_1  w=14   l=14                                         $ 0.4 pF, 100 us to the upper trip point
+xhold      hold       vss                              sky130_fd_pr__cap_mim_m3_1  w=18.5 l=18.5                                       $ 0.68 pF, near 100 us to the inverter threshold
 
-* ---------------------------------------------------------------- hold schmitt trigger
+* ---------------------------------------------------------------- hold inverter
+* Plain stacked inverters, with no hysteresis: a latch in this path folds
+* the gmin steps of the operating point once out1 crosses the window there,
+* and the point then often failed to converge.  The ramps are slow and quiet
+* (5 nA into 0.4 pF), so the inverters need no snap action.
 xholdp1    hold_upper hold       vdd        vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xholdp2    tripped_b  hold       hold_upper vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xholdn2    tripped_b  hold       hold_lower vss        sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xholdn1    hold_lower hold       vss        vss        sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
-xholdnf    vdd        tripped_b  hold_lower vss        sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ equal to xholdn1, upper trip near (vdd+vtn)/2
-xholdpf    vss        tripped_b  hold_upper vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ equal to xholdp1, sets the lower trip
 
 * ---------------------------------------------------------------- release delay
-* The trigger is held about 0.9 ms after out1 is back.  After out1 has sat
+* The trigger is held about 0.6 ms after out1 is back.  After out1 has sat
 * at its upper rail, the pseudo-resistor followers and midpoints of the
-* drawn first stage take about 1 ms to return, and the current they carry
-* once settle falls would walk out1 off by up to 20 mV.
+* drawn first stage take about 0.3 ms at tt to return, and the current they
+* carry once settle falls would walk out1 off by up to 20 mV.
 xstretch_p stretch    tripped_b  vdd        vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ fills the capacitor within microseconds
-xstretch_c stretch    vss                              sky130_fd_pr__cap_mim_m3_1  w=14   l=14                                         $ 0.4 pF
+xstretch_c stretch    vss                              sky130_fd_pr__cap_mim_m3_1  w=16   l=16                                         $ 0.5 pF, about 0.4 ms with xleak
 xstretch_e stretch    en_b       vss        vss        sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ empty while en is low
-xleak1     stretch    nbias      leak1      vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58  $ ten units in series, 0.5 nA
-xleak2     leak1      nbias      leak2      vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-xleak3     leak2      nbias      leak3      vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-xleak4     leak3      nbias      leak4      vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-xleak5     leak4      nbias      leak5      vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-xleak6     leak5      nbias      leak6      vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-xleak7     leak6      nbias      leak7      vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-xleak8     leak7      nbias      leak8      vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-xleak9     leak8      nbias      leak9      vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
-xleak10    leak9      nbias      vss        vss        sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58  ps=1.58
+xleak      stretch    nbias      vss        vss        sky130_fd_pr__nfet_01v8     w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ one long device, near 1 nA; a stack of short ones stalled the operating point, and L=20 gave no ss solution
 
-* ---------------------------------------------------------------- release schmitt trigger
+* ---------------------------------------------------------------- release inverter
 xrelp1     rel_upper  stretch    vdd        vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xrelp2     trigger_b  stretch    rel_upper  vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xreln2     trigger_b  stretch    rel_lower  vss        sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xreln1     rel_lower  stretch    vss        vss        sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
-xrelnf     vdd        trigger_b  rel_lower  vss        sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ equal to xreln1
-xrelpf     vss        trigger_b  rel_upper  vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ equal to xrelp1, sets the lower trip
 
 * ---------------------------------------------------------------- output
 xtrigp     trigger    trigger_b  vdd        vdd        sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ settle's clear device and its wire

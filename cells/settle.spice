@@ -35,14 +35,16 @@ xramppf    vss          running   ramp_upper   vdd  sky130_fd_pr__pfet_01v8    w
 xsetbp     settle_b     running   vdd          vdd  sky130_fd_pr__pfet_01v8    w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 50 fF in a few ns, L for leakage
 xsetbn     settle_b     running   vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 50 fF in a few ns
 xsetp      settle       settle_b  vdd          vdd  sky130_fd_pr__pfet_01v8    w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 50 fF in a few ns, L for leakage
-* settle falls through a starved pull-down, about 10 us, after settle_b has
+* settle falls through a starved pull-down, about 60 us, after settle_b has
 * risen.  The nMOS switches then turn off slowly and return their channel
-* charge to out1 and vref, not to the floating inputs, which cut the step
-* that each pulse left on out1 from 11 mV to under 4 mV.  Once settle is
-* below mid-rail, xsetkeep ends the edge and holds settle low; without it
-* the operating point fails to converge in the low range.
+* charge to out1 and vref, not to the floating inputs: the step that each
+* pulse leaves on out falls from 12 and 18 mV (fast edge, high and low
+* range) to under 2 mV.  A 10 us edge was still too fast for the low
+* range's loop (20 mV there).  Once settle is below mid-rail, xsetkeep
+* ends the edge and holds settle low; without it the operating point
+* failed to converge in the low range.
 xsetn      settle       settle_b  settle_foot  vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsetst     settle_foot  nbias     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ one nbias unit, sets the slow fall
+xsetst     settle_foot  nbias     vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ near 1.3 nA from nbias, sets the slow fall
 xsetkeep   settle_foot  settle_n  vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xsetnp     settle_n     settle    vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ one gate load, L for leakage
 xsetnn     settle_n     settle    vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
