@@ -18,18 +18,21 @@ xenn       en_b         en        vss          vss  sky130_fd_pr__nfet_01v8    w
 
 * ---------------------------------------------------------------- timing capacitor
 xcharge    ramp         ibias     vdd          vdd  sky130_fd_pr__pfet_01v8    w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same as the diode, 10 nA
-xtimer     ramp         vss                         sky130_fd_pr__cap_mim_m3_1 w=48   l=48                                         $ 4.6 pF, 0.5 ms to the upper trip point
-xclear     ramp         reset     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ empties 4.6 pF in tens of ns, L for leakage
+xtimer     ramp         vss                         sky130_fd_pr__cap_mim_m3_1 w=60   l=60                                         $ 7.2 pF, 0.5 ms to the inverter threshold
+xclear     ramp         reset     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ empties 7.2 pF in tens of ns, L for leakage
 xblank     ramp         blank     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as xclear
 xtrigger   ramp         trigger   vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as xclear
 
-* ---------------------------------------------------------------- ramp schmitt trigger
+* ---------------------------------------------------------------- ramp inverter
+* Plain stacked inverters, with no hysteresis: a latch here folds the gmin
+* steps of the operating point (every node starts near vss, so the ramp
+* must cross its trip point on the way), and the point then often failed
+* to converge.  The ramp is quiet (24 uV of kT/C on 7.2 pF) and rises at
+* 1.4 mV/us, faster than supply ripple moves the trip point, so it crosses once.
 xrampp1    ramp_upper   ramp      vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar to about 1 uA
 xrampp2    running      ramp      ramp_upper   vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar to about 1 uA
 xrampn2    running      ramp      ramp_lower   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar to about 1 uA
 xrampn1    ramp_lower   ramp      vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar to about 1 uA
-xrampnf    vdd          running   ramp_lower   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ equal to xrampn1, upper trip near (vdd+vtn)/2
-xramppf    vss          running   ramp_upper   vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ equal to xrampp1, sets the lower trip
 
 * ---------------------------------------------------------------- output drivers
 xsetbp     settle_b     running   vdd          vdd  sky130_fd_pr__pfet_01v8    w=1    l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ 50 fF in a few ns, L for leakage
@@ -40,14 +43,10 @@ xsetp      settle       settle_b  vdd          vdd  sky130_fd_pr__pfet_01v8    w
 * charge to out1 and vref, not to the floating inputs: the step that each
 * pulse leaves on out falls from 12 and 18 mV (fast edge, high and low
 * range) to under 2 mV.  A 10 us edge was still too fast for the low
-* range's loop (20 mV there).  Once settle is below mid-rail, xsetkeep
-* ends the edge and holds settle low; without it the operating point
-* failed to converge in the low range.
+* range's loop (20 mV there).  xsetst alone holds settle low: a keeper
+* fed back from settle folded the gmin steps of the operating point.
 xsetn      settle       settle_b  settle_foot  vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xsetst     settle_foot  nbias     vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ near 1.3 nA from nbias, sets the slow fall
-xsetkeep   settle_foot  settle_n  vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xsetnp     settle_n     settle    vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ one gate load, L for leakage
-xsetnn     settle_n     settle    vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- range delay
 * The bypass pair lets the delay follow range while en is low and the
@@ -60,13 +59,12 @@ xbypassn   delay_bottom en_b      vss          vss  sky130_fd_pr__nfet_01v8    w
 xstarven   delay_bottom nbias     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as xndiode, 10 nA
 xdelaycap  delayed      vss                         sky130_fd_pr__cap_mim_m3_1 w=3    l=3                                          $ 20 fF, with the gates about 3.5 us at 10 nA
 
-* ---------------------------------------------------------------- delay schmitt trigger
+* ---------------------------------------------------------------- delay inverter
+* No hysteresis, for the same reason as the ramp inverter.
 xlagp1     lag_upper    delayed   vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xlagp2     lagged       delayed   lag_upper    vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xlagn2     lagged       delayed   lag_lower    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xlagn1     lag_lower    delayed   vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
-xlagnf     vdd          lagged    lag_lower    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ equal to xlagn1 for symmetric hysteresis
-xlagpf     vss          lagged    lag_upper    vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ equal to xlagp1 for symmetric hysteresis
 
 * ---------------------------------------------------------------- complements
 xrangebp   range_b      range     vdd          vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ two gate loads, L for leakage
@@ -99,7 +97,6 @@ cwire_lagged    lagged    vss  2f
 cwire_range_b   range_b   vss  1f
 cwire_reset     reset     vss  2f
 cwire_en_b      en_b      vss  2f
-cwire_settle_n  settle_n  vss  1f
 cwire_blank     blank     vss  2f
 cwire_trigger   trigger   vss  1f
 

@@ -34,6 +34,8 @@ Port       Direction  Function
 inp, inn   input      electrode pins, each behind 800 kOhm in the testbenches
 range      input      1 selects the high range (low noise), 0 the low range
 en         input      1 enables the channel; 0 turns every bias current off
+blank      input      1 holds settle high (a stimulator raises it around each
+                      pulse); the usual settle pulse follows its fall
 iref       input      1.0 uA reference current, sunk from its own source
 vref       input      mid-supply reference, vdd/2 through 10 kOhm
 out        output     drives the 1 pF ADC sampling capacitor
@@ -70,9 +72,13 @@ antialias      lvt pMOS five-transistor follower-integrator, 0.1 uA tail,
                3.6 pF load, corner near 40 kHz
 buffer         lvt pMOS source follower, well on its source, 0.5 uA
 bias           1 uA diode of eight 8/8 um units, range-switched mirror
-               units, nanoampere divider, pseudo-resistor replica loop
-settle         10 nA into 4.6 pF with a Schmitt trigger, range-edge detector
-               with a current-starved delay of at least 3 us
+               units, each output cascoded from vref, nanoampere divider,
+               pseudo-resistor replica loop
+settle         10 nA into 7.2 pF with a stacked inverter, range-edge
+               detector with a current-starved delay of at least 3 us,
+               clears on blank or trigger, settle falls in about 60 us
+detector       window comparators on out1 at vref -/+ vdd/4, 100 us hold
+               timer, 0.4 ms release delay, 31 nA (section 3.2)
 =============  ==============================================================
 
 3.1 Pseudo-resistors
