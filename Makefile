@@ -25,9 +25,21 @@ OSDI := build/model/channel.osdi
 # main job: the whole channel on spikes at tt
 all: spike
 
+# The last sign-off's tt spike run stands in for a new one while it is
+# newer than every file that the run reads; otherwise the bench runs.
+SIGNED_SPIKE := build/signoff/channel/spec/spike/tt
+SPIKE_SOURCES = cells benches layout petalyn signoff tests/cases $(LAYOUT) requirements.txt
+
 spike: $(STAMP) layout
-	signoff sim $(CONFIG) spike --corner tt
-	$(PYTHON) -m petalyn.plots spike $(SPIKE) doc/spike_tt.png
+	@if [ -f $(SIGNED_SPIKE)/adc.txt ] && [ -f $(SIGNED_SPIKE)/post.log ] && \
+	    [ -z "$$(find $(SPIKE_SOURCES) -newer $(SIGNED_SPIKE)/adc.txt -type f | head -n 1)" ]; then \
+	    echo "spike: the sign-off's tt run in $(SIGNED_SPIKE) is newer than its sources; its figures:"; \
+	    cat $(SIGNED_SPIKE)/post.log; \
+	    $(PYTHON) -m petalyn.plots spike $(SIGNED_SPIKE) doc/spike_tt.png; \
+	else \
+	    signoff sim $(CONFIG) spike --corner tt && \
+	    $(PYTHON) -m petalyn.plots spike $(SPIKE) doc/spike_tt.png; \
+	fi
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -114,7 +126,9 @@ thd: $(STAMP) layout model
 
 # ---------------------------------------------------------------- layout
 # Magic writes the GDS from the script every time; it takes seconds.
-layout:
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/first_stage.tcl
 	@mkdir -p build/layout
 	@rm -f $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/first_stage.tcl < /dev/null > build/layout/magic.log 2>&1 \

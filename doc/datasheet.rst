@@ -112,6 +112,57 @@ stability testbench.  Its dominant pole is 3.2 pF on rep_e, and the
 pr_bias diode is four sink units, so that the pole on pr_bias stays above
 the crossover at ff_hot.
 
+3.2 Overload detector and blank
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+After a large step or an artefact the first stage's output rails, and the
+pseudo-resistors, at about 2 pA an element, would take tens of
+milliseconds to bring it back.  The detector (cells/detector.spice) watches
+out1 with two subthreshold comparators of 5 nA each against taps of a
+four-diode pMOS stack at vdd/4 and 3vdd/4, that is vref -/+ vdd/4, so it
+draws nothing from vref.  While out1 stays outside the window, 5 nA charges
+a 0.68 pF hold capacitor; after about 100 us the trigger rises and clears the
+settle timer's ramp, so settle goes high and the settle switches reset the
+first stage.  Once out1 is back inside, the hold capacitor empties at once
+and a release delay of about 0.4 ms holds the trigger, so the followers and
+midpoints are back before settle falls; the usual 0.5 ms settle pulse then
+follows.  blank clears the same ramp while it is high.  The hold and release
+stages are plain stacked inverters: a latch in this path folded the
+simulator's search for the operating point (doc/failures.rst entry 26).
+
+Each fall of settle ends in a starved edge of about 60 us, so that the
+switches return their channel charge to out1 and vref and not to the
+floating inputs (entry 28).
+
+The window's edges must lie above the largest swing that the channel
+amplifies linearly and below the levels where out1 saturates, on both
+sides.  The window bench reads out1 at 3 mV peak of each sign at the input,
+the largest signal of the linearity rows, and at each rail under a large
+input, and it drives a copy of the detector alone with ramped and stepped
+inputs for its edges, hold and release.  The window_margin row is the least
+distance from an edge to the nearer of those levels.
+
+Detector figures from ``signoff run signoff/channel.toml`` (window bench;
+the detector and the rest of the channel on their schematics, the first
+stage extracted):
+
+===============================  ===========  ===========  ===========
+Figure                           tt           ss_cold      ff_hot
+===============================  ===========  ===========  ===========
+upper edge above vref, V         0.446        0.421        0.480
+lower edge below vref, V         0.452        0.428        0.477
+hold, out1 above, us             100.0        111.0        95.0
+hold, out1 below, us             99.2         110.6        93.7
+release delay, ms                0.39         0.39         0.41
+out1 at 3 mV peak, up / down, V  0.29 / 0.31  0.30 / 0.31  0.29 / 0.30
+out1 rail, up / down, V          0.91 / 0.72  0.85 / 0.66  0.96 / 0.78
+least margin to those levels, V  0.138        0.118        0.174
+detector current, nA             30.6         24.8         73.0
+===============================  ===========  ===========  ===========
+
+The current row (at most 100 nA) is judged at tt, as the supply rows are;
+at ff_hot the detector draws 73 nA.
+
 4. Electrical characteristics
 -----------------------------
 
@@ -136,61 +187,85 @@ row sets the Verilog-A model against the extracted channel (section 10).
 
 .. generated characteristics: begin
 
-=======================================  ============  =======  =======  =======  ======  =========
-Parameter                                Limit         Min      Typ      Max      Unit    Source
-=======================================  ============  =======  =======  =======  ======  =========
-Gain at 1 kHz, high range                39 to 41      39.63    39.73    39.8     dB      extracted
-Gain at 1 kHz, low range                 39 to 41      39.59    39.82    39.9     dB      extracted
-Input noise 300 Hz to 5 kHz, high range  at most 5     2.413    2.594    2.908    uV rms  extracted
-Input noise 300 Hz to 5 kHz, low range   at most 10    4.576    5.057    6.078    uV rms  extracted
-NEF, high range (stretch)                at most 3.5   3.449    3.474    3.5              extracted
-Upper corner, high range                 5 to 12       6.768    7.397    7.999    kHz     extracted
-Upper corner, low range                  5 to 12       6.858    7.429    8.187    kHz     extracted
-Upper corner spread                      at most 15    0.4348   0.4348   2.345    %       extracted
-Upper corner spread, mismatch            at most 15    0.03989  0.6505   3.503    %       extracted
-Lower corner, high range (stretch)       at most 100   17.98    29.36    41.72    Hz      extracted
-Lower corner, low range (stretch)        at most 100   18.19    29.66    41.61    Hz      extracted
-CMRR at 1 kHz, high range                at least 50   70.54    77.09    100.2    dB      extracted
-CMRR at 1 kHz, low range                 at least 50   70.29    76.14    92.65    dB      extracted
-Supply current, high range               at most 15    7.339    7.339    7.339    uA      extracted
-Supply current, low range                at most 6     2.719    2.719    2.719    uA      extracted
-Phase margin, first stage, high range    at least 60   121.7    126.1    129.7    deg     extracted
-Phase margin, first stage, low range     at least 60   111.4    114.2    117.9    deg     extracted
-Phase margin, settle high, high range    at least 60   65.78    75.81    75.81    deg     extracted
-Phase margin, settle high, low range     at least 60   79.05    79.05    83.13    deg     extracted
-Phase margin, antialias follower         at least 60   86.06    86.14    86.62    deg     schematic
-Settling after enable, high range        at most 5     0.3946   0.4791   0.5921   ms      extracted
-Settling after enable, low range         at most 5     0.3852   0.4779   0.5901   ms      extracted
-Level error of out after enable, high    at most 50    0.5931   0.9051   1.788    mV      extracted
-Level error of out1 after enable, low    at most 50    0.02973  0.07923  0.1401   mV      extracted
-Settling after range falls               at most 5     0.3827   0.4577   0.5262   ms      extracted
-Settling after range rises               at most 5     0.3861   0.458    0.5151   ms      extracted
-Spike gain, high range                   38 to 41      39.69    39.76    39.76    dB      extracted
-Spike gain, low range                    38 to 41      39.67    39.85    39.85    dB      extracted
-Spike gain at tt, high range             38 to 41      39.76    39.76    39.76    dB      extracted
-Spike gain at tt, low range              38 to 41      39.85    39.85    39.85    dB      extracted
-THD, 1 mV peak at 200 Hz, high range     at most 1     0.1942   0.265    0.2883   %       extracted
-THD, 1 mV peak at 200 Hz, low range      at most 1     0.1992   0.2729   0.2883   %       extracted
-THD, 1 mV peak at 1 kHz, high range      at most 1     0.1145   0.1208   0.1262   %       extracted
-THD, 1 mV peak at 1 kHz, low range       at most 1     0.09458  0.1163   0.1288   %       extracted
-Shift of out1 at 200 Hz, high range      at most 10    1.351    2.094    3.266    mV      extracted
-Shift of out1 at 200 Hz, low range       at most 10    0.4875   2.184    3.361    mV      extracted
-vref current while settle is high        at most 100   0.1561   0.2175   0.2941   nA      extracted
-Model noise against transistors, high    at most 15    1.163    1.793    2.343    %       model
-Model noise against transistors, low     at most 15    1.087    1.107    1.191    %       model
-Pseudo-resistance, feedback side         20 to 200     38.53    47.54    67.72    GOhm    schematic
-Pseudo-resistance, reference side        20 to 200     38.52    47.53    67.71    GOhm    schematic
-Tail source-drain voltage, high range    at least 0.1  0.4107   0.6016   0.8237   V       schematic
-Tail source-drain voltage, low range     at least 0.1  0.4735   0.6673   0.8945   V       schematic
-Least saturation margin, high range      at least 0    0.06682  0.07309  0.07309  V       schematic
-Least saturation margin, low range       at least 0    0.06326  0.07577  0.07577  V       schematic
-Least folded branch, high range          at least 0.5  0.69     0.8907   1.087            schematic
-Least folded branch, low range           at least 0.5  0.573    0.7455   1.565            schematic
-Settle pulse after enable                0.4 to 0.65   0.4891   0.5306   0.5715   ms      schematic
-Settle discharge pulse                   at least 1    3.278    3.278    3.923    us      schematic
-Settle timer current after its pulse     at most 30    10.04    10.08    10.15    nA      schematic
-Antialias corner                         25 to 70      37.98    40.66    42.68    kHz     schematic
-=======================================  ============  =======  =======  =======  ======  =========
+==========================================  ============  =========  =========  =========  ======  =========
+Parameter                                   Limit         Min        Typ        Max        Unit    Source
+==========================================  ============  =========  =========  =========  ======  =========
+Gain at 1 kHz, high range                   39 to 41      39.65      39.71      39.75      dB      extracted
+Gain at 1 kHz, low range                    39 to 41      39.67      39.76      39.81      dB      extracted
+Input noise 300 Hz to 5 kHz, high range     at most 5     2.454      2.652      2.991      uV rms  extracted
+Input noise 300 Hz to 5 kHz, low range      at most 10    4.769      5.296      6.226      uV rms  extracted
+NEF, high range (stretch)                   at most 3.5   3.415      3.42       3.422              extracted
+Upper corner, high range                    5 to 12       6.56       7.222      7.82       kHz     extracted
+Upper corner, low range                     5 to 12       6.56       7.137      7.672      kHz     extracted
+Upper corner spread                         at most 15    0.002605   1.187      1.927      %       extracted
+Upper corner spread, mismatch               at most 15    0.02191    1.363      3.565      %       extracted
+Lower corner, high range (stretch)          at most 100   15.75      25.04      34.05      Hz      extracted
+Lower corner, low range (stretch)           at most 100   15.85      25.17      34.12      Hz      extracted
+CMRR at 1 kHz, high range                   at least 50   64.96      70.14      75.7       dB      extracted
+CMRR at 1 kHz, low range                    at least 50   64.76      70.08      79.46      dB      extracted
+PSRR at 1 kHz, high range                   at least 75   79.41      80.4       80.65      dB      extracted
+PSRR at 1 kHz, low range                    at least 75   79.09      79.22      79.46      dB      extracted
+PSRR at 1 kHz, high range, mismatch         at least 75   75.7       80.27      85.32      dB      extracted
+PSRR at 1 kHz, low range, mismatch          at least 75   76.16      79.12      80.68      dB      extracted
+Supply current, high range                  at most 15    6.905      6.905      6.905      uA      extracted
+Supply current, low range                   at most 6     2.591      2.591      2.591      uA      extracted
+Phase margin, first stage, high range       at least 60   119.3      123.3      126.5      deg     extracted
+Phase margin, first stage, low range        at least 60   108.2      111.9      115.2      deg     extracted
+Phase margin, settle high, high range       at least 60   64.28      73.01      73.01      deg     extracted
+Phase margin, settle high, low range        at least 60   77.02      77.02      77.82      deg     extracted
+Phase margin, antialias follower            at least 60   86.11      86.17      86.64      deg     schematic
+Settling after enable, high range           at most 5     0.4539     0.5382     0.6689     ms      extracted
+Settling after enable, low range            at most 5     0.4824     0.5717     0.7034     ms      extracted
+Level error of out after enable, high       at most 50    0.6797     1.076      2.011      mV      extracted
+Level error of out1 after enable, low       at most 50    0.1985     0.2114     0.2815     mV      extracted
+Settling after range falls                  at most 5     0.462      0.5536     0.623      ms      extracted
+Settling after range rises                  at most 5     0.4356     0.5253     0.5929     ms      extracted
+Spike gain, high range                      38 to 41      39.7       39.73      39.74      dB      extracted
+Spike gain, low range                       38 to 41      39.69      39.75      39.76      dB      extracted
+Spike gain at tt, high range                38 to 41      39.73      39.73      39.73      dB      extracted
+Spike gain at tt, low range                 38 to 41      39.75      39.75      39.75      dB      extracted
+THD, 1 mV peak at 200 Hz, high range        at most 1     0.178      0.2309     0.2556     %       extracted
+THD, 1 mV peak at 200 Hz, low range         at most 1     0.1883     0.2402     0.2609     %       extracted
+THD, 1 mV peak at 1 kHz, high range         at most 1     0.07939    0.09041    0.1069     %       extracted
+THD, 1 mV peak at 1 kHz, low range          at most 1     0.07499    0.09599    0.1133     %       extracted
+Shift of out1 at 200 Hz, high range         at most 10    2.444      2.444      3.578      mV      extracted
+Shift of out1 at 200 Hz, low range          at most 10    0.6727     1.256      2.462      mV      extracted
+Shift of out1 at 1 kHz, high range          at most 10    4.74       4.74       6.889      mV      extracted
+Shift of out1 at 1 kHz, low range           at most 10    3.612      3.612      4.127      mV      extracted
+vref current while settle is high           at most 100   0.2645     0.6822     0.6822     nA      extracted
+Model noise against transistors, high       at most 15    1.226      1.813      2.247      %       model
+Model noise against transistors, low        at most 15    0.9714     1.027      1.082      %       model
+Pseudo-resistance, feedback side            20 to 200     43.84      55.72      77.75      GOhm    schematic
+Pseudo-resistance, reference side           20 to 200     44.03      55.71      77.73      GOhm    schematic
+Tail source-drain voltage, high range       at least 0.1  0.4147     0.6057     0.8164     V       schematic
+Tail source-drain voltage, low range        at least 0.1  0.4771     0.6713     0.8873     V       schematic
+Least saturation margin, high range         at least 0    0.03548    0.03964    0.04531    V       schematic
+Least saturation margin, low range          at least 0    0.005686   0.04431    0.04431    V       schematic
+Least folded branch, high range             at least 0.5  0.6823     0.892      1.151              schematic
+Least folded branch, low range              at least 0.5  0.5378     0.8068     1.157              schematic
+Settle pulse after enable                   0.4 to 0.65   0.49       0.5227     0.5596     ms      schematic
+Settle discharge pulse                      at least 1    2.436      2.554      2.615      us      schematic
+Settle timer current after its pulse        at most 30    15.1       16.65      18.05      nA      schematic
+Antialias corner                            25 to 70      37.98      40.66      42.68      kHz     schematic
+Phase margin, pseudo-resistor replica loop  at least 45   79.53      88.79      90.26      deg     extracted
+Recovery after +10 mV step, high range      at most 2     0.1237     0.1491     0.1827     ms      extracted
+Recovery after -10 mV step, high range      at most 2     0.1174     0.1387     0.1727     ms      extracted
+Recovery after +100 mV step, high range     at most 2     0.1208     0.1444     0.1742     ms      extracted
+Recovery after -100 mV step, high range     at most 2     0.1015     0.1242     0.1607     ms      extracted
+Recovery after 100 mV CM step, high range   at most 2     0          0          0          ms      extracted
+Recovery after +10 mV step, low range       at most 2     0.927      1.062      1.261      ms      extracted
+Recovery after -10 mV step, low range       at most 2     0.9309     1.064      1.262      ms      extracted
+Recovery after +100 mV step, low range      at most 2     0.9128     1.047      1.247      ms      extracted
+Recovery after -100 mV step, low range      at most 2     0.9151     1.049      1.249      ms      extracted
+Recovery after 100 mV CM step, low range    at most 2     0          0          0          ms      extracted
+Recovery after blank falls, high range      at most 1     1.024e-06  1.302e-06  1.302e-06  ms      extracted
+Recovery after blank falls, low range       at most 1     0.4709     0.5586     0.6804     ms      extracted
+Settle pulses, 3 mV tone, high range        at most 0     0          0          0                  extracted
+Settle pulses, 3 mV tone, low range         at most 0     0          0          0                  extracted
+Settle pulses during the spike run          at most 0     0          0          0                  extracted
+Detector window margin                      at least 0    0.1185     0.1377     0.1738     V       extracted
+Detector current                            at most 100   30.63      30.63      30.63      nA      schematic
+==========================================  ============  =========  =========  =========  ======  =========
 
 .. generated characteristics: end
 

@@ -223,8 +223,8 @@ the rectified current moves out1.  Adding only those four capacitors to the
 schematic moves the tt figure from 1.4 to 10.4 mV (a run of the schematic
 with the capacitors added by hand, not kept).  The cause is not fixed in
 this revision.  The linearity testbench prints the 1 kHz shift
-(out1_shift_1khz figures) in every sign-off run, and signoff/pending lists
-it.
+(out1_shift_1khz figures) in every sign-off run.  Entry 19 gives the fix;
+the out1_shift_1khz rows now hold it at every corner.
 
 19. Midpoint still loaded by its wiring
 ---------------------------------------
@@ -285,3 +285,97 @@ and their sources now stand outboard of the gate followers, the gate
 followers keep 3.5 um to an nMOS neighbour instead of 7 um, and the current
 sources are 0.42/8 um, so row A ends within 0.5 um of row B.  The input
 tracks carry 3.4 fF more than on the landed core.
+
+23. Supply ripple through the mirror node
+-----------------------------------------
+
+A bench with vdd rippled and vref and iref held read a PSRR of 66.6 dB (high
+range) and 68.2 dB (low) at 1 kHz at tt, and rippling only the first
+stage's supply gave more at out1 than rippling the whole channel.  The path
+was the OTA's mirror node: mir follows vdd through the diode-connected pMOS
+mirror, and the single nMOS cascode XNc1 passed 1.3% of it to fold_p, where
+the pair's drain conductance turned it into a differential current.  XNc3 now
+stacks on XNc1 with the same gate and 12 times its W/L, so fold_p moves
+0.08% of a supply step, and the mirror cascodes have their wells on their
+sources.  ``signoff sim signoff/channel.toml psrr --corner tt`` reads
+80.6 dB (high) and 79.5 dB (low).
+
+24. Supply ripple through the bias mirrors
+------------------------------------------
+
+With the mirror node closed, the psrr bench's 30 mismatch samples at tt read
+73.3 dB at worst in the high range (sample 30), against the 75 dB row.
+Rippling the bias block alone from a separate supply in a scratch copy of
+that sample gave 84.4 dB: the diodes of the OTA's tail and of the bias's own
+pMOS mirror follow vdd, so the bias's output devices carried the whole
+ripple on their drains and their output conductance made a common-mode
+current that the pair's mismatch turned differential.  Quieting parts of
+the bias one at a time moved the figure both ways (59.7 dB with the sink
+mirror quiet alone), so the paths partly cancelled.  Each output of the bias
+(the tail sink, the pMOS diode's feed, the OTA's sink feed and the
+nanoampere divider's feed) now has a cascode whose gate is on vref.  The
+same sample reads 86.3 dB, and the 30 samples at tt read 75.2 dB at worst.
+
+25. Operating point with the detector's loop closed
+---------------------------------------------------
+
+With the overload detector in the channel, ngspice's gmin and source steps
+failed at the operating point of the ac, cmrr, noise and stability benches
+and fell back to its 10 us transient, which ends with settle still high;
+the figures were then those of the settle state, with no error.  The
+detector's trigger clears the settle ramp, so the operating point holds a
+loop through two timers.  The benches that need an operating point now use
+channel_rest (benches/channel_rest.inc: the trigger tied to vss, since the
+detector is idle at rest) or channel_gated (a switch that closes the loop
+for the transient), and every such bench stops with an error when settle is
+above half the supply at its operating point.
+
+26. Latches folded the operating point's gmin steps
+---------------------------------------------------
+
+Even with the loop open, 11 of 30 mismatch samples of the ac bench at tt
+missed the operating point and stopped at the new error.  gmin stepping
+starts with every node near vss and lowers gmin to its floor; each Schmitt
+trigger or keeper then has to change state on the way, and the branch it
+follows ends in a fold.  Scratch runs of the failing samples showed the
+failures leave with each latch that was removed: the detector's hold and
+release Schmitt triggers, the settle timer's ramp and delay Schmitt
+triggers, and the keeper of the slow settle edge; a stack of ten 0.5/4 um
+leak devices in the detector also stalled it.  All are now plain stacked
+inverters or single devices (the timer capacitor grew from 4.6 to 7.2 pF
+and the hold capacitor to 0.68 pF to keep their times at the lower trip
+point), and each operating point that still falls back is retried with
+gmin step factors of 4, 3, 5, 2, 7, 1.5 and 9 before the bench stops.  The
+benches at tt then needed a retry in 1 of the 30-sample runs, and none
+stopped.  A retry with noopiter also helped but left that option on for
+the next point, which then failed more often.
+
+27. A 20 um leak device had no solution at ss_cold
+--------------------------------------------------
+
+A single 0.42/20 um nMOS for the detector's release leak made the ss_cold
+operating point of the pseudo and ac benches fail outright, with NaN node
+voltages and a failed transient, where the same node with 0.42/8 and
+0.42/16 um converged (scratch runs of the ss_cold ac deck).  Why that
+length fails was not traced; the leak is 0.42/16 um, which carries about
+1 nA.
+
+28. Charge from each settle fall
+--------------------------------
+
+Each fall of settle left a step on out: a scratch copy of the step bench's
+blanked case at tt read -12.1 mV (high range) and -18.3 mV (low) with the
+fast edge, so the step rows could not be met 0.5 ms after a settle pulse.
+A fall starved to about 10 us gave -3.8 mV and -19.9 mV: slow enough for
+the high range's loop but not for the low range's.  A fall near 60 us
+(1.3 nA from nbias) gave +1.8 mV and -0.5 mV, and the nMOS switches then
+return their charge to out1 and vref rather than to the floating inputs.
+
+29. Hold and settle times after the latches went
+------------------------------------------------
+
+Without hysteresis the hold timer and the settle ramp trip at their
+inverters' lower threshold: ``signoff sim signoff/channel.toml window``
+read a 76 us hold at tt, and ``settle_timer`` a 0.33 ms pulse against its
+0.4 to 0.65 ms row.  The hold capacitor is now 0.68 pF (100 us at tt) and the
+timer capacitor 7.2 pF (0.49 to 0.56 ms over the three corners).

@@ -5,43 +5,49 @@ Petalyn is a two-range neural recording channel for SKY130 (sky130A, 1.8 V devic
 ```
  inp --[Cin]--+---------------+
               | first_stage   |-- out1 --> antialias --> buffer --> out --> ADC
- inn --[Cin]--+ (input_network|
-              |  + ota, C_L)  |
- vref ------->+---------------+
-                 ^   ^   ^
- iref --> bias --+---+---|----------------------+------------+
- range, en --> settle ---+ (settle, settle_b)
+ inn --[Cin]--+ (input_network|              |
+              |  + ota, C_L)  |              v
+ vref ------->+---------------+          detector (window on out1)
+                 ^   ^   ^                   | trigger
+ iref --> bias --+---+---|-------------------+----+------------+
+ range, en, blank --> settle ---+ (settle, settle_b)
 ```
 
 ## Results
 
-The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatch samples at each corner where the row has them), from one run of `.ci/run` in a clean clone, which runs `signoff run` on both configurations. The first stage is its extracted layout in every row and the other blocks are schematics, except where the source column says otherwise. Supply current is judged at tt, as the specification states it. The datasheet gives the full ranges.
+The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatch samples at each corner where the row has them), from `signoff run signoff/channel.toml`, the command that `.ci/run` runs on each configuration. The first stage is its extracted layout in every row and the other blocks are schematics, except where the source column says otherwise. Supply current is judged at tt, as the specification states it. The datasheet gives the full ranges.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| mid-band gain, high range | 39 to 41 dB | 39.63 dB | ff_hot, sample 16 | extracted first stage |
-| mid-band gain, low range | 39 to 41 dB | 39.59 dB | ff_hot, sample 16 | extracted first stage |
-| input noise 300 Hz to 5 kHz, high range | at most 5 uV rms | 2.91 uV rms | ff_hot | extracted first stage |
-| input noise 300 Hz to 5 kHz, low range | at most 10 uV rms | 6.08 uV rms | ff_hot | extracted first stage |
-| upper corner, high and low range | 5 to 12 kHz | 6.77 and 6.86 kHz | ss_cold | extracted first stage |
-| upper corner spread | at most 15% | 2.35% (3.50% with mismatch) | ff_hot | extracted first stage |
-| CMRR at 1 kHz, high and low range | at least 50 dB | 70.5 and 70.3 dB | ff_hot, sample 2 | extracted first stage |
-| supply current, high and low range | at most 15 and 6 uA | 7.34 and 2.72 uA | tt | extracted first stage |
-| phase margin, first stage high and low, antialias | at least 60 deg | 121.7, 111.4, 86.1 deg | ff_hot | extracted first stage |
-| phase margin with settle high, high and low range | at least 60 deg | 65.8, 79.0 deg | ss_cold, tt | extracted first stage |
-| settling after enable, high and low range | at most 5 ms | 0.59, 0.59 ms | ss_cold | extracted first stage |
-| spike gain through the channel, high and low range | 38 to 41 dB | 39.67 to 39.85 dB over all corners | all corners | extracted first stage |
-| THD at 1 mV peak, 200 Hz and 1 kHz | at most 1% | 0.29% and 0.13% | ff_hot | extracted first stage |
-| shift of out1 at 1 mV peak, 200 Hz | at most 10 mV | 3.36 mV | ss_cold | extracted first stage |
-| vref current while settle is high | at most 100 nA | 0.29 nA | ff_hot | extracted first stage |
-| least folded branch, share of a sink unit | at least 0.5 | 0.57 | ss_cold, sample 20 | schematic operating point |
-| pseudo-resistance a side | 20 to 200 GOhm | 38.5 GOhm | ff_hot | schematic input network |
-| NEF, high range (stretch) | at most 3.5 | 3.50 | ss_cold | extracted first stage |
-| lower corner (stretch) | under 100 Hz | 41.7 Hz | ff_hot | extracted first stage |
-| core gain of the drawn first stage alone | 39 to 41 dB | 39.96 dB | ss_cold | extracted first stage |
-| model noise against the transistors, high and low range | at most 15% | 2.34% and 1.19% | ss_cold | Verilog-A model against the extracted channel |
+| mid-band gain, high range | 39 to 41 dB | 39.65 dB | ff_hot, sample 22 | extracted first stage |
+| mid-band gain, low range | 39 to 41 dB | 39.67 dB | ff_hot, sample 17 | extracted first stage |
+| input noise 300 Hz to 5 kHz, high range | at most 5 uV rms | 2.99 uV rms | ff_hot | extracted first stage |
+| input noise 300 Hz to 5 kHz, low range | at most 10 uV rms | 6.23 uV rms | ff_hot | extracted first stage |
+| upper corner, high and low range | 5 to 12 kHz | 6.56 and 6.56 kHz | ss_cold | extracted first stage |
+| upper corner spread | at most 15% | 1.93% (3.57% with mismatch) | ff_hot (tt, sample 20) | extracted first stage |
+| CMRR at 1 kHz, high and low range | at least 50 dB | 65.0 and 64.8 dB | ff_hot, sample 21 | extracted first stage |
+| PSRR at 1 kHz, high and low range | at least 75 dB | 79.4 and 79.1 dB (75.7 and 76.2 with mismatch at tt) | ff_hot, ss_cold | extracted first stage |
+| supply current, high and low range | at most 15 and 6 uA | 6.90 and 2.59 uA | tt | extracted first stage |
+| phase margin, first stage high and low, antialias | at least 60 deg | 119.3, 108.2, 86.1 deg | ff_hot | extracted first stage |
+| phase margin with settle high, high and low range | at least 60 deg | 64.3, 77.0 deg | ss_cold, tt | extracted first stage |
+| phase margin, pseudo-resistor replica loop | at least 45 deg | 79.5 deg | ff_hot | extracted first stage |
+| settling after enable, high and low range | at most 5 ms | 0.67, 0.70 ms | ss_cold | extracted first stage |
+| spike gain through the channel, high and low range | 38 to 41 dB | 39.69 to 39.76 dB over all corners | all corners | extracted first stage |
+| THD at 1 mV peak, 200 Hz and 1 kHz | at most 1% | 0.26% and 0.11% | ff_hot | extracted first stage |
+| shift of out1 at 1 mV peak, 200 Hz and 1 kHz | at most 10 mV | 3.58 and 6.89 mV | ff_hot, ss_cold | extracted first stage |
+| recovery after a +/-10 or +/-100 mV or 100 mV common-mode step | at most 2 ms | 1.26 ms (low range) | ss_cold | extracted first stage |
+| recovery after blank falls, 100 mV artefact | at most 1 ms | 0.68 ms (low range) | ss_cold | extracted first stage |
+| settle pulses during a 3 mV tone and during the spike run | none | 0 | all corners | extracted first stage |
+| detector window margin to linear swing and rails | at least 0 V | 0.118 V | ss_cold | extracted first stage |
+| detector current | at most 100 nA | 30.6 nA | tt | schematic detector |
+| vref current while settle is high | at most 100 nA | 0.68 nA | tt | extracted first stage |
+| least folded branch, share of a sink unit | at least 0.5 | 0.54 | ss_cold, sample 16 | schematic operating point |
+| pseudo-resistance a side | 20 to 200 GOhm | 43.8 GOhm | ff_hot | schematic input network |
+| NEF, high range (stretch) | at most 3.5 | 3.42 | ff_hot | extracted first stage |
+| lower corner (stretch) | under 100 Hz | 34.1 Hz | ff_hot | extracted first stage |
+| model noise against the transistors, high and low range | at most 15% | 2.25% and 1.08% | ss_cold | Verilog-A model against the extracted channel |
 
-`signoff run signoff/first_stage.toml` and `signoff run signoff/channel.toml` both end SIGNOFF PASS, and the four planted faults (datasheet section 11) are each caught. [signoff/pending](signoff/pending) holds one item with no row: under 1 mV peak at 1 kHz, out1's mean moves 8 to 25 mV on the drawn first stage (1.4 mV on the schematic at tt), because the pseudo-resistor midpoints carry about 4 fF of layout capacitance to ground. It is printed by the linearity bench in every run and is not fixed.
+`signoff run signoff/channel.toml` ends SIGNOFF PASS (72 of 72 rows, and its four planted faults are each caught; datasheet section 11), and signoff/pending is empty. The overload detector, blank pin and their rows are described in datasheet section 3.2. @@FIRST_STAGE@@
 
 ## Layout
 
