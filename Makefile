@@ -32,7 +32,7 @@ SPIKE_SOURCES = cells benches layout petalyn signoff tests/cases $(LAYOUT) requi
 
 spike: $(STAMP) layout
 	@if [ -f $(SIGNED_SPIKE)/adc.txt ] && [ -f $(SIGNED_SPIKE)/post.log ] && \
-	    [ -z "$$(find $(SPIKE_SOURCES) -newer $(SIGNED_SPIKE)/adc.txt -type f | head -n 1)" ]; then \
+	    [ -z "$$(find $(SPIKE_SOURCES) -newer $(SIGNED_SPIKE)/adc.txt -type f ! -name "*.pyc" | head -n 1)" ]; then \
 	    echo "spike: the sign-off's tt run in $(SIGNED_SPIKE) is newer than its sources; its figures:"; \
 	    cat $(SIGNED_SPIKE)/post.log; \
 	    $(PYTHON) -m petalyn.plots spike $(SIGNED_SPIKE) doc/spike_tt.png; \
