@@ -37,6 +37,23 @@ def _run_module(module, folder, *arguments, **environment):
                           env=env, capture_output=True, text=True, timeout=60)
 
 
+def _run_damaged(module, folder, name, text):
+    """Run module after removing name (text None) or writing text into it.
+
+    The run must stop with exit status 2 and print no figure; the result is
+    returned for the caller's check of the message.
+    """
+    path = Path(folder) / name
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    result = _run_module(module, folder)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    return result
+
+
 def _figures(stdout):
     figures = {}
     for line in stdout.splitlines():
@@ -57,6 +74,11 @@ def write_table():
 @pytest.fixture
 def run_module():
     return _run_module
+
+
+@pytest.fixture
+def run_damaged():
+    return _run_damaged
 
 
 @pytest.fixture

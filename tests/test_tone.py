@@ -121,15 +121,9 @@ def test_main(tmp_path, write_table, run_module, figures):
     ("tone_high.txt", " time v(xdut.out1) v(xdut.settle)\n 0 0.9 0\n 0.2 0.9 0\n",
      "missing column v(vdd)"),
 ])
-def test_main_bad_file(tmp_path, write_table, run_module, name, text, problem):
+def test_main_bad_file(tmp_path, write_table, run_damaged, name, text, problem):
     write_runs(write_table, tmp_path)
-    if text is None:
-        (tmp_path / name).unlink()
-    else:
-        (tmp_path / name).write_text(text)
-    result = run_module("tone", tmp_path)
-    assert result.returncode == 2
-    assert result.stdout == ""
+    result = run_damaged("tone", tmp_path, name, text)
     assert name in result.stderr and problem in result.stderr
 
 

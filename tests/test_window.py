@@ -143,14 +143,8 @@ def test_main(tmp_path, write_table, run_module, figures):
     ("window_low.txt", " time v(xdut.out1)\n 0 0.9\n 5e-3 0.9\n", "no samples from 0.001"),
     ("window_low.txt", " time v(xdut.out1)\n 0 0.9\n 4e-3 0.9\n", "before 0.00407 s"),
 ])
-def test_main_bad_file(tmp_path, write_table, run_module, name, text, problem):
+def test_main_bad_file(tmp_path, write_table, run_damaged, name, text, problem):
     write_runs(write_table, tmp_path)
-    if text is None:
-        (tmp_path / name).unlink()
-    else:
-        (tmp_path / name).write_text(text)
-    result = run_module("window", tmp_path)
-    assert result.returncode == 2
-    assert result.stdout == ""
+    result = run_damaged("window", tmp_path, name, text)
     assert name in result.stderr and problem in result.stderr
 

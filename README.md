@@ -47,7 +47,7 @@ The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatc
 | lower corner (stretch) | under 100 Hz | 34.1 Hz | ff_hot | extracted first stage |
 | model noise against the transistors, high and low range | at most 15% | 2.25% and 1.08% | ss_cold | Verilog-A model against the extracted channel |
 
-`signoff run signoff/channel.toml` ends SIGNOFF PASS (72 of 72 rows, and its four planted faults are each caught; datasheet section 11), and signoff/pending is empty. The overload detector, blank pin and their rows are described in datasheet section 3.2. @@FIRST_STAGE@@
+`signoff run signoff/channel.toml` ends SIGNOFF PASS (72 of 72 rows, and its four planted faults are each caught; datasheet section 11), and signoff/pending is empty. The overload detector, blank pin and their rows are described in datasheet section 3.2. `signoff run signoff/first_stage.toml` runs DRC, LVS, extraction and the core bench on the redrawn first stage, with its planted fault cin_unit_swap.
 
 ## Layout
 
