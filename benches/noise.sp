@@ -43,10 +43,10 @@ set wr_singlescale
 set wr_vecnames
 
 * high range
-* The settle timer's Schmitt triggers fold ngspice's gmin steps, so the
-* operating point sometimes falls back to a 10 us transient, which leaves
-* settle high.  The point is then retried with other factors of the gmin
-* steps (the default is 10); a miss after all of them stops the run.
+* Element currents of picoamperes leave ngspice's gmin steps fragile, and
+* an operating point that falls back to its 10 us transient leaves settle
+* high.  The point is then retried with other factors of the gmin steps
+* (the default is 10); a miss after all of them stops the run.
 op
 foreach aid gminfactor=4 gminfactor=3 gminfactor=5 gminfactor=2 gminfactor=7 gminfactor=1.5 gminfactor=9
   if v(settle) > 0.5*v(vdd)

@@ -38,10 +38,10 @@ vset_off  settle_off 0 0
 vsetb_off settle_b_off 0 {vdd}
 
 .control
-* The settle timer's Schmitt triggers fold ngspice's gmin steps, so the
-* operating point sometimes falls back to a 10 us transient, which leaves
-* settle high.  The point is then retried with other factors of the gmin
-* steps (the default is 10); a miss after all of them stops the run.
+* Element currents of picoamperes leave ngspice's gmin steps fragile, and
+* an operating point that falls back to its 10 us transient leaves settle
+* high.  The point is then retried with other factors of the gmin steps
+* (the default is 10); a miss after all of them stops the run.
 op
 foreach aid gminfactor=4 gminfactor=3 gminfactor=5 gminfactor=2 gminfactor=7 gminfactor=1.5 gminfactor=9
   if v(xdut.settle) > 0.5*v(vdd)

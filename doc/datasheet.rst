@@ -64,7 +64,9 @@ input_network  Cin 106 units of 100 fF a side, Cf one unit, a pseudo-resistor
                of two elements a side, settle switches of 1/0.15 um
 ota            lvt pMOS pair 400/1 um, tail of eight 16/8 um units, 4 uA
                (high) or 1 uA (low), sinks of five 8/4 um units a side on
-               117 kOhm, lvt cascodes, self-biased lvt pMOS mirror, four 1 pF
+               117 kOhm, lvt cascodes (a second stacked on the mirror
+               side for supply rejection), self-biased lvt pMOS mirror with
+               cascodes on their own wells, four 1 pF
                load segments, three switched by range or settle through
                0.42/1 um switches
 first_stage    input_network and ota, the drawn core
@@ -408,15 +410,16 @@ side of one routing channel.  The input pair is interdigitated in two-finger
 units with a dummy at each end, the tail and sink units are placed about a
 common centroid, the pMOS mirror pair stands in one well between dummies, and
 the pseudo-resistors, their followers (each in its own deep n-well) and the
-settle switches are mirrored about the pair.  The input and feedback
+settle switches are mirrored about the pair.  The mirror-side nMOS cascode
+has a second, wider cascode stacked on it in the same row.  The input and feedback
 capacitors form one common-centroid array of 6.92 um units inside a ring of
 dummy units, with its right half mirrored so that in_p and in_n see the same
 coupling, and the four load segments stand at the far end of the channel.
 
 ``signoff run signoff/first_stage.toml`` ends SIGNOFF PASS in the CI run:
 zero DRC errors in both decks, an LVS match, extraction, and the core's gain
-alone at 1 kHz in the high range at 39.96 to 39.99 dB.  The cell measures
-534.2 by 188.6 um (100,743 um2) with 3,806 fF of extracted wiring
+alone at 1 kHz in the high range at 39.95 to 39.96 dB.  The cell measures
+551.6 by 190.2 um (104,918 um2) with 4,006 fF of extracted wiring
 capacitance.  The picture below is from ``make layout-png``.
 
 .. image:: first_stage_layout.png

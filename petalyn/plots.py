@@ -22,7 +22,7 @@ HALF_SPAN = 1.2e-3
 
 
 def spike_plot(folder, output):
-    path, times, values = adc_samples(folder)
+    path, times, values, _ = adc_samples(folder)
     t_in, x_in = read_pwl(DEFAULT_SPIKE)
     adc = read_columns(f"{folder}/adc.txt", ["time", "v(xdut.settle)"])
 

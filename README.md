@@ -47,7 +47,7 @@ The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatc
 | lower corner (stretch) | under 100 Hz | 34.1 Hz | ff_hot | extracted first stage |
 | model noise against the transistors, high and low range | at most 15% | 2.25% and 1.08% | ss_cold | Verilog-A model against the extracted channel |
 
-`signoff run signoff/channel.toml` ends SIGNOFF PASS (72 of 72 rows, and its four planted faults are each caught; datasheet section 11), and signoff/pending is empty. The overload detector, blank pin and their rows are described in datasheet section 3.2. `signoff run signoff/first_stage.toml` runs DRC, LVS, extraction and the core bench on the redrawn first stage, with its planted fault cin_unit_swap.
+`signoff run signoff/channel.toml` ends SIGNOFF PASS (72 of 72 rows, and its four planted faults are each caught; datasheet section 11). The overload detector, blank pin and their rows are described in datasheet section 3.2. `signoff run signoff/first_stage.toml` ends SIGNOFF PASS on the redrawn first stage (DRC, LVS, extraction, the core bench, and its planted fault cin_unit_swap caught). signoff/pending lists the two parts of the specification's later work that are not built: the shared monitor channel and the 16-channel array.
 
 ## Layout
 
@@ -57,9 +57,9 @@ The figures below come from `signoff run signoff/first_stage.toml` in the same C
 
 | figure | value |
 |---|---|
-| cell size (GDS bounding box) | 534.2 x 188.6 um, 100,743 um2 |
-| extracted wiring capacitance | 3,806 fF |
-| gain of the core alone at 1 kHz, high range | 39.96 to 39.99 dB |
+| cell size (GDS bounding box) | 551.6 x 190.2 um, 104,918 um2 |
+| extracted wiring capacitance | 4,006 fF |
+| gain of the core alone at 1 kHz, high range | 39.95 to 39.96 dB |
 
 ## Model
 
@@ -81,4 +81,4 @@ make thd         # THD against amplitude, model and transistors, at each corner:
 make characteristics  # datasheet section 4 from the last make check
 ```
 
-Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45, OpenVAF, Magic, netgen and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and prints signoff/pending.
+Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45, OpenVAF, Magic, netgen and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and then `make`, prints signoff/pending and says how long it ran. `make` plots from the sign-off's tt spike run when that run is newer than every file it reads, and runs the spike bench otherwise. On a clean clone with an empty HOME the run took 45 minutes on 8 cores and 264 minutes of CPU (user plus sys), above the 150 minutes that a 2-core machine allows: the spike bench at three corners alone is about 72 of them, and the detector added about a quarter to every transient of the channel.
