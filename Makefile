@@ -125,7 +125,7 @@ thd: $(STAMP) layout model
 	$(PYTHON) -m petalyn.thd report build/thd doc/datasheet.rst doc/thd.png
 
 # ---------------------------------------------------------------- layout
-# Magic writes the GDS from the script every time; it takes seconds.
+# Magic rewrites the GDS whenever its script changes; it takes seconds.
 layout: $(LAYOUT)
 
 $(LAYOUT): layout/first_stage.tcl

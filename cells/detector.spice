@@ -69,14 +69,14 @@ xhold      hold       vss                              sky130_fd_pr__cap_mim_m3_
 * Plain stacked inverters, with no hysteresis: a latch in this path folds
 * the gmin steps of the operating point once out1 crosses the window there,
 * and the point then often failed to converge.  The ramps are slow and quiet
-* (5 nA into 0.4 pF), so the inverters need no snap action.
+* (5 nA into 0.68 pF), so the inverters need no snap action.
 xholdp1    hold_upper hold       vdd        vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xholdp2    tripped_b  hold       hold_upper vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xholdn2    tripped_b  hold       hold_lower vss        sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 xholdn1    hold_lower hold       vss        vss        sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long L limits crowbar on the slow edge
 
 * ---------------------------------------------------------------- release delay
-* The trigger is held about 0.6 ms after out1 is back.  After out1 has sat
+* The trigger is held about 0.4 ms after out1 is back.  After out1 has sat
 * at its upper rail, the pseudo-resistor followers and midpoints of the
 * drawn first stage take about 0.3 ms at tt to return, and the current they
 * carry once settle falls would walk out1 off by up to 20 mV.
