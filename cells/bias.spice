@@ -95,10 +95,17 @@ XNfr   vdd   vref  rep_g rep_g sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.1
 XNsr   rep_g pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ matches the element sinks
 XWr    vss   rep_g rep_w rep_w sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches the element well followers
 XIr    rep_w pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4       $ matches the element well sources
-XPc    pr_bias pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=8 ad=0.58 as=0.73 pd=5 ps=6.1      $ 8 fingers, 8 nA
-XNsd   pr_bias pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four sink units, for a fast pr_bias
+
+* sink range
+* XPc over the XNsd units is the largest sink current, reached when XNx is
+* off.  The followers need 0.1 nA at ss and 70 C but 3 nA at ff and 0 C,
+* and up to half as much again under mismatch.  The element's Vsg at 2 pA
+* exceeds the follower's Vgs by about 0.4 V, and the current ratio that
+* this gap sets grows as the thermal voltage falls.  The top is near 9 nA.
+XPc    pr_bias pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=64 ad=4.64 as=4.79 pd=33 ps=34   $ 64 fingers, 64 nA
+XNsd   pr_bias pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight sink units, for a fast pr_bias
 XNx    pr_bias rep_fb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ steals from the diode as rep_e rises
-XCe    rep_e vss   sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                           $ dominant pole of the loop
+XCe    rep_e vss   sky130_fd_pr__cap_mim_m3_1 w=56 l=56                                           $ dominant pole, 6.3 pF for margin at ss and 70 C
 XNeoff rep_e en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ starts the loop from full sink current
 Crg    rep_g vss   10f                                                                              $ wire estimate
 Cprb   pr_bias vss 50f                                                                              $ runs to every element sink

@@ -110,9 +110,12 @@ each midpoint runs on metal 4 from its element to its gate follower over
 wells that follow it, and it carries 1.0 to 1.2 fF to vss and vdd.
 
 The replica loop is opened at the gate of its steal device by the
-stability testbench.  Its dominant pole is 3.2 pF on rep_e, and the
-pr_bias diode is four sink units, so that the pole on pr_bias stays above
-the crossover at ff_hot.
+stability testbench.  Its dominant pole is 6.3 pF on rep_e.  The followers
+need 0.1 nA of sink current at ss_hot_low and 3 nA at ff_cold_low, so XPc
+gives 64 nA to a pr_bias diode of eight sink units, which puts the top of
+the range near 9 nA.  Eight units rather than four double the pole on
+pr_bias, which matters at the hot corners, where the steal device carries
+nearly all of XPc.
 
 3.2 Overload detector and blank
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
