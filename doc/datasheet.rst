@@ -671,19 +671,19 @@ and signoff/first_stage.toml passes DRC in both decks, LVS, extraction and
 its core row.  The planted faults are listed below.  A fault is a patch that
 the signoff run applies to a copy, and each was caught.
 
-=================  ========================================  ===================================
+=================  ========================================  =====================================
 Fault              Patch                                     Caught by
-=================  ========================================  ===================================
+=================  ========================================  =====================================
 segment_gates      tests/faults/segment_gates.patch          upper_corner_spread, 243 to 273%
-replica_current    tests/faults/replica_current.patch        pseudo_resistance_n, 1.7 to 13 GOhm
+replica_current    tests/faults/replica_current.patch        pseudo_resistance_n, 0.54 to 4.5 GOhm
 cin_unit_swap      tests/faults/cin_unit_swap.patch          LVS of first_stage
 model_noise        tests/faults/model_noise.patch            model_noise_high, 87 to 107%
-=================  ========================================  ===================================
+=================  ========================================  =====================================
 
 The replica fault runs the replica at 100 times its current.  The replica
-loop then saturates at the 8 nA that its sink diode receives, so the elements
-become only 5 to 22 times more conductive, and gain_high is missed at ff_hot
-only (37.2 dB on the schematic).  The fault is therefore aimed at the
+loop then saturates at tt and ss_cold, where the sink current stops near
+8 nA, so the elements become 17 to 37 times more conductive, and gain_high
+is still met at ss_cold (39.6 dB).  The fault is therefore aimed at the
 pseudo-resistance row, which it misses at every corner.  The model fault
 gives the high range the low range's noise density, about twice the
 transistors' figure, and was expected near 100%.
