@@ -51,7 +51,7 @@ foreach range high low
   alterparam off_n = -5m
   reset
   tran 2u 6m 0 5u
-  wrdata step_pos10_{$range}.txt v(out) v(xdut.out1) v(xdut.settle)
+  wrdata step_pos10_{$range}.txt v(out) v(xdut.out1) v(xdut.settle) v(vdd)
 
   alterparam on_p = -5m
   alterparam on_n = 5m
@@ -59,7 +59,7 @@ foreach range high low
   alterparam off_n = 5m
   reset
   tran 2u 6m 0 5u
-  wrdata step_neg10_{$range}.txt v(out) v(xdut.out1) v(xdut.settle)
+  wrdata step_neg10_{$range}.txt v(out) v(xdut.out1) v(xdut.settle) v(vdd)
 
   alterparam on_p = 50m
   alterparam on_n = -50m
@@ -67,7 +67,7 @@ foreach range high low
   alterparam off_n = -50m
   reset
   tran 2u 6m 0 5u
-  wrdata step_pos100_{$range}.txt v(out) v(xdut.out1) v(xdut.settle)
+  wrdata step_pos100_{$range}.txt v(out) v(xdut.out1) v(xdut.settle) v(vdd)
 
   alterparam on_p = -50m
   alterparam on_n = 50m
@@ -75,7 +75,7 @@ foreach range high low
   alterparam off_n = 50m
   reset
   tran 2u 6m 0 5u
-  wrdata step_neg100_{$range}.txt v(out) v(xdut.out1) v(xdut.settle)
+  wrdata step_neg100_{$range}.txt v(out) v(xdut.out1) v(xdut.settle) v(vdd)
 
   * common-mode step of 100 mV
   alterparam on_p = 100m
@@ -84,7 +84,7 @@ foreach range high low
   alterparam off_n = 100m
   reset
   tran 2u 6m 0 5u
-  wrdata step_cm100_{$range}.txt v(out) v(xdut.out1) v(xdut.settle)
+  wrdata step_cm100_{$range}.txt v(out) v(xdut.out1) v(xdut.settle) v(vdd)
 
   * 100 mV differential artefact from 2 to 3 ms, blanked
   alterparam on_p = 50m
@@ -94,7 +94,7 @@ foreach range high low
   alterparam blank_on = 1
   reset
   tran 2u 6.1m 0 5u
-  wrdata blank_{$range}.txt v(out) v(xdut.out1) v(xdut.settle) v(blank)
+  wrdata blank_{$range}.txt v(out) v(xdut.out1) v(xdut.settle) v(vdd) v(blank)
   alterparam blank_on = 0
   alterparam range_on = 0
 end
