@@ -67,17 +67,20 @@ $(STAMP): requirements.txt
 
 # block benches at the corner crossings, outside CI
 CROSSINGS         := ss_hot_low ff_cold_low ss_rc_low ff_rc_high
-CROSSING_BENCHES  := ac stability headroom pseudo supply settle_timer antialias_buffer spike
+CROSSING_BENCHES  := ac stability headroom pseudo supply settle_timer antialias_buffer psrr step window tone spike
 
-crossings: $(STAMP)
+# Each bench and crossing runs in a folder of its own, up to one run a core.
+CROSSING_JOBS ?= $(shell nproc)
+
+crossings: $(STAMP) layout
+	@rm -rf build/crossings
 	@mkdir -p build/crossings
-	@set -e; for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \
-	        tail -n +3 build/signoff/crossings.sim.$$bench/spec/table.md > build/crossings/$$bench.$$corner.md 2>/dev/null || \
-	            echo "| $$bench | run failed, see build/crossings/$$bench.$$corner.log | | | $$corner | | | failed |" > build/crossings/$$bench.$$corner.md; \
-	    done; \
-	done
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	    xargs -P $(CROSSING_JOBS) -n 2 sh -c ' \
+	        signoff sim sweeps/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+	            > build/crossings/$$0.$$1.log 2>&1; \
+	        tail -n +3 build/crossings/$$0.$$1/spec/table.md > build/crossings/$$0.$$1.md 2>/dev/null || \
+	            echo "| $$0 | run failed, see build/crossings/$$0.$$1.log | | | $$1 | | | failed |" > build/crossings/$$0.$$1.md'
 	@{ echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
 	   echo "|---|---|---|---|---|---|---|---|"; \
 	   cat build/crossings/*.md; } > build/crossings.md

@@ -37,8 +37,9 @@ rrange    range_drive range 1k
 vsettle   settle      0 0
 vsettle_b settle_b    0 {vdd}
 
-* The margin is the least of |vds| - |vdsat| over the tail, pair, sinks,
-* cascodes and mirror, read by device name from the schematic.  The fold
+* The margin is the least of |vds| - |vdsat| over the tail and its
+* cascode, pair, sinks, cascodes and mirror, read by device name from the
+* schematic.  The fold
 * share is the smaller mirror device current (XPm1, XPm2) over the sink
 * diode's (XNsd), since one sink unit is the nominal folded-branch current.
 .control
@@ -48,6 +49,7 @@ let tail_vsd_high_v = v(vdd) - v(xota.tail)
 echo "tail_vsd_high_v = $&tail_vsd_high_v"
 let margin = 10
 let margin = min(margin, abs(@m.xota.xpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xota.xptc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xptc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xns1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xns1a.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -72,6 +74,7 @@ let tail_vsd_low_v = v(vdd) - v(xota.tail)
 echo "tail_vsd_low_v = $&tail_vsd_low_v"
 let margin = 10
 let margin = min(margin, abs(@m.xota.xpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin = min(margin, abs(@m.xota.xptc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xptc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin = min(margin, abs(@m.xota.xns1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xns1a.msky130_fd_pr__nfet_01v8[vdsat]))

@@ -67,6 +67,8 @@ if v(settle_free) > 0.5*v(vdd)
 end
 let vdd_now = v(vdd)
 set vdd_level = "$&vdd_now"
+let rep_e_v = v(rep_a)
+echo "rep_e_v = $&rep_e_v"
 
 * first stage, high range
 alter vfs acmag=1

@@ -7,9 +7,12 @@
 * control inverters
 XIen_n en_b  en    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4     $ minimum logic
 XIen_p en_b  en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XIei_n en_i  en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4     $ en again, on this cell's supply
+XIei_p en_i  en_b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XIrg_n range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XIrg_p range_b range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 Cenb   en_b  vss 5f                                                                                 $ wire estimate
+Ceni   en_i  vss 5f                                                                                 $ wire estimate
 Crgb   range_b vss 5f                                                                               $ wire estimate
 
 * reference diode
@@ -31,8 +34,8 @@ Ciref  iref  vss 30f                                                            
 * The tail diode follows vdd, so without XNtc the units' drains would carry
 * the whole supply ripple; their output conductance turned it into a
 * common-mode tail current that the pair's mismatch made differential
-* (PSRR down to 73 dB in 30 samples).  Every cascode of this cell has its
-* gate on vref, which draws no current and is quiet against vss.
+* (PSRR down to 73 dB in 30 samples).  The nMOS cascodes of this cell have
+* their gates on vref, which draws no current and is quiet against vss.
 XNtc   ibias_tail vref tail_k vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ cascode, leaves the units 0.25 V
 XNt0   tail_k iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
 XNt1   t1    iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -43,11 +46,19 @@ XSt2   tail_k     range t2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XSt3   tail_k     range t3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * sink current, sourced into the OTA's sink diode
+* The cascode's gate is on vgp, so its source follows vdd and the units keep
+* a fixed drain-source voltage.  With the gate on vref the units sat at
+* 0.16 V at ss_cold and carried the supply ripple across their drains:
+* 88 nA/V into the sink diode, which the folded mirror's mismatch made
+* differential (PSRR 68.8 dB in 30 samples).  The divider's cascode does
+* the same.  The off switches take en_i, buffered on this cell's supply:
+* with their gate on the pin, vdd ripple swept their leakage at ff_hot
+* (8.6 nA/V into vgp).
 XNpc   vgp   vref  np_k vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ cascode, the pMOS diode follows vdd
 XNp    np_k  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ unit into the pMOS diode
 XPd    vgp   vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ pMOS unit diode
-XPoff  vgp   en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ holds the pMOS mirror off while en is low
-XPsc   ibias_sink vref sink_k sink_k sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, lvt on its own well for 0.3 V over the units
+XPoff  vgp   en_i  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ holds the pMOS mirror off while en is low
+XPsc   ibias_sink vgp  sink_k sink_k sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, lvt on its own well for 0.3 V over the units
 XPs0   sink_k     vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ unit
 XPs1   s1    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPs2   s2    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -63,12 +74,15 @@ Cn0k   n0_k  vss 2f                                                             
 
 * fixed currents for the later stages
 XNaa   ibias_aa  iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.86 as=1.86 pd=13.6 ps=13.6       $ 0.1 uA
-XNbuf  ibias_buf iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.86 as=1.86 pd=13.6 ps=13.6       $ 0.1 uA
+* The buffer's diode follows vdd, and the follower's output carried the
+* unit's output conductance times the ripple; XNbc holds its drain.
+XNbc   ibias_buf vref buf_k vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ cascode, as XNtc
+XNbuf  buf_k     iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.86 as=1.86 pd=13.6 ps=13.6       $ 0.1 uA
 
 * nanoampere divider
 * Ratios below are whole fingers of one geometry, since subthreshold
 * mirrors of unlike W and L differ by several times.
-XPnc   vnd   vref  n0_k n0_k sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ cascode, as XPsc
+XPnc   vnd   vgp   n0_k n0_k sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ cascode, as XPsc
 XPn0   n0_k  vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58          $ unit, 0.125 uA
 XNnd   vnd   vnd   vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=4 nf=25 ad=1.8 as=1.9 pd=14 ps=15      $ 25 fingers of 0.5/4
 XNoff2 vnd   en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
@@ -86,7 +100,7 @@ XNdet  ibias_detector vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 a
 * stability testbench opens the loop between them.
 XNrd   pr_well vnd   vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=2 ad=0.15 as=0.29 pd=1.2 ps=2.6     $ 2 fingers, 10 nA
 XPrd   pr_well pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 nf=10 ad=0.73 as=0.87 pd=6 ps=7        $ 10 fingers of 0.5/4
-XProff pr_well en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
+XProff pr_well en_i  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ off while en is low
 XPro   vnr   pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 1 nA
 XNrn   vnr   vnr   vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=10 ad=0.73 as=0.87 pd=6 ps=7        $ 10 fingers of 0.5/4
 XNno   rep_e vnr   vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6       $ one finger, 100 pA

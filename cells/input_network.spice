@@ -32,7 +32,7 @@ XRp1   vref   gp1     mp1  wp1  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12
 XRp2   jp     gp1     mp1  wp1  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRp3   jp     gp2     mp2  wp2  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4  ps=1.4
 XRp4   in_p   gp2     mp2  wp2  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4  ps=1.4
-XFp1   vdd    mp1     gp1  gp1  sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.4  ps=1.4   $ gate follower in deep n-well, body on source, 1 to 2 nA
+XFp1   vdd    mp1     gp1  gp1  sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.4  ps=1.4   $ gate follower in deep n-well, body on source, 0.1 to 3 nA
 XFp2   vdd    mp2     gp2  gp2  sky130_fd_pr__nfet_01v8     w=0.42 l=4   ad=0.12 as=0.12 pd=1.4  ps=1.4
 XBp1   gp1    pr_bias vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower sink, trimmed by the replica loop
 XBp2   gp2    pr_bias vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,17 +4,27 @@
 .subckt ota in_p in_n out1 range settle vref ibias_tail ibias_sink vdd vss
 
 * tail diode
-XPtd   ibias_tail ibias_tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one tail unit, 0.5 uA high, large for matching
+* The diode carries its own cascode at the units' current density, so the
+* diode unit sits at the same drain-source voltage as the tail units.
+XPtd   td_k  ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one tail unit, 0.5 uA high, large for matching
+XPtdc  ibias_tail ibias_tail td_k td_k sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ an eighth of XPtc, own well
 
 * tail
-XPt1   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ eight units, 4 uA high
-XPt2   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPt3   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPt4   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPt5   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPt6   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPt7   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPt8   tail ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The tail node sits at vref plus the pair's Vsg, so without a cascode the
+* units carried the whole supply ripple across their drains.  Their
+* output conductance turned it into a common-mode tail current, and the
+* folded mirror's mismatch made that differential (PSRR 69 to 72 dB in 30
+* samples).  XPtc shares the units' gate and is 32 times wider for its
+* current, which leaves the units 0.19 to 0.22 V.
+XPt1   tail_k ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ eight units, 4 uA high
+XPt2   tail_k ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt3   tail_k ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt4   tail_k ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt5   tail_k ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt6   tail_k ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt7   tail_k ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPt8   tail_k ibias_tail vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPtc   tail   ibias_tail tail_k tail_k sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=11.6 pd=65.16 ps=81.45 $ tail cascode, own well
 
 * input pair
 * Wells on the tail node remove body effect; 400 um by 1 um keeps the pair
@@ -60,12 +70,14 @@ XNc3   mir  ibias_sink mid_p vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=6 ad=
 XNc2   out1 ibias_sink fold_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * cascoded pMOS mirror
-* The cascodes are wide and have their wells on their sources, so XPm
-* keeps 0.2 V over its Vdsat and XPc2 passes little of the supply to out1.
+* The cascodes have their wells on their sources, so XPm keeps 0.17 V over
+* its Vdsat and XPc2 passes little of the supply to out1.  At 32/0.5 um the
+* diode XPc1 sat 6 mV over its Vdsat at ff_hot in the low range; at 8/0.5 um
+* it keeps 58 mV.
 XPm1   pm1  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.6 ps=2.6     $ low gm/Id for low noise
 XPm2   pm2  mir  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XPc1   mir  mir  pm1  pm1  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ self-biased cascode, own well
-XPc2   out1 mir  pm2  pm2  sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XPc1   mir  mir  pm1  pm1  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ self-biased cascode, own well
+XPc2   out1 mir  pm2  pm2  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * load segments
 * One segment is fixed; three join out1 in the high range only, so C_L

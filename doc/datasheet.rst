@@ -62,11 +62,12 @@ Block          Contents
 =============  ==============================================================
 input_network  Cin 106 units of 100 fF a side, Cf one unit, a pseudo-resistor
                of two elements a side, settle switches of 1/0.15 um
-ota            lvt pMOS pair 400/1 um, tail of eight 16/8 um units, 4 uA
-               (high) or 1 uA (low), sinks of five 8/4 um units a side on
-               117 kOhm, lvt cascodes (a second stacked on the mirror
-               side for supply rejection), self-biased lvt pMOS mirror with
-               cascodes on their own wells, four 1 pF
+ota            lvt pMOS pair 400/1 um, tail of eight 16/8 um units under a
+               64/0.5 um cascode, 4 uA (high) or 1 uA (low), sinks of five
+               8/4 um units a side on 117 kOhm, lvt cascodes (a second
+               stacked on the mirror side for supply rejection),
+               self-biased lvt pMOS mirror with 8/0.5 um cascodes on their
+               own wells, four 1 pF
                load segments, three switched by range or settle through
                0.42/1 um switches
 first_stage    input_network and ota, the drawn core
@@ -74,8 +75,9 @@ antialias      lvt pMOS five-transistor follower-integrator, 0.1 uA tail,
                3.6 pF load, corner near 40 kHz
 buffer         lvt pMOS source follower, well on its source, 0.5 uA
 bias           1 uA diode of eight 8/8 um units, range-switched mirror
-               units, each output cascoded from vref, nanoampere divider,
-               pseudo-resistor replica loop
+               units, nMOS outputs cascoded from vref and pMOS outputs
+               from their own diode, nanoampere divider, pseudo-resistor
+               replica loop
 settle         10 nA into 7.2 pF with a stacked inverter, range-edge
                detector with a current-starved delay of at least 3 us,
                clears on blank or trigger, settle falls in about 60 us
@@ -167,6 +169,32 @@ detector current, nA             30.6         24.8         73.0
 
 The current row (at most 100 nA) is judged at tt, as the supply rows are;
 at ff_hot the detector draws 73 nA.
+
+A recovery time runs from the step, or from blank's fall, to the later of
+settle's last fall and out's last entry into 10 mV of its rest level,
+because out sits at rest while settle holds the first stage and the channel
+amplifies nothing until settle falls.  After an overload the channel is
+blind for the detector's hold, the release delay and the settle pulse
+together.  The pieces below were read from the step testbench's waveforms
+and the recovery rows from its figures, both in ``signoff run
+signoff/channel.toml`` (extracted first stage).  The release delay alone is
+in the detector table above.
+
+===============================================  ===========  ===========  ===========
+Figure                                           tt           ss_cold      ff_hot
+===============================================  ===========  ===========  ===========
+step to settle's rise (hold), ms                 0.10 - 0.12  0.13 - 0.14  0.09 - 0.10
+settle high after a step, ms                     0.90         1.07         0.79
+settle pulse after blank falls, ms               0.52         0.64         0.44
+recovery after a differential step, high, ms     1.00 - 1.02  1.20 - 1.21  0.88 - 0.89
+recovery after a differential step, low, ms      1.04 - 1.06  1.24 - 1.25  0.91 - 0.93
+recovery after blank falls, high / low, ms       0.52 / 0.56  0.64 / 0.68  0.44 / 0.47
+===============================================  ===========  ===========  ===========
+
+In the high range settle's fall ends the recovery.  In the low range out
+dips about 12 mV as settle falls and is back inside the band 27 to 34 us
+later, which ends it.  A 100 mV common-mode step keeps out1 inside the
+window, fires no pulse and reads zero.
 
 4. Electrical characteristics
 -----------------------------
@@ -288,21 +316,16 @@ out1 over the same window at 200 Hz less its mean from 1.5 to 2 ms.  Before
 the pseudo-resistors were made symmetric the same testbench read 1.2 to 4.5%
 at 200 Hz and shifts of 46 to 56 mV.
 
-The testbench also prints the shift at 1 kHz (out1_shift_1khz figures),
-which has no row.  On the extracted first stage it reads 8 to 25 mV, over
-the 10 mV that the 200 Hz rows allow, against 1.4 mV on the schematic at tt.
-Each drawn pseudo-resistor midpoint carries about 4 fF to vss, mostly its
-n-well, so it lags the average of its two ends above a few hundred hertz
-and the elements rectify (doc/failures.rst entry 18).  This is not fixed
-and stands in signoff/pending.
+The shift at 1 kHz has rows of its own (out1_shift_1khz_high and _low),
+which read 5.9 mV at worst (ss_cold).  Recovery after steps and after blank
+is described in section 3.2.
 
-The step testbench applies a 10 mV differential step at 2 ms in the high
-range and gives the time until out1 is back within 10 mV of its value before
-the step (``signoff sim signoff/channel.toml step``, extracted first stage).
-It has no row.  Each element carries at most about 2 pA, so recovery is slow
-in both directions: at tt and ss_cold out1 is not back within the 48 ms left
-in the run after either step, and at ff_hot it takes 31 ms (+10 mV) and
-37 ms (-10 mV).
+PSRR drives vdd alone, with vref and iref from quiet bench sources, and its
+mismatch rows run 30 samples at each corner.  The worst sample reads
+76.9 dB (ss_cold).  CMRR's worst sample reads 66.5 dB (low range, ff_hot),
+above the specification's 50 dB but below the 70 dB that it read before the
+pseudo-resistor wells were driven from their followers; the loss and the
+attempts to recover it are in doc/failures.rst entry 34.
 
 5. Typical curves
 -----------------
@@ -375,34 +398,43 @@ and 0 C (ff_cold_low), ss at 1.8 V and 27 C with res and cap low (ss_rc_low),
 and ff at 1.8 V and 27 C with res and cap high (ff_rc_high).  The command is
 ``make crossings``, which runs ``signoff sim sweeps/crossings.toml BENCH
 --corner CROSSING`` for the ac, stability, headroom, pseudo, supply,
-settle_timer, antialias_buffer and spike testbenches, with the extracted first
-stage and 30 mismatch samples where a row has them.  Every one of the 124 row
-results was met.  The worst value of the main rows at each crossing is listed
-below.
+settle_timer, antialias_buffer, psrr, step, window, tone and spike
+testbenches, with the extracted first stage and 30 mismatch samples where a
+row has them.  Every one of the 220 row results was met in that run.  The
+worst value of the main rows at each crossing is listed below.
 
-===============================  ==========  ===========  ===========  ==========  ===========
-Row                              ss_hot_low  ff_cold_low  ss_rc_low    ff_rc_high  Limit
-===============================  ==========  ===========  ===========  ==========  ===========
-Gain, high range (dB)            39.58       39.62        39.65        39.62       39 to 41
-Gain, low range (dB)             39.65       39.74        39.70        39.73       39 to 41
-Upper corner, high (kHz)         7.19        7.40         8.33         6.62        5 to 12
-Upper corner, low (kHz)          7.11        7.50         8.31         6.70        5 to 12
-Spread with mismatch (%)         1.92        2.50         1.16         2.17        15
-Phase margin, settle high (deg)  73.1        75.9         70.6         78.2        60
-Phase margin, settle low (deg)   80.7        78.8         77.2         81.0        60
-Saturation margin (V)            0.059       0.083        0.061        0.079       0
-Least folded branch, low         0.65        0.50         0.61         0.63        0.5
-Pseudo-resistance (GOhm)         73.7        31.9         67.5         33.6        20 to 200
-Settle pulse after enable (ms)   0.50        0.50         0.48         0.58        0.4 to 0.65
-Antialias corner (kHz)           38.0        41.7         45.6         36.5        25 to 70
-Spike gain, high range (dB)      39.60       39.61        39.61        39.59       38 to 41
-Lower corner, high (Hz)          18.8        43.9         23.6         36.4        100
-===============================  ==========  ===========  ===========  ==========  ===========
+================================  ==========  ===========  ===========  ==========  ===========
+Row                               ss_hot_low  ff_cold_low  ss_rc_low    ff_rc_high  Limit
+================================  ==========  ===========  ===========  ==========  ===========
+Gain, high range (dB)             39.62       39.61        39.68        39.62       39 to 41
+Gain, low range (dB)              39.62       39.69        39.67        39.70       39 to 41
+Upper corner, high (kHz)          6.99        7.29         8.11         6.49        5 to 12
+Upper corner, low (kHz)           6.76        7.27         7.94         6.44        5 to 12
+Spread with mismatch (%)          4.56        1.46         3.66         1.93        15
+Phase margin, settle high (deg)   71.7        75.6         68.6         77.2        60
+Phase margin, settle low (deg)    79.4        79.5         75.7         80.7        60
+Phase margin, replica loop (deg)  67.8        90.0         84.3         88.5        45
+Replica loop gain at 1 mHz        2972        160          1347         576         10
+rep_e at rest (V)                 0.48        0.49         0.51         0.48        0.1 to 1.5
+Saturation margin (V)             0.041       0.037        0.040        0.039       0
+Least folded branch, low          0.62        0.58         0.54         0.65        0.5
+Pseudo-resistance (GOhm)          43.8        35.7         73.8         38.3        20 to 200
+PSRR with mismatch, high (dB)     77.7        78.5         78.4         79.2        75
+PSRR with mismatch, low (dB)      76.1        78.0         76.8         78.1        75
+Recovery after a step (ms)        1.14        0.91         1.05         1.07        2
+Recovery after blank (ms)         0.58        0.49         0.56         0.56        1
+Detector window margin (V)        0.122       0.112        0.148        0.128       0
+Settle pulses, 3 mV tone          0           0            0            0           0
+Settle pulse after enable (ms)    0.51        0.48         0.48         0.57        0.4 to 0.65
+Antialias corner (kHz)            38.0        41.7         45.6         36.5        25 to 70
+Spike gain, high range (dB)       39.66       39.60        39.73        39.66       38 to 41
+Lower corner, high (Hz)           17.0        38.9         21.7         31.8        100
+================================  ==========  ===========  ===========  ==========  ===========
 
-The least folded branch in the low range reads 0.502 at ff_cold_low, just
-over its bar of 0.5.  The first run of this target found a starved folded
-branch at ff_cold_low before the tail units were enlarged (doc/failures.rst
-entry 13).
+Before the replica loop's sink range was raised, the stability testbench
+at ff_cold_low stopped with a loop gain of 1e-5, because the loop had run
+out of range and the elements were biased open loop (doc/failures.rst entry
+35).  The replica loop gain and rep_e are now rows at every corner.
 
 9. Layout
 ---------
@@ -414,15 +446,19 @@ units with a dummy at each end, the tail and sink units are placed about a
 common centroid, the pMOS mirror pair stands in one well between dummies, and
 the pseudo-resistors, their followers (each in its own deep n-well) and the
 settle switches are mirrored about the pair.  The mirror-side nMOS cascode
-has a second, wider cascode stacked on it in the same row.  The input and feedback
+has a second, wider cascode stacked on it in the same row, and the tail
+cascode and the tail diode's cascode stand beside the tail units, each in a
+well of its own on its source.  Every in_p riser runs on to the depth of
+in_n's track, so that both inputs carry the same riser length beside the
+pair's drains.  The input and feedback
 capacitors form one common-centroid array of 6.92 um units inside a ring of
 dummy units, with its right half mirrored so that in_p and in_n see the same
 coupling, and the four load segments stand at the far end of the channel.
 
 ``signoff run signoff/first_stage.toml`` ends SIGNOFF PASS in the CI run:
 zero DRC errors in both decks, an LVS match, extraction, and the core's gain
-alone at 1 kHz in the high range at 39.95 to 39.96 dB.  The cell measures
-551.6 by 190.2 um (104,918 um2) with 4,006 fF of extracted wiring
+alone at 1 kHz in the high range at 39.93 to 39.95 dB.  The cell measures
+561.3 by 191.8 um (107,652 um2) with 4,052 fF of extracted wiring
 capacitance.  The picture below is from ``make layout-png``.
 
 .. image:: first_stage_layout.png
@@ -665,38 +701,41 @@ clip, the model at 18 to 24% and the transistors at 27 to 58%.
 11. Verification summary
 ------------------------
 
-Both configurations end SIGNOFF PASS in the CI run.  Every locked row and
-every project row of the channel is met, including the two stretch rows,
+Both configurations end SIGNOFF PASS in the sign-off run.  Every locked row
+and every project row of the channel is met, including the two stretch rows,
 and signoff/first_stage.toml passes DRC in both decks, LVS, extraction and
 its core row.  The planted faults are listed below.  A fault is a patch that
-the signoff run applies to a copy, and each was caught.
+the sign-off applies to a copy, and each was caught in ``signoff run
+signoff/channel.toml`` (signoff/first_stage.toml for cin_unit_swap).
 
-=================  ========================================  =====================================
+=================  ========================================  ==========================================
 Fault              Patch                                     Caught by
-=================  ========================================  =====================================
-segment_gates      tests/faults/segment_gates.patch          upper_corner_spread, 243 to 273%
-replica_current    tests/faults/replica_current.patch        pseudo_resistance_n, 0.54 to 4.5 GOhm
+=================  ========================================  ==========================================
+segment_gates      tests/faults/segment_gates.patch          upper_corner_spread, 256 to 302%
+replica_current    tests/faults/replica_current.patch        pseudo_resistance_n, 0.54 to 4.39 GOhm
 cin_unit_swap      tests/faults/cin_unit_swap.patch          LVS of first_stage
-model_noise        tests/faults/model_noise.patch            model_noise_high, 87 to 107%
-=================  ========================================  =====================================
+model_noise        tests/faults/model_noise.patch            model_noise_high, 92 to 108%
+detector_side      tests/faults/detector_side.patch          tone_false_triggers_high, 1 pulse
+sink_cascode       tests/faults/sink_cascode.patch           psrr_high_mismatch, 68.9 dB at ss_cold
+=================  ========================================  ==========================================
 
 The replica fault runs the replica at 100 times its current.  The replica
-loop then saturates at tt and ss_cold, where the sink current stops near
-8 nA, so the elements become 17 to 37 times more conductive, and gain_high
-is still met at ss_cold (39.6 dB).  The fault is therefore aimed at the
-pseudo-resistance row, which it misses at every corner.  The model fault
-gives the high range the low range's noise density, about twice the
-transistors' figure, and was expected near 100%.
+loop then saturates at tt and ss_cold, so the elements become far more
+conductive, though less than 100 times, and gain_high is still met at
+ss_cold.  The fault is therefore aimed at the pseudo-resistance row, which
+it misses at every corner.  The model fault gives the high range the low
+range's noise density, about twice the transistors' figure.  The
+sink_cascode fault puts the bias's sink cascode gate back on vref, which
+lets the supply reach the sink units' drains; the nominal PSRR stays met,
+so it is aimed at the mismatch row, which it misses by 6.1 dB against a
+margin of 1.9 dB.
 
-signoff/pending holds one item, out1_shift_1khz: out1's mean moves 8 to
-25 mV under 1 mV peak at 1 kHz on the drawn first stage (section 4).  It
-has no row and is not fixed.  The items below are also known and carry no
-row.
+signoff/pending holds the monitor channel and the 16-channel array, which
+are not built, and cmrr_margin: CMRR's worst sample at 66.5 dB against the
+70 dB that it read earlier (section 4).  The items below are also known
+and carry no row.
 
 - The model carries the size but not the phase of the transistors' second
   harmonic, and its THD above about 3 mV peak has no transistor run to
   check it (section 10.3).
-- Step recovery is slow (section 4) and has no row, so the step testbench is
-  not run in CI.
-- The replica loop was checked by transients only, with no ac loop-gain run.
-- The NEF stretch row is met with almost no margin at ss_cold.
+- The NEF stretch row is met with little margin (3.46 at ss_cold).

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause, the fix and the run that showed it.
-Every run named here is on the schematic.
+Runs of the channel configuration use the extracted first stage once it was
+drawn; scratch runs and the other runs are on the schematic.
 
 1. Replica without vref
 -----------------------
@@ -379,3 +380,117 @@ inverters' lower threshold: ``signoff sim signoff/channel.toml window``
 read a 76 us hold at tt, and ``settle_timer`` a 0.33 ms pulse against its
 0.4 to 0.65 ms row.  The hold capacitor is now 0.68 pF (100 us at tt) and the
 timer capacitor 7.2 pF (0.49 to 0.56 ms over the three corners).
+
+30. pMOS bias cascodes referred to the wrong rail
+------------------------------------------------
+
+``signoff sim signoff/channel.toml psrr --corner ss_cold --samples 30``
+read 68.8 dB in the high range (sample 7) and 74.0 dB in the low range.
+Splitting every vdd terminal of that sample into its own ripple source in a
+scratch copy put most of the ripple on the devices of vgp, and a current
+meter in series with the sink cascode read 88 nA/V into ibias_sink.  Entry
+24 had put the pMOS cascodes' gates on vref, so their sources sat a fixed
+Vsg above vref and the sink units kept only 0.16 V at ss_cold, with the
+whole ripple across their drains.  The sink and divider cascodes now take
+their gates from vgp, which follows vdd, and the same meter reads
+0.05 nA/V at tt.
+
+31. Off-switch leakage swept by the supply
+------------------------------------------
+
+With entry 30 fixed, the same bench at ff_hot read 69.2 dB in the low range
+(sample 6), and the meter still read 8.6 nA/V into ibias_sink at ff_hot
+alone.  Deleting XPoff from a scratch copy took it to 0.2 nA/V.  XPoff
+holds vgp at vdd while en is low, and its gate sat on the en pin, which the
+bench drives from a level that does not follow vdd; at 70 C and ff its
+subthreshold leakage into vgp then moved with every step of vdd.  XPoff and
+XProff now take en_i, a copy of en buffered on the bias's own supply, so
+their gate-source voltage stays at zero.
+
+32. Tail ripple through the folded mirror's mismatch
+----------------------------------------------------
+
+After entries 30 and 31 the low range read 70.6 dB at ss_cold and 72.2 dB
+at tt in 30 samples.  Removing the mismatch of groups of devices in a
+scratch copy of the worst sample (the kit's mult parameter set to 1e8 on
+those instances, which leaves their mismatch draw order in place) gave
+70.6 dB with every group but the folded mirror XPm1 and XPm2, and 76.6 dB
+with that pair alone held to its nominal.  The split of vdd terminals of the
+same sample put the ripple on the tail: the tail node sits at vref plus the
+pair's Vsg, so the tail units carried the whole ripple across their drains
+(about 6% of the tail current per volt), and the mirror's mismatch turned
+that common-mode current into a differential one.  A tail cascode XPtc
+(64/0.5 um lvt, its gate on the units' gate) now holds the units at 0.19 to
+0.22 V, with a matching cascode on the tail diode, and both are drawn.  The
+buffer's bias unit in the bias block had the same fault on the follower's
+current and is cascoded from vref like the tail sink.  The schematic then
+read 79.6 dB at worst over the three corners and 30 samples each.
+
+33. A diode-connected mirror cascode at 6 mV of margin
+------------------------------------------------------
+
+The headroom row sat_margin_low read 5.7 mV at ff_hot.  The device was
+XPc1, the diode-connected cascode of the folded mirror (32/0.5 um, lvt, its
+well on its source), whose Vsg at 0.12 uA and 70 C was 57 mV against a
+Vdsat of 51 mV.  A diode cannot leave saturation, but its margin is the
+headroom that the row is meant to show.  XPc1 and XPc2 are now 8/0.5 um,
+which raises that Vsg by about 50 mV: ``signoff sim signoff/channel.toml
+headroom`` reads XPc1 at 58 mV (low range, ff_hot), and the least margin of
+any OTA device is 35 mV (XNc1, high range, ss_cold).
+
+34. Common-mode rejection lost 5 dB
+-----------------------------------
+
+The worst CMRR sample fell from 70.3 dB to 64.96 dB over three landings.
+``signoff sim signoff/channel.toml cmrr --corner ff_hot --samples 30`` at
+each earlier commit read 70.3 dB before the element wells were driven from
+the follower chain, 68.3 dB after it, 67.1 dB after the detector and the
+bias cascodes, and 64.96 dB on the last landing.  The extracted layout
+carries most of it: removing the first stage's extracted capacitors from a
+scratch copy of the worst sample without mismatch moved CMRR from 70.7 to
+82.4 dB, and those of in_p and in_n alone to 78.0 dB.  in_n's riser from
+each pair unit runs two tracks further down the channel than in_p's, past
+its drain's riser and over the shield between them, so in_n carried 1.7 fF
+more to fixed nodes.  Every in_p riser now runs on to in_n's depth, and the
+nominal rose to 80.1 dB at ss_cold.  The tail cascode (entry 32) took the
+schematic's worst sample from 65 to 71 dB as well.
+
+What remains is the pseudo-resistors' mismatch: with the layout balanced,
+holding the mismatch of the elements and their followers alone to nominal
+took the worst sample from 69.7 to 81.2 dB.  Their conductances on the two
+sides differ by tens of percent, and at 1 kHz the common-mode input sees
+that difference through the edge of the high pass.  Halving the element
+current to 1 pA (100 replica devices) brought every corner's worst sample
+to 71.7 dB or more, but out1 then shifted 12.0 mV under 1 mV peak at 1 kHz
+at ss_cold, against the 10 mV rows (``signoff run
+signoff/channel.toml``), so the element current stays at 2 pA.  The worst
+sample reads 66.5 dB (low range, ff_hot) on the extracted layout.  Larger
+element devices, which would match better, are not tried yet.
+
+35. Replica loop out of range at ff and 0 C
+-------------------------------------------
+
+``signoff sim sweeps/crossings.toml stability --corner ff_cold_low`` stopped
+with a replica loop gain of 1e-5 at 1 mHz.  Its operating point showed rep_e
+at 27 mV, XNx at 38 fA and all 8.9 nA of XPc in the four XNsd units, so the
+follower sinks stopped at 2.2 nA while they need 3.1 nA there (0.1 nA at
+ss_hot_low).  The element's Vsg at 2 pA exceeds the follower's Vgs by
+0.4 V, and the sink current that this gap sets grows as the thermal voltage
+falls.  XPc is now 64 fingers into eight units, a top near 9 nA, and XCe is
+56 by 56 um to hold the margin at ss_hot_low.  The same run reads a loop
+gain of 160 and 90 degrees, and ss_hot_low reads 67.9 degrees.
+
+36. Recovery timed a held output
+--------------------------------
+
+The step_recovery and blank_recovery figures ran to out's last entry into
+10 mV of rest.  While settle is high the settle switches short the first
+stage's input network to vref, so out sits at rest although the channel
+amplifies nothing.  The high range therefore read 0.16 to 0.18 ms after a
+step and about 1 ns after blank falls at ss_cold, where settle falls 1.22
+to 1.23 ms after the step and 0.65 ms after blank.  Each figure now runs to
+the later of settle's last fall and out's last entry, and the step bench
+writes v(vdd) so that settle is read at vdd/2.  A settle trace that is
+missing or garbled, or low under an overload of out1, stops the post
+script.  The run that showed it was ``signoff sim signoff/channel.toml
+step --corner ss_cold --samples 0``.

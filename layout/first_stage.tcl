@@ -13,8 +13,10 @@ file mkdir $cell_dir
 
 #  name     model                 w     l     nf  d           g           s           b
 set sizes {
-   XPtd     pfet_01v8_lvt         16    8     1   ibias_tail  ibias_tail  vdd         vdd
-   XPt      pfet_01v8_lvt         16    8     1   tail        ibias_tail  vdd         vdd
+   XPtd     pfet_01v8_lvt         16    8     1   td_k        ibias_tail  vdd         vdd
+   XPtdc    pfet_01v8_lvt         8     0.5   1   ibias_tail  ibias_tail  td_k        td_k
+   XPt      pfet_01v8_lvt         16    8     1   tail_k      ibias_tail  vdd         vdd
+   XPtc     pfet_01v8_lvt         64    0.5   4   tail        ibias_tail  tail_k      tail_k
    XM1      pfet_01v8_lvt         400   1     20  fold_p      in_p        tail        tail
    XM2      pfet_01v8_lvt         400   1     20  fold_n      in_n        tail        tail
    XNsd     nfet_01v8             8     4     1   ibias_sink  ibias_sink  sdd         vss
@@ -25,8 +27,8 @@ set sizes {
    XNc2     nfet_01v8_lvt         8     0.5   1   out1        ibias_sink  fold_n      vss
    XPm1     pfet_01v8_lvt         1     10    1   pm1         mir         vdd         vdd
    XPm2     pfet_01v8_lvt         1     10    1   pm2         mir         vdd         vdd
-   XPc1     pfet_01v8_lvt         32    0.5   2   mir         mir         pm1         pm1
-   XPc2     pfet_01v8_lvt         32    0.5   2   out1        mir         pm2         pm2
+   XPc1     pfet_01v8_lvt         8     0.5   1   mir         mir         pm1         pm1
+   XPc2     pfet_01v8_lvt         8     0.5   1   out1        mir         pm2         pm2
    XGn1     nfet_01v8             0.42  0.15  1   seg_b       range       vss         vss
    XGn2     nfet_01v8             0.42  0.15  1   seg_b       settle      vss         vss
    XGp1     pfet_01v8             0.84  0.15  1   gx          range       vdd         vdd
@@ -477,7 +479,7 @@ set track_order {
     vdd vss in_p vss in_n vss gn1 wn1 gn2 wn2 gp1 wp1 gp2 wp2 jp jn pr_bias pr_well
     vref settle settle_b fb range seg seg_b gx tail fold_p fold_n out1
     tail fold_p fold_n out1 seg seg_b seg1 seg2 seg3 vref mid_p mir pm1 pm2
-    ibias_tail ibias_sink sdd sd1 sd2 sd3 sd4 sd5 sp sn vss vdd
+    ibias_tail td_k tail_k ibias_sink sdd sd1 sd2 sd3 sd4 sd5 sp sn vss vdd
 }
 set full_length {vdd vss}
 
@@ -555,9 +557,9 @@ set end_a $x
 local_links
 
 # ---------------------------------------------------------------- row B
-# tail units about their diode, sinks of both sides about theirs, the
-# cascodes and mirror next to the sinks, then the resistors and the
-# segment and park switches
+# tail units about their diode and the tail cascodes, sinks of both
+# sides about theirs, the cascodes and mirror next to the sinks, then the
+# resistors and the segment and park switches
 
 set x $row_start
 set x [expr {$x + 1.0}]
@@ -574,6 +576,11 @@ foreach name $tail_order {
     set x [device $name B $x 0 $first $inst]
     set first 0
 }
+
+# tail cascodes, each in a well of its own on its source
+set x [expr {$x + 1.0}]
+set x [device XPtdc B $x]
+set x [device XPtc B $x]
 set x [expr {$x + 2.0}]
 
 set sink_order {1 2 2 1 1 d 2 2 1 2 1}
@@ -852,6 +859,13 @@ foreach r $risers {
     vertical metal3 $x $y $best 0.5
     via2 $x $best
     widen_extent "$net $best" $x
+
+    # in_n's track lies two pitches below in_p's, so every in_p riser runs
+    # on to that depth, and both inputs carry the same length of riser
+    # beside their pair's drains and over the shield between them.
+    if {$net eq "in_p"} {
+        vertical metal3 $x $best [dict get $track_y in_n] 0.5
+    }
 }
 foreach l $landings {
     lassign $l net x ty

@@ -75,6 +75,8 @@ ROWS = [
     ("settle_quiescent",             "Settle timer current after its pulse",      SCHEMATIC),
     ("antialias_corner",             "Antialias corner",                          SCHEMATIC),
     ("replica_phase_margin",         "Phase margin, pseudo-resistor replica loop", LAYOUT),
+    ("replica_loop_gain",            "Replica loop gain at 1 mHz",                LAYOUT),
+    ("replica_node_range",           "Replica node rep_e at rest",                LAYOUT),
     ("step_recovery_pos10_high",     "Recovery after +10 mV step, high range",    LAYOUT),
     ("step_recovery_neg10_high",     "Recovery after -10 mV step, high range",    LAYOUT),
     ("step_recovery_pos100_high",    "Recovery after +100 mV step, high range",   LAYOUT),

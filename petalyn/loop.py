@@ -69,6 +69,11 @@ def phase_margin(f, t):
     return float(180 + phase_cross)
 
 
+def start_gain(t):
+    """Loop gain magnitude at the sweep's first frequency."""
+    return float(np.abs(np.asarray(t)[0]))
+
+
 # ------------------------------------------------------------------ main
 
 def loop_from_file(path):
@@ -96,6 +101,7 @@ def main():
     folder = signoff_dir()
     margins = {}
     crossovers = {}
+    starts = {}
     for name in _loop_names(folder):
         path = os.path.join(folder, f"loop_{name}.txt")
         f, t = loop_from_file(path)
@@ -104,7 +110,8 @@ def main():
             crossovers[f"crossover_{name}_khz"] = crossover_hz(f, t) / 1e3
         except DataError as error:
             raise DataError(f"{path}: {error}") from None
-    print_figures({**margins, **crossovers})
+        starts[f"start_gain_{name}"] = start_gain(t)
+    print_figures({**margins, **crossovers, **starts})
 
 
 if __name__ == "__main__":

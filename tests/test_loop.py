@@ -161,11 +161,16 @@ def test_main(tmp_path, write_table, run_module, figures):
     printed = figures(result.stdout)
     names = ["high", "low", "antialias", "settle_high"]
     assert list(printed) == [f"pm_{name}_deg" for name in names] + \
-        [f"crossover_{name}_khz" for name in names]
+        [f"crossover_{name}_khz" for name in names] + [f"start_gain_{name}" for name in names]
     for name, parts in LOOPS.items():
         f_cross, margin = exact_margin(**parts)
         assert printed[f"pm_{name}_deg"] == pytest.approx(margin, abs=0.5)
         assert printed[f"crossover_{name}_khz"] == pytest.approx(f_cross / 1e3, rel=0.01)
+        assert printed[f"start_gain_{name}"] == pytest.approx(abs(true_loop(SWEEP[:1], **parts)[0]),
+                                                              rel=1e-3)
+    # the low loop starts at 3e3, the high one at 1e4; a swap would show
+    assert printed["start_gain_low"] == pytest.approx(3e3, rel=0.1)
+    assert printed["start_gain_high"] == pytest.approx(1e4, rel=0.1)
 
 
 def test_main_missing_file(tmp_path, write_table, run_module):

@@ -19,47 +19,49 @@ The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatc
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| mid-band gain, high range | 39 to 41 dB | 39.65 dB | ff_hot, sample 22 | extracted first stage |
-| mid-band gain, low range | 39 to 41 dB | 39.67 dB | ff_hot, sample 17 | extracted first stage |
-| input noise 300 Hz to 5 kHz, high range | at most 5 uV rms | 2.99 uV rms | ff_hot | extracted first stage |
-| input noise 300 Hz to 5 kHz, low range | at most 10 uV rms | 6.23 uV rms | ff_hot | extracted first stage |
-| upper corner, high and low range | 5 to 12 kHz | 6.56 and 6.56 kHz | ss_cold | extracted first stage |
-| upper corner spread | at most 15% | 1.93% (3.57% with mismatch) | ff_hot (tt, sample 20) | extracted first stage |
-| CMRR at 1 kHz, high and low range | at least 50 dB | 65.0 and 64.8 dB | ff_hot, sample 21 | extracted first stage |
-| PSRR at 1 kHz, high and low range | at least 75 dB | 79.4 and 79.1 dB (75.7 and 76.2 with mismatch at tt) | ff_hot, ss_cold | extracted first stage |
-| supply current, high and low range | at most 15 and 6 uA | 6.90 and 2.59 uA | tt | extracted first stage |
-| phase margin, first stage high and low, antialias | at least 60 deg | 119.3, 108.2, 86.1 deg | ff_hot | extracted first stage |
-| phase margin with settle high, high and low range | at least 60 deg | 64.3, 77.0 deg | ss_cold, tt | extracted first stage |
-| phase margin, pseudo-resistor replica loop | at least 45 deg | 79.5 deg | ff_hot | extracted first stage |
-| settling after enable, high and low range | at most 5 ms | 0.67, 0.70 ms | ss_cold | extracted first stage |
-| spike gain through the channel, high and low range | 38 to 41 dB | 39.69 to 39.76 dB over all corners | all corners | extracted first stage |
-| THD at 1 mV peak, 200 Hz and 1 kHz | at most 1% | 0.26% and 0.11% | ff_hot | extracted first stage |
-| shift of out1 at 1 mV peak, 200 Hz and 1 kHz | at most 10 mV | 3.58 and 6.89 mV | ff_hot, ss_cold | extracted first stage |
-| recovery after a +/-10 or +/-100 mV or 100 mV common-mode step | at most 2 ms | 1.26 ms (low range) | ss_cold | extracted first stage |
+| mid-band gain, high range | 39 to 41 dB | 39.64 dB | ff_hot, sample 30 | extracted first stage |
+| mid-band gain, low range | 39 to 41 dB | 39.63 dB | ff_hot, sample 26 | extracted first stage |
+| input noise 300 Hz to 5 kHz, high range | at most 5 uV rms | 3.00 uV rms | ff_hot | extracted first stage |
+| input noise 300 Hz to 5 kHz, low range | at most 10 uV rms | 6.31 uV rms | ff_hot | extracted first stage |
+| upper corner, high and low range | 5 to 12 kHz | 6.60 and 6.60 kHz | ss_cold | extracted first stage |
+| upper corner spread | at most 15% | 2.38% (3.67% with mismatch) | ff_hot (ff_hot, sample 21) | extracted first stage |
+| CMRR at 1 kHz, high and low range | at least 50 dB | 67.6 and 66.5 dB | ff_hot, sample 2 | extracted first stage |
+| PSRR at 1 kHz, high and low range | at least 75 dB | 79.9 and 79.3 dB (76.9 and 76.9 with mismatch at every corner) | ss_cold (ss_cold, sample 21) | extracted first stage |
+| supply current, high and low range | at most 15 and 6 uA | 6.96 and 2.61 uA | tt | extracted first stage |
+| phase margin, first stage high and low, antialias | at least 60 deg | 119.3, 108.3, 86.1 deg | ff_hot | extracted first stage |
+| phase margin with settle high, high and low range | at least 60 deg | 65.4, 78.5 deg | ss_cold, tt | extracted first stage |
+| phase margin, pseudo-resistor replica loop | at least 45 deg | 77.3 deg | ff_hot | extracted first stage |
+| replica loop gain at 1 mHz, rep_e at rest | at least 10, 0.1 to 1.5 V | 160 and 0.48 V at the crossings (datasheet section 8) | ff_cold_low, ss_hot_low | extracted first stage |
+| settling after enable, high and low range | at most 5 ms | 0.66, 0.70 ms | ss_cold | extracted first stage |
+| spike gain through the channel, high and low range | 38 to 41 dB | 39.66 to 39.75 dB over all corners | all corners | extracted first stage |
+| THD at 1 mV peak, 200 Hz and 1 kHz | at most 1% | 0.27% and 0.12% | ff_hot | extracted first stage |
+| shift of out1 at 1 mV peak, 200 Hz and 1 kHz | at most 10 mV | 2.01 and 5.90 mV | ss_cold | extracted first stage |
+| recovery after a +/-10 or +/-100 mV or 100 mV common-mode step, to settle's fall and out back within 10 mV | at most 2 ms | 1.25 ms (low range) | ss_cold | extracted first stage |
 | recovery after blank falls, 100 mV artefact | at most 1 ms | 0.68 ms (low range) | ss_cold | extracted first stage |
 | settle pulses during a 3 mV tone and during the spike run | none | 0 | all corners | extracted first stage |
-| detector window margin to linear swing and rails | at least 0 V | 0.118 V | ss_cold | extracted first stage |
+| detector window margin to linear swing and rails | at least 0 V | 0.107 V | ss_cold | extracted first stage |
 | detector current | at most 100 nA | 30.6 nA | tt | schematic detector |
-| vref current while settle is high | at most 100 nA | 0.68 nA | tt | extracted first stage |
-| least folded branch, share of a sink unit | at least 0.5 | 0.54 | ss_cold, sample 16 | schematic operating point |
-| pseudo-resistance a side | 20 to 200 GOhm | 43.8 GOhm | ff_hot | schematic input network |
-| NEF, high range (stretch) | at most 3.5 | 3.42 | ff_hot | extracted first stage |
-| lower corner (stretch) | under 100 Hz | 34.1 Hz | ff_hot | extracted first stage |
-| model noise against the transistors, high and low range | at most 15% | 2.25% and 1.08% | ss_cold | Verilog-A model against the extracted channel |
+| vref current while settle is high | at most 100 nA | 1.28 nA | ss_cold | extracted first stage |
+| least saturation margin over the OTA | at least 0 V | 35 mV | ss_cold | schematic operating point |
+| least folded branch, share of a sink unit | at least 0.5 | 0.53 | ss_cold, sample 3 | schematic operating point |
+| pseudo-resistance a side | 20 to 200 GOhm | 43.9 GOhm | ff_hot | schematic input network |
+| NEF, high range (stretch) | at most 3.5 | 3.46 | ss_cold | extracted first stage |
+| lower corner (stretch) | under 100 Hz | 35.3 Hz | ff_hot | extracted first stage |
+| model noise against the transistors, high and low range | at most 15% | 2.24% and 1.10% | ss_cold | Verilog-A model against the extracted channel |
 
-`signoff run signoff/channel.toml` ends SIGNOFF PASS (72 of 72 rows, and its four planted faults are each caught; datasheet section 11). The overload detector, blank pin and their rows are described in datasheet section 3.2. `signoff run signoff/first_stage.toml` ends SIGNOFF PASS on the redrawn first stage (DRC, LVS, extraction, the core bench, and its planted fault cin_unit_swap caught). signoff/pending lists the two parts of the specification's later work that are not built: the shared monitor channel and the 16-channel array.
+`signoff run signoff/channel.toml` ends SIGNOFF PASS (74 of 74 rows, and its five planted faults are each caught; datasheet section 11). The overload detector, blank pin, their rows and the channel's dead time after an overload are described in datasheet section 3.2. `signoff run signoff/first_stage.toml` ends SIGNOFF PASS on the redrawn first stage (DRC, LVS, extraction, the core bench, and its planted fault cin_unit_swap caught). signoff/pending lists the two parts of the specification's later work that are not built (the shared monitor channel and the 16-channel array) and cmrr_margin: CMRR's worst sample reads 66.5 dB, above the specification's 50 dB but below the 70 dB it read before the pseudo-resistor wells were driven from their followers (doc/failures.rst entry 34).
 
 ## Layout
 
-The first stage (input network and OTA) is drawn in Magic by layout/first_stage.tcl from the kit's device generators, and every channel bench runs on its extracted netlist. Its devices stand in two rows either side of one routing channel. The input pair is interdigitated in two-finger units with a dummy at each end, the tail units and the sink units are placed about a common centroid, the pMOS mirror pair stands in one well between dummies, and the pseudo-resistors and settle switches are mirrored about the pair. The input and feedback capacitors form one common-centroid array of 6.92 um units inside a ring of dummy units, with its right half mirrored so that in_p and in_n see the same coupling, and the four load segments stand in a second array at the far end of the channel. The picture is [doc/first_stage_layout.png](doc/first_stage_layout.png).
+The first stage (input network and OTA) is drawn in Magic by layout/first_stage.tcl from the kit's device generators, and every channel bench runs on its extracted netlist. Its devices stand in two rows either side of one routing channel. The input pair is interdigitated in two-finger units with a dummy at each end, the tail units and the sink units are placed about a common centroid with the tail cascodes beside them, the pMOS mirror pair stands in one well between dummies, and the pseudo-resistors and settle switches are mirrored about the pair. The input and feedback capacitors form one common-centroid array of 6.92 um units inside a ring of dummy units, with its right half mirrored so that in_p and in_n see the same coupling, and the four load segments stand in a second array at the far end of the channel. The picture is [doc/first_stage_layout.png](doc/first_stage_layout.png).
 
 The figures below come from `signoff run signoff/first_stage.toml` in the same CI run (DRC in both decks, LVS, extraction and the core bench at tt, ss_cold and ff_hot), which ends SIGNOFF PASS, and from the GDS that `make layout` writes.
 
 | figure | value |
 |---|---|
-| cell size (GDS bounding box) | 551.6 x 190.2 um, 104,918 um2 |
-| extracted wiring capacitance | 4,006 fF |
-| gain of the core alone at 1 kHz, high range | 39.95 to 39.96 dB |
+| cell size (GDS bounding box) | 561.3 x 191.8 um, 107,652 um2 |
+| extracted wiring capacitance | 4,052 fF |
+| gain of the core alone at 1 kHz, high range | 39.93 to 39.95 dB |
 
 ## Model
 
