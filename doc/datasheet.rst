@@ -220,85 +220,87 @@ row sets the Verilog-A model against the extracted channel (section 10).
 
 .. generated characteristics: begin
 
-==========================================  ============  =========  =========  =========  ======  =========
-Parameter                                   Limit         Min        Typ        Max        Unit    Source
-==========================================  ============  =========  =========  =========  ======  =========
-Gain at 1 kHz, high range                   39 to 41      39.65      39.71      39.75      dB      extracted
-Gain at 1 kHz, low range                    39 to 41      39.67      39.76      39.81      dB      extracted
-Input noise 300 Hz to 5 kHz, high range     at most 5     2.454      2.652      2.991      uV rms  extracted
-Input noise 300 Hz to 5 kHz, low range      at most 10    4.769      5.296      6.226      uV rms  extracted
-NEF, high range (stretch)                   at most 3.5   3.415      3.42       3.422              extracted
-Upper corner, high range                    5 to 12       6.56       7.222      7.82       kHz     extracted
-Upper corner, low range                     5 to 12       6.56       7.137      7.672      kHz     extracted
-Upper corner spread                         at most 15    0.002605   1.187      1.927      %       extracted
-Upper corner spread, mismatch               at most 15    0.02191    1.363      3.565      %       extracted
-Lower corner, high range (stretch)          at most 100   15.75      25.04      34.05      Hz      extracted
-Lower corner, low range (stretch)           at most 100   15.85      25.17      34.12      Hz      extracted
-CMRR at 1 kHz, high range                   at least 50   64.96      70.14      75.7       dB      extracted
-CMRR at 1 kHz, low range                    at least 50   64.76      70.08      79.46      dB      extracted
-PSRR at 1 kHz, high range                   at least 75   79.41      80.4       80.65      dB      extracted
-PSRR at 1 kHz, low range                    at least 75   79.09      79.22      79.46      dB      extracted
-PSRR at 1 kHz, high range, mismatch         at least 75   75.7       80.27      85.32      dB      extracted
-PSRR at 1 kHz, low range, mismatch          at least 75   76.16      79.12      80.68      dB      extracted
-Supply current, high range                  at most 15    6.905      6.905      6.905      uA      extracted
-Supply current, low range                   at most 6     2.591      2.591      2.591      uA      extracted
-Phase margin, first stage, high range       at least 60   119.3      123.3      126.5      deg     extracted
-Phase margin, first stage, low range        at least 60   108.2      111.9      115.2      deg     extracted
-Phase margin, settle high, high range       at least 60   64.28      73.01      73.01      deg     extracted
-Phase margin, settle high, low range        at least 60   77.02      77.02      77.82      deg     extracted
-Phase margin, antialias follower            at least 60   86.11      86.17      86.64      deg     schematic
-Settling after enable, high range           at most 5     0.4539     0.5382     0.6689     ms      extracted
-Settling after enable, low range            at most 5     0.4824     0.5717     0.7034     ms      extracted
-Level error of out after enable, high       at most 50    0.6797     1.076      2.011      mV      extracted
-Level error of out1 after enable, low       at most 50    0.1985     0.2114     0.2815     mV      extracted
-Settling after range falls                  at most 5     0.462      0.5536     0.623      ms      extracted
-Settling after range rises                  at most 5     0.4356     0.5253     0.5929     ms      extracted
-Spike gain, high range                      38 to 41      39.7       39.73      39.74      dB      extracted
-Spike gain, low range                       38 to 41      39.69      39.75      39.76      dB      extracted
-Spike gain at tt, high range                38 to 41      39.73      39.73      39.73      dB      extracted
-Spike gain at tt, low range                 38 to 41      39.75      39.75      39.75      dB      extracted
-THD, 1 mV peak at 200 Hz, high range        at most 1     0.178      0.2309     0.2556     %       extracted
-THD, 1 mV peak at 200 Hz, low range         at most 1     0.1883     0.2402     0.2609     %       extracted
-THD, 1 mV peak at 1 kHz, high range         at most 1     0.07939    0.09041    0.1069     %       extracted
-THD, 1 mV peak at 1 kHz, low range          at most 1     0.07499    0.09599    0.1133     %       extracted
-Shift of out1 at 200 Hz, high range         at most 10    2.444      2.444      3.578      mV      extracted
-Shift of out1 at 200 Hz, low range          at most 10    0.6727     1.256      2.462      mV      extracted
-Shift of out1 at 1 kHz, high range          at most 10    4.74       4.74       6.889      mV      extracted
-Shift of out1 at 1 kHz, low range           at most 10    3.612      3.612      4.127      mV      extracted
-vref current while settle is high           at most 100   0.2645     0.6822     0.6822     nA      extracted
-Model noise against transistors, high       at most 15    1.226      1.813      2.247      %       model
-Model noise against transistors, low        at most 15    0.9714     1.027      1.082      %       model
-Pseudo-resistance, feedback side            20 to 200     43.84      55.72      77.75      GOhm    schematic
-Pseudo-resistance, reference side           20 to 200     44.03      55.71      77.73      GOhm    schematic
-Tail source-drain voltage, high range       at least 0.1  0.4147     0.6057     0.8164     V       schematic
-Tail source-drain voltage, low range        at least 0.1  0.4771     0.6713     0.8873     V       schematic
-Least saturation margin, high range         at least 0    0.03548    0.03964    0.04531    V       schematic
-Least saturation margin, low range          at least 0    0.005686   0.04431    0.04431    V       schematic
-Least folded branch, high range             at least 0.5  0.6823     0.892      1.151              schematic
-Least folded branch, low range              at least 0.5  0.5378     0.8068     1.157              schematic
-Settle pulse after enable                   0.4 to 0.65   0.49       0.5227     0.5596     ms      schematic
-Settle discharge pulse                      at least 1    2.436      2.554      2.615      us      schematic
-Settle timer current after its pulse        at most 30    15.1       16.65      18.05      nA      schematic
-Antialias corner                            25 to 70      37.98      40.66      42.68      kHz     schematic
-Phase margin, pseudo-resistor replica loop  at least 45   79.53      88.79      90.26      deg     extracted
-Recovery after +10 mV step, high range      at most 2     0.1237     0.1491     0.1827     ms      extracted
-Recovery after -10 mV step, high range      at most 2     0.1174     0.1387     0.1727     ms      extracted
-Recovery after +100 mV step, high range     at most 2     0.1208     0.1444     0.1742     ms      extracted
-Recovery after -100 mV step, high range     at most 2     0.1015     0.1242     0.1607     ms      extracted
-Recovery after 100 mV CM step, high range   at most 2     0          0          0          ms      extracted
-Recovery after +10 mV step, low range       at most 2     0.927      1.062      1.261      ms      extracted
-Recovery after -10 mV step, low range       at most 2     0.9309     1.064      1.262      ms      extracted
-Recovery after +100 mV step, low range      at most 2     0.9128     1.047      1.247      ms      extracted
-Recovery after -100 mV step, low range      at most 2     0.9151     1.049      1.249      ms      extracted
-Recovery after 100 mV CM step, low range    at most 2     0          0          0          ms      extracted
-Recovery after blank falls, high range      at most 1     1.024e-06  1.302e-06  1.302e-06  ms      extracted
-Recovery after blank falls, low range       at most 1     0.4709     0.5586     0.6804     ms      extracted
-Settle pulses, 3 mV tone, high range        at most 0     0          0          0                  extracted
-Settle pulses, 3 mV tone, low range         at most 0     0          0          0                  extracted
-Settle pulses during the spike run          at most 0     0          0          0                  extracted
-Detector window margin                      at least 0    0.1185     0.1377     0.1738     V       extracted
-Detector current                            at most 100   30.63      30.63      30.63      nA      schematic
-==========================================  ============  =========  =========  =========  ======  =========
+==========================================  ============  =======  =======  =======  ======  =========
+Parameter                                   Limit         Min      Typ      Max      Unit    Source
+==========================================  ============  =======  =======  =======  ======  =========
+Gain at 1 kHz, high range                   39 to 41      39.64    39.7     39.73    dB      extracted
+Gain at 1 kHz, low range                    39 to 41      39.63    39.75    39.79    dB      extracted
+Input noise 300 Hz to 5 kHz, high range     at most 5     2.457    2.656    3.002    uV rms  extracted
+Input noise 300 Hz to 5 kHz, low range      at most 10    4.77     5.333    6.311    uV rms  extracted
+NEF, high range (stretch)                   at most 3.5   3.436    3.44     3.456            extracted
+Upper corner, high range                    5 to 12       6.602    7.238    7.811    kHz     extracted
+Upper corner, low range                     5 to 12       6.596    7.139    7.629    kHz     extracted
+Upper corner spread                         at most 15    0.09532  1.373    2.375    %       extracted
+Upper corner spread, mismatch               at most 15    0.05655  1.354    3.667    %       extracted
+Lower corner, high range (stretch)          at most 100   16.77    26.26    35.27    Hz      extracted
+Lower corner, low range (stretch)           at most 100   16.89    26.4     35.31    Hz      extracted
+CMRR at 1 kHz, high range                   at least 50   67.57    80.27    107.9    dB      extracted
+CMRR at 1 kHz, low range                    at least 50   66.5     77.98    86.97    dB      extracted
+PSRR at 1 kHz, high range                   at least 75   79.85    81.26    81.68    dB      extracted
+PSRR at 1 kHz, low range                    at least 75   79.33    79.8     79.8     dB      extracted
+PSRR at 1 kHz, high range, mismatch         at least 75   76.89    81.05    84.06    dB      extracted
+PSRR at 1 kHz, low range, mismatch          at least 75   76.85    79.77    81.67    dB      extracted
+Supply current, high range                  at most 15    6.957    6.957    6.957    uA      extracted
+Supply current, low range                   at most 6     2.611    2.611    2.611    uA      extracted
+Phase margin, first stage, high range       at least 60   119.3    123.5    127.1    deg     extracted
+Phase margin, first stage, low range        at least 60   108.3    112.1    115.6    deg     extracted
+Phase margin, settle high, high range       at least 60   65.38    74.12    74.12    deg     extracted
+Phase margin, settle high, low range        at least 60   78.49    78.49    79.29    deg     extracted
+Phase margin, antialias follower            at least 60   86.11    86.17    86.64    deg     schematic
+Settling after enable, high range           at most 5     0.4548   0.5343   0.6622   ms      extracted
+Settling after enable, low range            at most 5     0.4818   0.5672   0.6965   ms      extracted
+Level error of out after enable, high       at most 50    0.6999   1.091    2.053    mV      extracted
+Level error of out1 after enable, low       at most 50    0.1861   0.1861   0.2651   mV      extracted
+Settling after range falls                  at most 5     0.4801   0.5608   0.6779   ms      extracted
+Settling after range rises                  at most 5     0.4506   0.5282   0.643    ms      extracted
+Spike gain, high range                      38 to 41      39.66    39.71    39.72    dB      extracted
+Spike gain, low range                       38 to 41      39.67    39.74    39.75    dB      extracted
+Spike gain at tt, high range                38 to 41      39.71    39.71    39.71    dB      extracted
+Spike gain at tt, low range                 38 to 41      39.74    39.74    39.74    dB      extracted
+THD, 1 mV peak at 200 Hz, high range        at most 1     0.1866   0.24     0.2622   %       extracted
+THD, 1 mV peak at 200 Hz, low range         at most 1     0.1975   0.2493   0.2672   %       extracted
+THD, 1 mV peak at 1 kHz, high range         at most 1     0.08071  0.09269  0.1096   %       extracted
+THD, 1 mV peak at 1 kHz, low range          at most 1     0.0776   0.09914  0.1164   %       extracted
+Shift of out1 at 200 Hz, high range         at most 10    1.771    1.8      2.005    mV      extracted
+Shift of out1 at 200 Hz, low range          at most 10    1.093    1.983    1.983    mV      extracted
+Shift of out1 at 1 kHz, high range          at most 10    3.341    3.953    5.901    mV      extracted
+Shift of out1 at 1 kHz, low range           at most 10    2.676    4.168    5.451    mV      extracted
+vref current while settle is high           at most 100   0.2127   0.2127   1.284    nA      extracted
+Model noise against transistors, high       at most 15    0.9615   1.766    2.237    %       model
+Model noise against transistors, low        at most 15    0.9478   1.04     1.101    %       model
+Pseudo-resistance, feedback side            20 to 200     43.85    53.13    73       GOhm    schematic
+Pseudo-resistance, reference side           20 to 200     44.04    53.13    72.99    GOhm    schematic
+Tail source-drain voltage, high range       at least 0.1  0.4144   0.6057   0.8171   V       schematic
+Tail source-drain voltage, low range        at least 0.1  0.477    0.6716   0.8885   V       schematic
+Least saturation margin, high range         at least 0    0.0351   0.03946  0.04523  V       schematic
+Least saturation margin, low range          at least 0    0.04019  0.04434  0.05023  V       schematic
+Least folded branch, high range             at least 0.5  0.7782   0.922    1.046            schematic
+Least folded branch, low range              at least 0.5  0.5294   0.7931   1.209            schematic
+Settle pulse after enable                   0.4 to 0.65   0.49     0.5227   0.5596   ms      schematic
+Settle discharge pulse                      at least 1    2.436    2.554    2.615    us      schematic
+Settle timer current after its pulse        at most 30    15.1     16.65    18.05    nA      schematic
+Antialias corner                            25 to 70      37.98    40.66    42.68    kHz     schematic
+Phase margin, pseudo-resistor replica loop  at least 45   77.28    87.12    88.97    deg     extracted
+Replica loop gain at 1 mHz                  at least 10   492.3    884.6    1845             extracted
+Replica node rep_e at rest                  0.1 to 1.5    0.4453   0.4948   0.5295   V       extracted
+Recovery after +10 mV step, high range      at most 2     0.8895   1.016    1.21     ms      extracted
+Recovery after -10 mV step, high range      at most 2     0.8923   1.019    1.213    ms      extracted
+Recovery after +100 mV step, high range     at most 2     0.8772   1.005    1.198    ms      extracted
+Recovery after -100 mV step, high range     at most 2     0.8788   1.006    1.199    ms      extracted
+Recovery after 100 mV CM step, high range   at most 2     0        0        0        ms      extracted
+Recovery after +10 mV step, low range       at most 2     0.9262   1.058    1.252    ms      extracted
+Recovery after -10 mV step, low range       at most 2     0.93     1.061    1.254    ms      extracted
+Recovery after +100 mV step, low range      at most 2     0.9116   1.043    1.239    ms      extracted
+Recovery after -100 mV step, low range      at most 2     0.914    1.046    1.24     ms      extracted
+Recovery after 100 mV CM step, low range    at most 2     0        0        0        ms      extracted
+Recovery after blank falls, high range      at most 1     0.4358   0.521    0.6416   ms      extracted
+Recovery after blank falls, low range       at most 1     0.4703   0.5597   0.6815   ms      extracted
+Settle pulses, 3 mV tone, high range        at most 0     0        0        0                extracted
+Settle pulses, 3 mV tone, low range         at most 0     0        0        0                extracted
+Settle pulses during the spike run          at most 0     0        0        0                extracted
+Detector window margin                      at least 0    0.1074   0.1456   0.1728   V       extracted
+Detector current                            at most 100   30.63    30.63    30.63    nA      schematic
+==========================================  ============  =======  =======  =======  ======  =========
 
 .. generated characteristics: end
 
