@@ -192,8 +192,8 @@ recovery after blank falls, high / low, ms       0.52 / 0.56  0.64 / 0.68  0.44 
 ===============================================  ===========  ===========  ===========
 
 In the high range settle's fall ends the recovery.  In the low range out
-dips about 12 mV as settle falls and is back inside the band 27 to 34 us
-later, which ends it.  A 100 mV common-mode step keeps out1 inside the
+moves 16 to 19 mV from rest as settle falls and is back inside the band 31
+to 37 us later, which ends it.  A 100 mV common-mode step keeps out1 inside the
 window, fires no pulse and reads zero.
 
 4. Electrical characteristics
