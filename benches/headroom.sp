@@ -39,9 +39,9 @@ vsettle_b settle_b    0 {vdd}
 
 * The margin is the least of |vds| - |vdsat| over the tail and its
 * cascode, pair, sinks, cascodes and mirror, read by device name from the
-* schematic.  The fold
-* share is the smaller mirror device current (XPm1, XPm2) over the sink
-* diode's (XNsd), since one sink unit is the nominal folded-branch current.
+* schematic.  The fold share is the smaller mirror device current (XPm1,
+* XPm2) over the sink diode's (XNsd), since one sink unit is the nominal
+* folded-branch current.
 .control
 * high range
 op

@@ -463,7 +463,10 @@ that difference through the edge of the high pass.  Halving the element
 current to 1 pA (100 replica devices) brought every corner's worst sample
 to 71.7 dB or more, but out1 then shifted 12.0 mV under 1 mV peak at 1 kHz
 at ss_cold, against the 10 mV rows (``signoff run
-signoff/channel.toml``), so the element current stays at 2 pA.  The worst
+signoff/channel.toml``), so the element current stays at 2 pA.  The same
+attempt had cut the replica loop's phase margin at ss_hot_low to 47.1
+degrees (``signoff sim sweeps/crossings.toml stability``), which a 12.8 pF
+rep_e capacitor had restored to 68.9 degrees; both went back with it.  The worst
 sample reads 66.5 dB (low range, ff_hot) on the extracted layout.  Larger
 element devices, which would match better, are not tried yet.
 
