@@ -12,8 +12,9 @@ STAMP   := $(VENV)/stamp
 # environment goes first on the PATH of every recipe.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-# the drawn first stage; KLayout's Python draws its picture
-LAYOUT      := build/layout/first_stage.gds
+# the drawn blocks, one Magic script each; KLayout's Python draws their picture
+BLOCKS      := first_stage
+LAYOUT      := $(BLOCKS:%=build/layout/%.gds)
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
@@ -128,20 +129,23 @@ thd: $(STAMP) layout model
 	$(PYTHON) -m petalyn.thd report build/thd doc/datasheet.rst doc/thd.png
 
 # ---------------------------------------------------------------- layout
-# Magic rewrites the GDS whenever its script changes; it takes seconds.
+# Magic rewrites a block's GDS whenever its script or the shared
+# procedures change; each takes seconds.  The runs go one at a time, since
+# Magic writes each kit cell in the working folder before moving it.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/first_stage.tcl
+.NOTPARALLEL: layout
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	@rm -f $(LAYOUT)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/first_stage.tcl < /dev/null > build/layout/magic.log 2>&1 \
-	    || { tail -n 20 build/layout/magic.log; exit 1; }
-	@test -s $(LAYOUT) || { echo "error: magic wrote no $(LAYOUT), see build/layout/magic.log"; exit 1; }
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	    || { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "error: magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
-# regenerates the committed picture of the layout
+# regenerates the committed picture of the first stage
 layout-png: layout
 	@test -n "$(PLOT_PYTHON)" || { echo "error: set PLOT_PYTHON to a Python with the klayout module"; exit 1; }
-	$(PLOT_PYTHON) layout/plot.py $(LAYOUT) doc/first_stage_layout.png
+	$(PLOT_PYTHON) layout/plot.py build/layout/first_stage.gds doc/first_stage_layout.png
 
 # regenerates the committed spike stimulus
 stimulus: $(STAMP)

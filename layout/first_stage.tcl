@@ -3,9 +3,6 @@
 # ------------------------------------------------------------------
 
 set top      first_stage
-set build_dir   build/layout
-set cell_dir  $build_dir/cells
-file mkdir $cell_dir
 
 # ---------------------------------------------------------------- sizes
 # One row per schematic device.  w is the total width as in the
@@ -93,130 +90,17 @@ set resistors {
 set cin_units   106
 set cap_unit    6.92
 set load_unit   22
+source layout/draw.tcl
+read_sizes $sizes
+read_resistors $resistors
 
-foreach {name model w l nf d g s b} $sizes {
-    dict set device $name [list $model $w $l $nf $d $g $s $b]
-}
-foreach {name model w l a b body} $resistors {
-    dict set device $name [list $model $w $l 1 $a $body $b $body]
-}
-
-# ---------------------------------------------------------------- drawing primitives
-
-proc on_grid {v} { return [expr {round($v / 0.005) * 0.005}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [on_grid [expr {min($x1, $x2)}]]
-    set xb [on_grid [expr {max($x1, $x2)}]]
-    set ya [on_grid [expr {min($y1, $y2)}]]
-    set yb [on_grid [expr {max($y1, $y2)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# horizontal and vertical wires, centred on the given line
-proc horizontal {layer y x1 x2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-proc vertical {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-proc via1 {x y} { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
-proc via2 {x y} { square metal2 $x $y 0.38; square metal3 $x $y 0.5;  square via2 $x $y 0.28 }
-proc via3 {x y} { square metal3 $x $y 0.5;  square metal4 $x $y 0.5;  square via3 $x $y 0.32 }
-proc via4 {x y} { square metal4 $x $y 1.18; square metal5 $x $y 1.6;  square via4 $x $y 1.18 }
-
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $name c $layer
-    port make
-}
-
-# ---------------------------------------------------------------- kit cells
-# Each generated cell is written once and read back, so that the
-# placement below works from the generator's own geometry.
-
-set made [dict create]
-
-proc make_cell {gen params} {
-    global made cell_dir top
-    set key "$gen $params"
-    if {[dict exists $made $key]} { return [dict get $made $key] }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$gen {*}$params]
-    load $cell
-    writeall force $cell
-    file rename -force $cell.mag $cell_dir/$cell.mag
-    load $top
-    set shapes [read_shapes $cell_dir/$cell.mag]
-    dict set made $key [list $cell $shapes]
-    return [list $cell $shapes]
-}
-
-proc read_shapes {path} {
-    set scale 0.01
-    set layer ""
-    set shapes [dict create]
-    set handle [open $path]
-    foreach line [split [read $handle] "\n"] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
-            set scale [expr {0.01 * $num / $den}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
-        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            dict lappend shapes $layer [list [expr {$a * $scale}] [expr {$b * $scale}] \
-                                             [expr {$c * $scale}] [expr {$d * $scale}]]
-        } elseif {[regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            dict set shapes bbox [list [expr {$a * $scale}] [expr {$b * $scale}] \
-                                       [expr {$c * $scale}] [expr {$d * $scale}]]
-        }
-    }
-    close $handle
-    return $shapes
-}
-
-proc place {cell name x y {flip 0}} {
-    global top
-    load $top
-    if {$flip} {
-        getcell $cell h child 0 0 parent [on_grid $x]um [on_grid $y]um
-    } else {
-        getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
-    }
-    identify $name
-}
-
-# ---------------------------------------------------------------- routing model
-# Devices stand in two rows either side of one channel.  Each terminal is
-# taken on metal 2 to its own vertical metal 3 riser, and every riser ends
-# on its net's metal 2 track in the channel.
-
-set pitch      0.8
-set risers     {}
-set landings   {}
-
-proc riser {net x y} {
-    global risers local_nets local_points
-    if {$net in $local_nets} {
-        dict lappend local_points $net [list [on_grid $x] [on_grid $y]]
-        return
-    }
-    lappend risers [list $net [on_grid $x] [on_grid $y]]
-}
+# ---------------------------------------------------------------- midpoints and followers
 
 # Element midpoints never enter the channel.  Each is joined to its
 # follower's gate on metal 4, across the element's well and the
 # follower's deep n-well, which both follow the midpoint, so that the
 # midpoint carries almost no capacitance to a fixed node.
 set local_nets   {mp1 mp2 mn1 mn2}
-set local_points [dict create]
 
 proc local_links {} {
     global local_points
@@ -229,202 +113,6 @@ proc local_links {} {
         horizontal metal4 $y1 [expr {min($x1, $x2) - 0.25}] [expr {max($x1, $x2) + 0.25}] 0.5
         vertical metal4 $x2 [expr {min($y1, $y2) - 0.25}] [expr {max($y1, $y2) + 0.25}] 0.5
     }
-}
-
-# row A sits above the channel with gates up, row B below with gates down
-proc row_edge {row} {
-    global edge_a edge_b
-    if {$row eq "A"} { return [list $edge_a 1] }
-    return [list $edge_b -1]
-}
-
-# bars, nearer the channel for the first terminal
-proc bar_y {row index} {
-    lassign [row_edge $row] edge s
-    if {$index == 1} { return [expr {$edge - $s * 1.6}] }
-    return [expr {$edge - $s * 0.8}]
-}
-
-proc strips_of {shapes} {
-    set strips {}
-    foreach layer {ndiffc pdiffc xpolycontact} {
-        if {[dict exists $shapes $layer]} {
-            foreach r [dict get $shapes $layer] { lappend strips $r }
-        }
-    }
-    return $strips
-}
-
-# A MOS device or a unit of one, left edge at x.  Risers stand at
-# evenly spaced slots for body, source, gate and drain.  body is 1 for
-# a slot of its own, left for one in the margin before an abutted
-# group, 0 for a unit whose ring is shared.  A series pair is two
-# fingers whose shared middle strip takes a fifth net, on a slot of its
-# own between gate and drain.
-proc mos {name row x nets params {gap 2.0} {body 1} {series 0}} {
-    global pitch last_centre
-    lassign [row_edge $row] edge s
-    lassign $nets d g src b mid
-    lassign $params gen w l nf
-    if {$s > 0} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
-    lassign [make_cell $gen [list w $w l $l nf $nf guard 1 {*}$contacts \
-                 viagl 100 viagr 0 viagt 0 viagb 0]] cell shapes
-    lassign [dict get $shapes bbox] bx1 by1 bx2 by2
-    set half_w $bx2
-    set half_h $by2
-    set slots [expr {($body eq "1" ? 4 : 3) + ($series ? 1 : 0)}]
-    set width [expr {max(2 * $half_w + $gap, $slots * $pitch + 0.4)}]
-    set xc [expr {$x + $width / 2.0}]
-    set yc [expr {$edge + $s * $half_h}]
-    place $cell $name $xc $yc
-    set last_centre [list $xc $yc $half_w $half_h]
-
-    set slot_x {}
-    for {set k 0} {$k < $slots} {incr k} {
-        lappend slot_x [expr {$x + 0.6 + ($width - 1.2) * $k / ($slots - 1.0)}]
-    }
-    if {$series} {
-        lassign $slot_x xb x1 xg xm x2
-    } elseif {$body eq "1"} {
-        lassign $slot_x xb x1 xg x2
-    } else {
-        lassign $slot_x x1 xg x2
-        set xb [expr {$x - 0.5}]
-    }
-
-    # source and drain strips down to their bars
-    set strips [lsort -real -index 0 [strips_of $shapes]]
-    lassign [lindex $strips 0] sx1 sy1 sx2 sy2
-    set body_y [expr {$yc + ($sy1 + $sy2) / 2.0}]
-    set index 0
-    set span1 [list $x1 $x1]
-    set span2 [list $x2 $x2]
-    foreach r $strips {
-        lassign $r sx1 sy1 sx2 sy2
-        set sx [expr {$xc + ($sx1 + $sx2) / 2.0}]
-        if {$series && $index == 1} {
-            via1 $sx $body_y
-            set body_x $sx
-            incr index
-            continue
-        }
-        if {$index % 2 == 0} { set t 1 } else { set t 2 }
-        if {$series && $index == 2} { set t 2 }
-        set by [bar_y $row $t]
-        if {$s > 0} { set from [expr {$yc + $sy1}] } else { set from [expr {$yc + $sy2}] }
-        vertical metal1 $sx $from $by 0.23
-        via1 $sx $by
-        if {$t == 1} {
-            set span1 [list [expr {min([lindex $span1 0], $sx)}] [expr {max([lindex $span1 1], $sx)}]]
-        } else {
-            set span2 [list [expr {min([lindex $span2 0], $sx)}] [expr {max([lindex $span2 1], $sx)}]]
-        }
-        incr index
-    }
-    foreach t {1 2} span [list $span1 $span2] xr [list $x1 $x2] net [list $src $d] {
-        set by [bar_y $row $t]
-        horizontal metal2 $by [expr {[lindex $span 0] - 0.16}] [expr {[lindex $span 1] + 0.16}] 0.32
-        via2 $xr $by
-        riser $net $xr $by
-    }
-
-    # gate contacts joined on metal 1, then over to the gate slot
-    set pads [lsort -real -index 0 [dict get $shapes polycont]]
-    lassign [lindex $pads 0] px1 py1 px2 py2
-    lassign [lindex $pads end] qx1 qy1 qx2 qy2
-    set gy [expr {$yc + ($py1 + $py2) / 2.0}]
-    rect metal1 [expr {$xc + $px1 - 0.06}] [expr {$gy - 0.115}] [expr {$xc + $qx2 + 0.06}] [expr {$gy + 0.115}]
-    set gx [expr {$xc + ($px1 + $px2) / 2.0}]
-    set vy [expr {$gy + $s * 0.07}]
-    via1 $gx $vy
-    horizontal metal2 $vy [expr {min($gx, $xg) - 0.16}] [expr {max($gx, $xg) + 0.16}] 0.32
-    via2 $xg $vy
-    riser $g $xg $vy
-
-    # guard ring, left side
-    if {$body ne "0"} {
-        set rx [expr {$xc - $half_w}]
-        via1 $rx $body_y
-        horizontal metal2 $body_y [expr {min($rx, $xb) - 0.16}] [expr {max($rx, $xb) + 0.16}] 0.32
-        via2 $xb $body_y
-        riser $b $xb $body_y
-    }
-
-    # shared middle strip of a series pair
-    if {$series} {
-        horizontal metal2 $body_y [expr {min($body_x, $xm) - 0.16}] [expr {max($body_x, $xm) + 0.16}] 0.32
-        via2 $xm $body_y
-        riser $mid $xm $body_y
-    }
-    return [expr {$x + $width}]
-}
-
-# one schematic device, or one unit of it with its own instance name
-proc device {name row x {gap 2.0} {body 1} {inst ""} {fingers 0} {nets ""}} {
-    global device
-    lassign [dict get $device $name] model w l nf d g s b
-    set w [expr {$w / double($nf)}]
-    if {$fingers > 0} { set nf $fingers }
-    if {$inst eq ""} { set inst $name }
-    if {$nets eq ""} { set nets [list $d $g $s $b] }
-    return [mos $inst $row $x $nets [list $model $w $l $nf] $gap $body]
-}
-
-# high-po resistor folded into two halves in series, their far heads
-# joined on metal 2 and their guard rings shared
-proc resistor {name row x {gap 1.4}} {
-    global device
-    lassign [row_edge $row] edge s
-    lassign [dict get $device $name] model w l nf a body b
-    lassign [make_cell $model [list w $w l [expr {$l / 2.0}] guard 1 viagl 100 viagr 0 viagt 0 viagb 0]] cell shapes
-    lassign [dict get $shapes bbox] bx1 by1 bx2 by2
-    set width [expr {4 * $bx2 + $gap}]
-    set x1 [expr {$x + $gap / 2.0 + $bx2}]
-    set x2 [expr {$x1 + 2 * $bx2}]
-    set yc [expr {$edge + $s * $by2}]
-    place $cell ${name}_a $x1 $yc
-    place $cell ${name}_b $x2 $yc
-    set slot_x {}
-    for {set k 0} {$k < 3} {incr k} {
-        lappend slot_x [expr {$x + 0.6 + ($width - 1.2) * $k / 2.0}]
-    }
-    lassign $slot_x xb xa xz
-
-    set heads [lsort -real -index 1 [dict get $shapes xpolycontact]]
-    if {$s > 0} {
-        set near [lindex $heads 0]
-        set far  [lindex $heads end]
-    } else {
-        set near [lindex $heads end]
-        set far  [lindex $heads 0]
-    }
-
-    # near heads on their bars
-    lassign $near hx1 hy1 hx2 hy2
-    if {$s > 0} { set from [expr {$yc + $hy1 + 0.2}] } else { set from [expr {$yc + $hy2 - 0.2}] }
-    foreach hx [list $x1 $x2] t {1 2} net [list $a $b] xr [list $xa $xz] {
-        set by [bar_y $row $t]
-        vertical metal1 $hx $from $by 0.25
-        via1 $hx $by
-        horizontal metal2 $by [expr {min($hx, $xr) - 0.16}] [expr {max($hx, $xr) + 0.16}] 0.32
-        via2 $xr $by
-        riser $net $xr $by
-    }
-
-    # far heads joined
-    lassign $far hx1 hy1 hx2 hy2
-    set fy [expr {$yc + ($hy1 + $hy2) / 2.0}]
-    via1 $x1 $fy
-    via1 $x2 $fy
-    horizontal metal2 $fy [expr {$x1 - 0.16}] [expr {$x2 + 0.16}] 0.32
-
-    # shared guard ring
-    set rx [expr {$x1 - $bx2}]
-    via1 $rx $yc
-    horizontal metal2 $yc [expr {min($rx, $xb) - 0.16}] [expr {max($rx, $xb) + 0.16}] 0.32
-    via2 $xb $yc
-    riser $body $xb $yc
-    return [expr {$x + $width}]
 }
 
 # pseudo-resistor element: two devices in series on one gate, their
@@ -482,26 +170,7 @@ set track_order {
     ibias_tail td_k tail_k ibias_sink sdd sd1 sd2 sd3 sd4 sd5 sp sn vss vdd
 }
 set full_length {vdd vss}
-
-set track_y {}
-set index 0
-foreach net $track_order {
-    dict lappend track_y $net [expr {-0.6 - $pitch * $index}]
-    incr index
-}
-set channel_bottom [expr {-(0.6 + $pitch * ($index - 1)) - 0.6}]
-
-# rows start right of the joins
-set joins 0
-foreach net [dict keys $track_y] {
-    if {[llength [dict get $track_y $net]] > 1} { incr joins }
-}
-set row_start [expr {0.6 + $pitch * $joins + 1.4}]
-set edge_a 2.2
-set edge_b [expr {$channel_bottom - 2.2}]
-
-cellname create $top
-load $top
+tracks $track_order
 
 # ---------------------------------------------------------------- row A
 # input network mirrored about the pair, then the segment logic.  The well
@@ -788,19 +457,6 @@ horizontal metal4 [expr {$ay + $y_turn}] [expr {$x_near - 0.3}] [expr {$x_v + 0.
 horizontal metal4 [expr {$ay - $y_turn}] [expr {$x_near - 0.3}] [expr {$x_f + 0.3}] 0.6
 
 # down to the channel
-proc land {net x from layer} {
-    global track_y landings
-    set ty [lindex [dict get $track_y $net] 0]
-    if {$layer eq "metal5"} {
-        vertical metal5 $x $from $ty 1.6
-        via4 $x $ty
-    } else {
-        vertical metal4 $x $from $ty 0.6
-    }
-    via3 $x $ty
-    via2 $x $ty
-    lappend landings [list $net $x $ty]
-}
 land in_p $x_p [expr {$ay + $y_tops}] metal5
 land in_n $x_n [expr {$ay - $y_tops}] metal5
 land vref $x_v [expr {$ay + $y_turn}] metal4
@@ -839,69 +495,29 @@ lappend landings [list vss $bx $vss_y]
 
 # ---------------------------------------------------------------- risers and tracks
 
-set extent [dict create]
-proc widen_extent {key x} {
-    global extent
-    if {[dict exists $extent $key]} {
-        lassign [dict get $extent $key] lo hi
-        dict set extent $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        dict set extent $key [list $x $x]
-    }
-}
+draw_risers
 
+# in_n's track lies two pitches below in_p's, so every in_p riser runs on
+# to that depth, and both inputs carry the same length of riser beside
+# their pair's drains and over the shield between them.
 foreach r $risers {
     lassign $r net x y
-    set best ""
-    foreach ty [dict get $track_y $net] {
-        if {$best eq "" || abs($ty - $y) < abs($best - $y)} { set best $ty }
-    }
-    vertical metal3 $x $y $best 0.5
-    via2 $x $best
-    widen_extent "$net $best" $x
-
-    # in_n's track lies two pitches below in_p's, so every in_p riser runs
-    # on to that depth, and both inputs carry the same length of riser
-    # beside their pair's drains and over the shield between them.
     if {$net eq "in_p"} {
-        vertical metal3 $x $best [dict get $track_y in_n] 0.5
+        vertical metal3 $x [nearest_track in_p $y] [dict get $track_y in_n] 0.5
     }
 }
-foreach l $landings {
-    lassign $l net x ty
-    widen_extent "$net $ty" $x
-}
 
-# nets with more than one track, joined on metal 4 before the rows start
 # The fold nodes carry the OTA's second pole, so their two tracks are
 # joined under the pair instead and end at their devices.
 set local_joins {fold_p fold_n}
-set join_x 0.6
-foreach net [dict keys $track_y] {
-    set ys [dict get $track_y $net]
-    if {[llength $ys] < 2} continue
-    if {$net in $local_joins} {
-        set join_x [expr {$join_x + $pitch}]
-        continue
-    }
-    foreach ty $ys {
-        via2 $join_x $ty
-        via3 $join_x $ty
-        widen_extent "$net $ty" $join_x
-    }
-    vertical metal4 $join_x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.5
-    set join_x [expr {$join_x + $pitch}]
-}
+join_tracks $local_joins
 
 # a local join stands where no riser reaches within 0.9 um of its vias,
 # at the right end of the stretch that both tracks already cover
 set spans {}
 foreach r $risers {
     lassign $r net x y
-    set best ""
-    foreach ty [dict get $track_y $net] {
-        if {$best eq "" || abs($ty - $y) < abs($best - $y)} { set best $ty }
-    }
+    set best [nearest_track $net $y]
     lappend spans [list $x [expr {min($y, $best)}] [expr {max($y, $best)}]]
 }
 set taken {}
@@ -936,9 +552,7 @@ foreach net $local_joins {
 
 set ports {vref out1 fb range settle settle_b pr_bias pr_well ibias_tail ibias_sink vdd vss}
 set port_x [expr {$x_end + 1.0}]
-foreach net $ports {
-    widen_extent "$net [lindex [dict get $track_y $net] 0]" [expr {$port_x + 1.0}]
-}
+port_tracks $ports $port_x
 
 # The two input tracks run the same length, so that both inputs carry
 # the same capacitance to the shields.
@@ -949,25 +563,7 @@ lassign [dict get $extent $key_n] lo_n hi_n
 dict set extent $key_p [list [expr {min($lo_p, $lo_n)}] [expr {max($hi_p, $hi_n)}]]
 dict set extent $key_n [list [expr {min($lo_p, $lo_n)}] [expr {max($hi_p, $hi_n)}]]
 
-foreach key [dict keys $extent] {
-    lassign $key net ty
-    lassign [dict get $extent $key] lo hi
-    if {$net in $full_length} {
-        set lo [expr {min($lo, -16.0)}]
-        set hi [expr {max($hi, $port_x + 1.0)}]
-    }
-    horizontal metal2 $ty [expr {$lo - 0.4}] [expr {$hi + 0.4}] 0.4
-}
+draw_tracks $full_length -16.0 [expr {$port_x + 1.0}]
+label_tracks $ports $port_x
 
-foreach net $ports {
-    set ty [lindex [dict get $track_y $net] 0]
-    port_label $net metal2 $port_x [expr {$ty - 0.2}] [expr {$port_x + 1.0}] [expr {$ty + 0.2}]
-}
-
-# ---------------------------------------------------------------- output
-
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "first_stage %.2f x %.2f um" [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]]]
-gds write $build_dir/$top.gds
-quit -noprompt
+write_layout
