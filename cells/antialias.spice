@@ -9,8 +9,6 @@
 * bias diode and tail
 XPb    ibias  ibias  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=8  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ unit, 0.1 uA in weak inversion
 XPt    tail   ibias  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16  l=8  ad=4.64  as=4.64  pd=32.58  ps=32.58  $ one unit, long L keeps it flat down to 0.1 V
-Cbias  ibias  vss    10f                                                                                      $ wire estimate
-Ctail  tail   vss    50f                                                                                      $ wire estimate
 
 * input pair
 * The wells sit on the tail node to remove body effect, which keeps the
@@ -23,7 +21,6 @@ XM2    out    fb     tail tail sky130_fd_pr__pfet_01v8_lvt w=128 l=8  ad=37.12 a
 * conductance of wider ones, which the follower's gain error needs.
 XN1    mirror mirror vss  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=20 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ narrow and longest L for low gds
 XN2    out    mirror vss  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=20 ad=0.145 as=0.145 pd=1.58   ps=1.58   $ matches XN1
-Cmir   mirror vss    10f                                                                                      $ wire estimate
 
 * load capacitor
 * Four units give 3.6 pF, and the pair's gate and the buffer add about
@@ -32,6 +29,5 @@ XCL1   out    vss    sky130_fd_pr__cap_mim_m3_1 w=21 l=21                       
 XCL2   out    vss    sky130_fd_pr__cap_mim_m3_1 w=21 l=21                                                     $ unit
 XCL3   out    vss    sky130_fd_pr__cap_mim_m3_1 w=21 l=21                                                     $ unit
 XCL4   out    vss    sky130_fd_pr__cap_mim_m3_1 w=21 l=21                                                     $ unit
-Cout   out    vss    30f                                                                                      $ wire estimate
 
 .ends antialias
