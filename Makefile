@@ -142,10 +142,12 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	    || { tail -n 20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "error: magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
-# regenerates the committed picture of the first stage
+# regenerates the committed pictures: the first stage, and every drawn
+# block side by side in the order of BLOCKS
 layout-png: layout
 	@test -n "$(PLOT_PYTHON)" || { echo "error: set PLOT_PYTHON to a Python with the klayout module"; exit 1; }
-	$(PLOT_PYTHON) layout/plot.py build/layout/first_stage.gds doc/first_stage_layout.png
+	$(PLOT_PYTHON) layout/plot.py doc/first_stage_layout.png build/layout/first_stage.gds
+	$(PLOT_PYTHON) layout/plot.py doc/blocks_layout.png $(LAYOUT)
 
 # regenerates the committed spike stimulus
 stimulus: $(STAMP)
