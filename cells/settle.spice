@@ -18,7 +18,7 @@ xenn       en_b         en        vss          vss  sky130_fd_pr__nfet_01v8    w
 
 * ---------------------------------------------------------------- timing capacitor
 xcharge    ramp         ibias     vdd          vdd  sky130_fd_pr__pfet_01v8    w=2    l=4    ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same as the diode, 10 nA
-xtimer     ramp         vss                         sky130_fd_pr__cap_mim_m3_1 w=60   l=60                                         $ 7.2 pF, 0.5 ms to the inverter threshold
+xtimer     ramp         vss                         sky130_fd_pr__cap_mim_m3_1 w=60   l=60                                         $ 7.2 pF, 0.5 ms to the inverter threshold, drawn as four 30 um units
 xclear     ramp         reset     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ empties 7.2 pF in tens of ns, L for leakage
 xblank     ramp         blank     vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as xclear
 xtrigger   ramp         trigger   vss          vss  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ same as xclear
@@ -85,19 +85,5 @@ xresetn1   reset_foot   range     match_high   vss  sky130_fd_pr__nfet_01v8    w
 xresetn2   match_high   lagged    vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ drives only xclear
 xresetn3   reset_foot   range_b   match_low    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ drives only xclear
 xresetn4   match_low    lagged_b  vss          vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ drives only xclear
-
-* ---------------------------------------------------------------- wire loads
-* Estimated routing capacitance until the layout is extracted
-cwire_ibias     ibias     vss  5f
-cwire_nbias     nbias     vss  2f
-cwire_ramp      ramp      vss  3f
-cwire_running   running   vss  2f
-cwire_delayed   delayed   vss  2f
-cwire_lagged    lagged    vss  2f
-cwire_range_b   range_b   vss  1f
-cwire_reset     reset     vss  2f
-cwire_en_b      en_b      vss  2f
-cwire_blank     blank     vss  2f
-cwire_trigger   trigger   vss  1f
 
 .ends settle
