@@ -140,7 +140,9 @@ set end_b $x
 # The timer's units stand in one line above row A, its top plates joined
 # on a ramp line below them and its bottom plates on a vss line above.
 # Bottom plates stand 1.4 um apart, above the 1.2 um that separate
-# plates need.
+# plates need.  Magic extracts the top plates' metal 4 over the bottom
+# plates as about 360 fF more from ramp to vss, although the MIM layer
+# lies between them, so the extracted pulse reads near 4.5% long.
 
 lassign [make_cell cap_mim_m3_1 [list w $timer_unit l $timer_unit]] timer_cell timer_shapes
 lassign [make_cell cap_mim_m3_1 [list w $delay_unit l $delay_unit]] delay_cell delay_shapes
@@ -158,8 +160,9 @@ proc plate_edges {shapes} {
 lassign [plate_edges $timer_shapes] timer_top timer_bottom timer_left timer_right timer_high
 lassign [plate_edges $delay_shapes] delay_top delay_bottom delay_left delay_right delay_high
 
+# row A's tallest device is the 2 by 4 um pfet, 3.31 um high
 set plate_gap   1.4
-set row_a_top   [expr {$edge_a + 2 * 1.655}]
+set row_a_top   [expr {$edge_a + 3.31}]
 set ramp_y      [expr {$row_a_top + 1.5}]
 set cap_y       [expr {$ramp_y + 1.0 + $timer_high}]
 set vss_bus_y   [expr {$cap_y + $timer_high + 1.0}]
@@ -199,7 +202,7 @@ vertical metal4 $lead_x [expr {$cap_y + 0.5}] [expr {$cap_y - 1.0}] 0.5
 land delayed $lead_x [expr {$cap_y - 1.0}] metal4
 set delay_strip [expr {$delay_x + $delay_bottom}]
 vertical metal4 $delay_strip $cap_y [expr {$vss_bus_y + 0.5}] 0.48
-horizontal metal4 $vss_bus_y [expr {[expr {-$timer_left + $timer_bottom}] - 0.24}] [expr {$delay_strip + 0.24}] 1.0
+horizontal metal4 $vss_bus_y [expr {$timer_bottom - $timer_left - 0.24}] [expr {$delay_strip + 0.24}] 1.0
 
 # ---------------------------------------------------------------- risers and tracks
 # Ports are labelled at the left end, beside the drivers and the clear
