@@ -497,3 +497,20 @@ writes v(vdd) so that settle is read at vdd/2.  A settle trace that is
 missing or garbled, or low under an overload of out1, stops the post
 script.  The run that showed it was ``signoff sim signoff/channel.toml
 step --corner ss_cold --samples 0``.
+
+37. Settle pulse lengthened by the timer's extracted plates
+-----------------------------------------------------------
+
+The first extraction of the drawn settle timer read the enable pulse at
+0.5621 ms at tt against 0.5227 ms on the schematic (``signoff run
+signoff/settle.toml``).  Magic extracts the timer's metal 4 top-plate
+straps over the metal 3 bottom plates as about 360 fF from ramp to vss on
+top of the 7.2 pF MIM device, although the MIM layer lies between them,
+and this gives about two thirds of the lengthening.  It cannot be drawn
+away with this device, so the figures carry it.  The rest was wiring.
+running crossed both halves of the channel (about 40 fF) and slowed the
+slow-edged ramp inverter, and ibias and nbias ran beside en and reset.
+The first driver now stands beside the ramp inverter in row A, each
+stacked inverter is one two-finger device, and the bias tracks lie between
+the supply tracks.  The pulse reads 0.5579 ms at tt, 0.5963 ms at ss_cold
+and 0.5242 ms at ff_hot, inside 0.4 to 0.65 ms.
