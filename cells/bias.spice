@@ -11,9 +11,6 @@ XIei_n en_i  en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XIei_p en_i  en_b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XIrg_n range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XIrg_p range_b range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-Cenb   en_b  vss 5f                                                                                 $ wire estimate
-Ceni   en_i  vss 5f                                                                                 $ wire estimate
-Crgb   range_b vss 5f                                                                               $ wire estimate
 
 * reference diode
 * Eight units of 8/8 take the 1 uA reference, so one unit mirrors 0.125 uA,
@@ -27,7 +24,6 @@ XNr6   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16
 XNr7   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNr8   iref  iref  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNoff  iref  en_b  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6      $ en low shorts the diode, every mirror off
-Ciref  iref  vss 30f                                                                                $ wire estimate
 
 * tail current, sunk from the OTA's tail diode
 * One unit always on, three more in the high range: 0.5 or 0.125 uA.
@@ -66,11 +62,6 @@ XPs3   s3    vgp   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16
 XSs1   sink_k     range_b s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ range switch, drain side
 XSs2   sink_k     range_b s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XSs3   sink_k     range_b s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-Cvgp   vgp   vdd 20f                                                                                $ wire estimate
-Ctk    tail_k vss 5f                                                                                $ wire estimate
-Csk    sink_k vss 5f                                                                                $ wire estimate
-Cnpk   np_k  vss 2f                                                                                 $ wire estimate
-Cn0k   n0_k  vss 2f                                                                                 $ wire estimate
 
 * fixed currents for the later stages
 XNaa   ibias_aa  iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=8 ad=1.86 as=1.86 pd=13.6 ps=13.6       $ 0.1 uA
@@ -119,10 +110,7 @@ XIr    rep_w pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 
 XPc    pr_bias pr_well vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 nf=64 ad=4.64 as=4.79 pd=33 ps=34   $ 64 fingers, 64 nA
 XNsd   pr_bias pr_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight sink units, for a fast pr_bias
 XNx    pr_bias rep_fb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ steals from the diode as rep_e rises
-XCe    rep_e vss   sky130_fd_pr__cap_mim_m3_1 w=56 l=56                                           $ dominant pole, 6.3 pF for margin at ss and 70 C
+XCe    rep_e vss   sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=4                                       $ dominant pole, 6.3 pF for margin at ss and 70 C; four units, as capm sides stop at 40 um
 XNeoff rep_e en_b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ starts the loop from full sink current
-Crg    rep_g vss   10f                                                                              $ wire estimate
-Cprb   pr_bias vss 50f                                                                              $ runs to every element sink
-Crw    rep_w vss   10f                                                                              $ wire estimate
 
 .ends bias
