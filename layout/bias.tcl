@@ -132,22 +132,24 @@ proc unit_group {name row x first last fingers} {
 # loop.  Risers of a channel's two rows stay in their own half, except
 # on vgp and rep_e, whose single track lies in the middle and is reached
 # from both sides.  rep_e carries 100 pA, so its track sits between vss
-# tracks with the switched nets at the far edge of the channel.  The gap
+# tracks with the switched nets at the far edge of the channel.  rep_g
+# takes the track nearest its devices, beside rep_w, which follows it.
+# A vss track parts pr_bias from vnr, whose mirror feeds rep_e.  The gap
 # between the channels holds the lower row of the first and the upper
 # row of the second.
 
 set upper_tracks {
-    vdd en en_b en_i range range_b vss s1 s2 s3 sink_k ibias_sink n0_k vnd vnr
+    vdd en en_b en_i range range_b vss s1 s2 s3 sink_k ibias_sink n0_k vnd vnr vss
     pr_bias pr_well vdd
     vgp
     vss iref tail_k t1 t2 t3 np_k ibias_tail vref range en_b ibias_aa buf_k ibias_buf vnr vss
 }
 set lower_tracks {
-    vdd pr_well pr_bias rep_w rep_g vref vss
+    rep_g rep_w vref vdd pr_well pr_bias vss
     rep_e
-    vss rep_fb vnr pr_bias pr_well vnd ibias_settle ibias_detector en_b vdd vss
+    vss rep_fb vnr vss pr_bias pr_well vnd ibias_settle ibias_detector en_b vdd vss
 }
-set gap_tracks 30
+set gap_tracks 27
 set track_order $upper_tracks
 for {set k 1} {$k <= $gap_tracks} {incr k} { lappend track_order gap_$k }
 lappend track_order {*}$lower_tracks
@@ -219,7 +221,23 @@ set x [device XNsr A $x]
 set x [follower XNfr A $x rep_w 3.5 6.5]
 set x [device XWr A $x]
 set x [expr {$x + 1.0}]
+
+# The element gates are joined on a metal 3 bus along the top of the
+# group and reach rep_g's track through one riser at its right end.  A
+# riser per unit would lie over the unit's drain strip, and the coupling
+# from rep_g to rep_e puts a zero into the replica loop.
+set local_nets {rep_g}
 set x [unit_group XPrep A $x 1 25 2]
+set local_nets {}
+set gates [lsort -real -index 0 [dict get $local_points rep_g]]
+set y_bus [lindex $gates 0 1]
+set x_drop [expr {$x + 0.5}]
+set y_gate_track [nearest_track rep_g $y_bus]
+horizontal metal3 $y_bus [expr {[lindex $gates 0 0] - 0.25}] [expr {$x_drop + 0.25}] 0.5
+vertical metal3 $x_drop $y_bus $y_gate_track 0.5
+via2 $x_drop $y_gate_track
+widen_extent "rep_g $y_gate_track" $x_drop
+set x [expr {$x + 1.0}]
 set end_lower_a $x
 
 # ---------------------------------------------------------------- lower channel, row B
