@@ -13,7 +13,7 @@ STAMP   := $(VENV)/stamp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # the drawn blocks, one Magic script each; KLayout's Python draws their picture
-BLOCKS      := first_stage
+BLOCKS      := first_stage detector
 LAYOUT      := $(BLOCKS:%=build/layout/%.gds)
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT_PYTHON ?= $(PYTHON_EXE)

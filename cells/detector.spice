@@ -95,28 +95,4 @@ xreln1     rel_lower  stretch    vss        vss        sky130_fd_pr__nfet_01v8  
 xtrigp     trigger    trigger_b  vdd        vdd        sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ settle's clear device and its wire
 xtrign     trigger    trigger_b  vss        vss        sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ settle's clear device and its wire
 
-* ---------------------------------------------------------------- wire loads
-* Estimated routing capacitance until the layout is extracted
-cwire_ibias     ibias      vss  5f
-cwire_nbias     nbias      vss  2f
-cwire_en_b      en_b       vss  2f
-cwire_tap_hi    tap_hi     vss  3f
-cwire_tap_mid   tap_mid    vss  1f
-cwire_tap_lo    tap_lo     vss  3f
-cwire_tail_hi   tail_hi    vss  1f
-cwire_tail_lo   tail_lo    vss  1f
-cwire_upper_a   upper_a    vss  1f
-cwire_upper_b   upper_b    vss  1f
-cwire_upper_n   upper_n    vss  1f
-cwire_lower_a   lower_a    vss  1f
-cwire_lower_b   lower_b    vss  1f
-cwire_lower_p   lower_p    vss  1f
-cwire_above_b   above_b    vss  2f
-cwire_below     below      vss  2f
-cwire_below_b   below_b    vss  2f
-cwire_hold      hold       vss  2f
-cwire_tripped_b tripped_b  vss  2f
-cwire_stretch   stretch    vss  2f
-cwire_trigger_b trigger_b  vss  2f
-
 .ends detector
