@@ -125,14 +125,16 @@ proc device_width {name row {series 0}} {
 # between the halves, which risers of both rows reach, so they need no
 # join.  The comparators' own nets lie nearest their rows, since every
 # femtofarad on above_b and below moves a window edge outward on a slow
-# ramp.
+# ramp.  hold and stretch have an empty slot either side, then vss, which
+# keeps their wire capacitance and hold time down.  The gap names carry
+# no risers, so no metal is drawn for them.
 
 set track_order {
     vdd vss above_b upper_n upper_a upper_b tail_hi charge_top clear_mid en en_b
     nbias ibias stack_top tap_mid vss tap_hi vss tap_lo vss
-    hold vss below_b vss out1
+    gap_1 hold gap_2 vss below_b vss out1
     vss tap_lo tail_lo en_b ibias nbias trigger trigger_b tripped_b
-    vss stretch vss lower_b lower_a lower_p below vss vdd
+    vss gap_3 stretch gap_4 vss lower_b lower_a lower_p below vss vdd
 }
 set full_length {vdd vss}
 tracks $track_order
