@@ -227,7 +227,6 @@ foreach first $risers {
 
 select top cell
 lassign [box values] block_x1 block_y1 block_x2 block_y2
-set block_top    [magic::i2u $block_y2]
 set block_bottom [magic::i2u $block_y1]
 
 proc extent {shapes layer} {
