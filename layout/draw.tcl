@@ -339,8 +339,6 @@ proc resistor {name row x {gap 1.4}} {
     return [expr {$x + $width}]
 }
 
-# pseudo-resistor element: two devices in series on one gate, their
-
 # ---------------------------------------------------------------- channel tracks
 # Tracks run top to bottom in the given order, one pitch apart.  A net
 # listed twice has a track in each half of the channel, and the halves
