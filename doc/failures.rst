@@ -514,3 +514,43 @@ The first driver now stands beside the ramp inverter in row A, each
 stacked inverter is one two-finger device, and the bias tracks lie between
 the supply tracks.  The pulse reads 0.5579 ms at tt, 0.5963 ms at ss_cold
 and 0.5242 ms at ff_hot, inside 0.4 to 0.65 ms.
+
+38. Detector window and hold moved by its drawn wiring
+------------------------------------------------------
+
+The first extracted detector read its window edges 7 mV outward at tt and
+the lower edge 11 mV outward at ss_cold (``signoff run
+signoff/detector.toml``).  On a slow ramp each comparator's trip delay grows
+with the capacitance of its output node, and the first floorplan gave
+above_b 32 fF and below 21 fF.  The hold switches now stand next to the
+upper comparator and below_b has a track of its own in the middle of the
+channel, which brought both nodes to about 11 fF and the shift to 3 to
+5 mV.  The hold and release times read about 10% longer than on the
+schematic (``signoff sim signoff/channel.toml window``): 31 fF on hold and
+23 fF on stretch are the MIM plates' own metal counted by the extraction
+(section 9 of the datasheet), and the rest is the 100 um hold track.  The
+step recovery rows lose about 0.05 ms of their margin to it.
+
+39. Replica loop margin lost to the element devices' gate risers
+----------------------------------------------------------------
+
+On the first drawn bias block the replica loop's phase margin at tt fell
+from 87.1 to 82.9 degrees (``signoff sim signoff/channel.toml stability
+--corner tt``).  Each XPrep unit's gate riser ran over its drain strip and
+put 21 fF between rep_g and rep_e, a zero in the loop.  The fifty gates are
+now joined on a metal 3 bus with one riser down to the track, rep_g's track
+lies beside rep_w nearest its devices, and a vss track separates pr_bias
+from vnr.  The coupling is 5 fF and the margin 85.2 degrees.
+
+40. Replica loop gain at ss_cold lower on the drawn fingers
+-----------------------------------------------------------
+
+The drawn bias block reads the replica loop gain at 1 mHz at ss_cold as 393
+against 492 on the schematic (``signoff sim signoff/channel.toml stability
+--corner ss_cold``).  The operating point moves (vnd 7.6 mV, vnr 12.7 mV and
+rep_e 1.7 mV higher), so no wiring causes it.  A schematic with the
+fingered devices of the divider written as single-finger units gives the
+extracted point exactly, so the kit's model of an nf device and of the same
+fingers drawn apart differ at ss.  The schematic keeps nf, since copies made
+with m share one mismatch draw, and the row's limit of 10 leaves the figure
+far inside.

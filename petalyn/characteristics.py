@@ -40,7 +40,7 @@ ROWS = [
     ("phase_margin_low",             "Phase margin, first stage, low range",      LAYOUT),
     ("phase_margin_settle_high",     "Phase margin, settle high, high range",     LAYOUT),
     ("phase_margin_settle_low",      "Phase margin, settle high, low range",      LAYOUT),
-    ("phase_margin_antialias",       "Phase margin, antialias follower",          SCHEMATIC),
+    ("phase_margin_antialias",       "Phase margin, antialias follower",          LAYOUT),
     ("enable_settle_high",           "Settling after enable, high range",         LAYOUT),
     ("enable_settle_low",            "Settling after enable, low range",          LAYOUT),
     ("enable_level_out",             "Level error of out after enable, high",     LAYOUT),
@@ -70,10 +70,10 @@ ROWS = [
     ("saturation_margin_low",        "Least saturation margin, low range",        SCHEMATIC),
     ("fold_share_high",              "Least folded branch, high range",           SCHEMATIC),
     ("fold_share_low",               "Least folded branch, low range",            SCHEMATIC),
-    ("settle_pulse_enable",          "Settle pulse after enable",                 SCHEMATIC),
-    ("settle_discharge",             "Settle discharge pulse",                    SCHEMATIC),
-    ("settle_quiescent",             "Settle timer current after its pulse",      SCHEMATIC),
-    ("antialias_corner",             "Antialias corner",                          SCHEMATIC),
+    ("settle_pulse_enable",          "Settle pulse after enable",                 LAYOUT),
+    ("settle_discharge",             "Settle discharge pulse",                    LAYOUT),
+    ("settle_quiescent",             "Settle timer current after its pulse",      LAYOUT),
+    ("antialias_corner",             "Antialias corner",                          LAYOUT),
     ("replica_phase_margin",         "Phase margin, pseudo-resistor replica loop", LAYOUT),
     ("replica_loop_gain",            "Replica loop gain at 1 mHz",                LAYOUT),
     ("replica_node_range",           "Replica node rep_e at rest",                LAYOUT),
@@ -93,7 +93,7 @@ ROWS = [
     ("tone_false_triggers_low",      "Settle pulses, 3 mV tone, low range",       LAYOUT),
     ("spike_false_triggers",         "Settle pulses during the spike run",        LAYOUT),
     ("window_margin",                "Detector window margin",                    LAYOUT),
-    ("detector_current",             "Detector current",                          SCHEMATIC),
+    ("detector_current",             "Detector current",                          LAYOUT),
 ]
 
 
