@@ -53,9 +53,9 @@ settle in either state.
 3. Blocks
 ---------
 
-Each block is one subcircuit in cells/, described below.  The first stage is
-drawn (section 9), and the other blocks are simulated from their schematics
-with estimated wire loads.
+Each block is one subcircuit in cells/, described below.  Every block is
+drawn (section 9) and simulated from its extracted layout.  The wires
+between blocks are estimates until the channel is assembled.
 
 =============  ==============================================================
 Block          Contents
@@ -149,26 +149,26 @@ input, and it drives a copy of the detector alone with ramped and stepped
 inputs for its edges, hold and release.  The window_margin row is the least
 distance from an edge to the nearer of those levels.
 
-Detector figures from ``signoff run signoff/channel.toml`` (window bench;
-the detector and the rest of the channel on their schematics, the first
-stage extracted):
+Detector figures from the window bench with every block extracted
+(``signoff sim signoff/channel.toml window --samples 0`` at each corner,
+the same netlists and decks as the sign-off run):
 
 ===============================  ===========  ===========  ===========
 Figure                           tt           ss_cold      ff_hot
 ===============================  ===========  ===========  ===========
-upper edge above vref, V         0.446        0.421        0.480
-lower edge below vref, V         0.452        0.428        0.477
-hold, out1 above, us             100.0        111.0        95.0
-hold, out1 below, us             99.2         110.6        93.7
-release delay, ms                0.39         0.39         0.41
-out1 at 3 mV peak, up / down, V  0.29 / 0.31  0.30 / 0.31  0.29 / 0.30
-out1 rail, up / down, V          0.91 / 0.72  0.85 / 0.66  0.96 / 0.78
-least margin to those levels, V  0.138        0.118        0.174
-detector current, nA             30.6         24.8         73.0
+upper edge above vref, V         0.449        0.423        0.482
+lower edge below vref, V         0.455        0.432        0.481
+hold, out1 above, us             110.1        117.1        109.4
+hold, out1 below, us             109.2        116.6        107.3
+release delay, ms                0.43         0.40         0.47
+out1 at 3 mV peak, up / down, V  0.29 / 0.31  0.28 / 0.32  0.29 / 0.30
+out1 rail, up / down, V          0.91 / 0.72  0.85 / 0.66  0.96 / 0.79
+least margin to those levels, V  0.148        0.111        0.177
+detector current, nA             30.6         25.3         72.5
 ===============================  ===========  ===========  ===========
 
 The current row (at most 100 nA) is judged at tt, as the supply rows are;
-at ff_hot the detector draws 73 nA.
+at ff_hot the detector draws 72.5 nA.
 
 A recovery time runs from the step, or from blank's fall, to the later of
 settle's last fall and out's last entry into 10 mV of its rest level,
@@ -176,24 +176,25 @@ because out sits at rest while settle holds the first stage and the channel
 amplifies nothing until settle falls.  After an overload the channel is
 blind for the detector's hold, the release delay and the settle pulse
 together.  The pieces below were read from the step testbench's waveforms
-and the recovery rows from its figures, both in ``signoff run
-signoff/channel.toml`` (extracted first stage).  The release delay alone is
+and the recovery rows from its figures, both from ``signoff sim
+signoff/channel.toml step --samples 0`` at each corner with every block
+extracted, whose recovery figures equal the sign-off run's.  The release delay alone is
 in the detector table above.
 
 ===============================================  ===========  ===========  ===========
 Figure                                           tt           ss_cold      ff_hot
 ===============================================  ===========  ===========  ===========
-step to settle's rise (hold), ms                 0.10 - 0.12  0.13 - 0.14  0.09 - 0.10
-settle high after a step, ms                     0.90         1.07         0.79
-settle pulse after blank falls, ms               0.52         0.64         0.44
-recovery after a differential step, high, ms     1.00 - 1.02  1.20 - 1.21  0.88 - 0.89
-recovery after a differential step, low, ms      1.04 - 1.06  1.24 - 1.25  0.91 - 0.93
-recovery after blank falls, high / low, ms       0.52 / 0.56  0.64 / 0.68  0.44 / 0.47
+step to settle's rise (hold), ms                 0.11 - 0.13  0.13 - 0.14  0.11 - 0.13
+settle high after a step, ms                     0.97         1.04         0.94
+settle pulse after blank falls, ms               0.56         0.62         0.50
+recovery after a differential step, high, ms     1.08 - 1.10  1.16 - 1.18  1.04 - 1.06
+recovery after a differential step, low, ms      1.12 - 1.14  1.21 - 1.23  1.08 - 1.10
+recovery after blank falls, high / low, ms       0.55 / 0.59  0.62 / 0.67  0.50 / 0.53
 ===============================================  ===========  ===========  ===========
 
 In the high range settle's fall ends the recovery.  In the low range out
-moves 16 to 19 mV from rest as settle falls and is back inside the band 31
-to 37 us later, which ends it.  A 100 mV common-mode step keeps out1 inside the
+moves 17 to 19 mV from rest as settle falls and is back inside the band 30
+to 42 us later, which ends it.  A 100 mV common-mode step keeps out1 inside the
 window, fires no pulse and reads zero.
 
 4. Electrical characteristics
@@ -209,97 +210,98 @@ Supply current is judged at tt only, as the specification states it.
 Every figure was made by ``signoff run signoff/channel.toml`` (the run that
 ``make check`` and .ci/run make), and the table is written from that run's
 values by ``make characteristics``.  The source column says what was
-simulated.  In an "extracted" row the first stage is its extracted layout
-(capacitance only) and the other blocks are schematics with estimated wire
-loads.  A "schematic" row comes from a testbench that holds no extracted
-first stage: the headroom rows read device operating points on the schematic
-first stage (the capacitance-only extraction leaves the operating point
-unchanged), the pseudo-resistance rows hold a schematic input network at DC,
-and the settle, antialias and buffer rows test those blocks alone.  A "model"
-row sets the Verilog-A model against the extracted channel (section 10).
+simulated.  In an "extracted" row every block of the channel is its
+extracted layout (capacitance only), and only the wires between blocks are
+estimates (cells/channel.spice).  A "schematic" row comes from a testbench
+that holds a schematic part of the first stage: the headroom rows read
+device operating points on the schematic input network and OTA (the
+capacitance-only extraction leaves the operating point unchanged), and the
+pseudo-resistance rows hold a schematic input network at DC, both biased by
+the extracted bias block.  A "model" row sets the Verilog-A model against
+the extracted channel (section 10).
 
 .. generated characteristics: begin
 
 ==========================================  ============  =======  =======  =======  ======  =========
 Parameter                                   Limit         Min      Typ      Max      Unit    Source
 ==========================================  ============  =======  =======  =======  ======  =========
-Gain at 1 kHz, high range                   39 to 41      39.64    39.7     39.73    dB      extracted
-Gain at 1 kHz, low range                    39 to 41      39.63    39.75    39.79    dB      extracted
-Input noise 300 Hz to 5 kHz, high range     at most 5     2.457    2.656    3.002    uV rms  extracted
-Input noise 300 Hz to 5 kHz, low range      at most 10    4.77     5.333    6.311    uV rms  extracted
-NEF, high range (stretch)                   at most 3.5   3.436    3.44     3.456            extracted
-Upper corner, high range                    5 to 12       6.602    7.238    7.811    kHz     extracted
-Upper corner, low range                     5 to 12       6.596    7.139    7.629    kHz     extracted
-Upper corner spread                         at most 15    0.09532  1.373    2.375    %       extracted
-Upper corner spread, mismatch               at most 15    0.05655  1.354    3.667    %       extracted
-Lower corner, high range (stretch)          at most 100   16.77    26.26    35.27    Hz      extracted
-Lower corner, low range (stretch)           at most 100   16.89    26.4     35.31    Hz      extracted
-CMRR at 1 kHz, high range                   at least 50   67.57    80.27    107.9    dB      extracted
-CMRR at 1 kHz, low range                    at least 50   66.5     77.98    86.97    dB      extracted
-PSRR at 1 kHz, high range                   at least 75   79.85    81.26    81.68    dB      extracted
-PSRR at 1 kHz, low range                    at least 75   79.33    79.8     79.8     dB      extracted
-PSRR at 1 kHz, high range, mismatch         at least 75   76.89    81.05    84.06    dB      extracted
-PSRR at 1 kHz, low range, mismatch          at least 75   76.85    79.77    81.67    dB      extracted
+Gain at 1 kHz, high range                   39 to 41      39.63    39.7     39.74    dB      extracted
+Gain at 1 kHz, low range                    39 to 41      39.64    39.74    39.8     dB      extracted
+Input noise 300 Hz to 5 kHz, high range     at most 5     2.459    2.656    3.003    uV rms  extracted
+Input noise 300 Hz to 5 kHz, low range      at most 10    4.771    5.333    6.311    uV rms  extracted
+NEF, high range (stretch)                   at most 3.5   3.437    3.441    3.459            extracted
+Upper corner, high range                    5 to 12       6.582    7.223    7.792    kHz     extracted
+Upper corner, low range                     5 to 12       6.548    7.095    7.575    kHz     extracted
+Upper corner spread                         at most 15    0.5108   1.804    2.872    %       extracted
+Upper corner spread, mismatch               at most 15    0.05881  1.768    4.288    %       extracted
+Lower corner, high range (stretch)          at most 100   23.96    26.27    26.54    Hz      extracted
+Lower corner, low range (stretch)           at most 100   24.13    26.4     26.57    Hz      extracted
+CMRR at 1 kHz, high range                   at least 50   73.85    79.91    90.25    dB      extracted
+CMRR at 1 kHz, low range                    at least 50   73.68    78.32    93.4     dB      extracted
+PSRR at 1 kHz, high range                   at least 75   79.87    81.35    82.06    dB      extracted
+PSRR at 1 kHz, low range                    at least 75   79.26    79.73    79.73    dB      extracted
+PSRR at 1 kHz, high range, mismatch         at least 75   77.35    81.46    85.18    dB      extracted
+PSRR at 1 kHz, low range, mismatch          at least 75   76.69    80.11    82.39    dB      extracted
 Supply current, high range                  at most 15    6.957    6.957    6.957    uA      extracted
 Supply current, low range                   at most 6     2.611    2.611    2.611    uA      extracted
-Phase margin, first stage, high range       at least 60   119.3    123.5    127.1    deg     extracted
-Phase margin, first stage, low range        at least 60   108.3    112.1    115.6    deg     extracted
-Phase margin, settle high, high range       at least 60   65.38    74.12    74.12    deg     extracted
-Phase margin, settle high, low range        at least 60   78.49    78.49    79.29    deg     extracted
-Phase margin, antialias follower            at least 60   86.11    86.17    86.64    deg     schematic
-Settling after enable, high range           at most 5     0.4548   0.5343   0.6622   ms      extracted
-Settling after enable, low range            at most 5     0.4818   0.5672   0.6965   ms      extracted
-Level error of out after enable, high       at most 50    0.6999   1.091    2.053    mV      extracted
-Level error of out1 after enable, low       at most 50    0.1861   0.1861   0.2651   mV      extracted
-Settling after range falls                  at most 5     0.4801   0.5608   0.6779   ms      extracted
-Settling after range rises                  at most 5     0.4506   0.5282   0.643    ms      extracted
-Spike gain, high range                      38 to 41      39.66    39.71    39.72    dB      extracted
-Spike gain, low range                       38 to 41      39.67    39.74    39.75    dB      extracted
-Spike gain at tt, high range                38 to 41      39.71    39.71    39.71    dB      extracted
-Spike gain at tt, low range                 38 to 41      39.74    39.74    39.74    dB      extracted
-THD, 1 mV peak at 200 Hz, high range        at most 1     0.1866   0.24     0.2622   %       extracted
-THD, 1 mV peak at 200 Hz, low range         at most 1     0.1975   0.2493   0.2672   %       extracted
-THD, 1 mV peak at 1 kHz, high range         at most 1     0.08071  0.09269  0.1096   %       extracted
-THD, 1 mV peak at 1 kHz, low range          at most 1     0.0776   0.09914  0.1164   %       extracted
-Shift of out1 at 200 Hz, high range         at most 10    1.771    1.8      2.005    mV      extracted
-Shift of out1 at 200 Hz, low range          at most 10    1.093    1.983    1.983    mV      extracted
-Shift of out1 at 1 kHz, high range          at most 10    3.341    3.953    5.901    mV      extracted
-Shift of out1 at 1 kHz, low range           at most 10    2.676    4.168    5.451    mV      extracted
-vref current while settle is high           at most 100   0.2127   0.2127   1.284    nA      extracted
-Model noise against transistors, high       at most 15    0.9615   1.766    2.237    %       model
-Model noise against transistors, low        at most 15    0.9478   1.04     1.101    %       model
-Pseudo-resistance, feedback side            20 to 200     43.85    53.13    73       GOhm    schematic
-Pseudo-resistance, reference side           20 to 200     44.04    53.13    72.99    GOhm    schematic
-Tail source-drain voltage, high range       at least 0.1  0.4144   0.6057   0.8171   V       schematic
-Tail source-drain voltage, low range        at least 0.1  0.477    0.6716   0.8885   V       schematic
+Phase margin, first stage, high range       at least 60   118.3    122.6    126.1    deg     extracted
+Phase margin, first stage, low range        at least 60   106.2    110.2    113.8    deg     extracted
+Phase margin, settle high, high range       at least 60   65.51    74.16    74.16    deg     extracted
+Phase margin, settle high, low range        at least 60   78.61    78.68    79.57    deg     extracted
+Phase margin, antialias follower            at least 60   85.54    85.62    86.13    deg     extracted
+Settling after enable, high range           at most 5     0.5189   0.5688   0.641    ms      extracted
+Settling after enable, low range            at most 5     0.5459   0.601    0.6841   ms      extracted
+Level error of out after enable, high       at most 50    0.7182   1.089    2.021    mV      extracted
+Level error of out1 after enable, low       at most 50    0.2097   0.2102   0.235    mV      extracted
+Settling after range falls                  at most 5     0.4919   0.5841   0.6655   ms      extracted
+Settling after range rises                  at most 5     0.463    0.551    0.6373   ms      extracted
+Spike gain, high range                      38 to 41      39.66    39.7     39.72    dB      extracted
+Spike gain, low range                       38 to 41      39.67    39.73    39.75    dB      extracted
+Spike gain at tt, high range                38 to 41      39.7     39.7     39.7     dB      extracted
+Spike gain at tt, low range                 38 to 41      39.73    39.73    39.73    dB      extracted
+THD, 1 mV peak at 200 Hz, high range        at most 1     0.2116   0.24     0.2481   %       extracted
+THD, 1 mV peak at 200 Hz, low range         at most 1     0.2168   0.2493   0.259    %       extracted
+THD, 1 mV peak at 1 kHz, high range         at most 1     0.08848  0.09246  0.1027   %       extracted
+THD, 1 mV peak at 1 kHz, low range          at most 1     0.08871  0.09894  0.1084   %       extracted
+Shift of out1 at 200 Hz, high range         at most 10    1.666    1.798    1.959    mV      extracted
+Shift of out1 at 200 Hz, low range          at most 10    0.8652   1.991    1.991    mV      extracted
+Shift of out1 at 1 kHz, high range          at most 10    3.957    3.957    4.578    mV      extracted
+Shift of out1 at 1 kHz, low range           at most 10    3.485    4.179    4.179    mV      extracted
+vref current while settle is high           at most 100   0.2098   0.2098   1.286    nA      extracted
+Model noise against transistors, high       at most 15    1.366    1.768    2.028    %       model
+Model noise against transistors, low        at most 15    1.005    1.039    1.064    %       model
+Pseudo-resistance, feedback side            20 to 200     43.83    53.12    53.12    GOhm    schematic
+Pseudo-resistance, reference side           20 to 200     43.97    53.12    53.12    GOhm    schematic
+Tail source-drain voltage, high range       at least 0.1  0.4144   0.6057   0.8136   V       schematic
+Tail source-drain voltage, low range        at least 0.1  0.477    0.6716   0.885    V       schematic
 Least saturation margin, high range         at least 0    0.0351   0.03946  0.04523  V       schematic
 Least saturation margin, low range          at least 0    0.04019  0.04434  0.05023  V       schematic
-Least folded branch, high range             at least 0.5  0.7782   0.922    1.046            schematic
-Least folded branch, low range              at least 0.5  0.5294   0.7931   1.209            schematic
-Settle pulse after enable                   0.4 to 0.65   0.49     0.5227   0.5596   ms      schematic
-Settle discharge pulse                      at least 1    2.436    2.554    2.615    us      schematic
-Settle timer current after its pulse        at most 30    15.1     16.65    18.05    nA      schematic
-Antialias corner                            25 to 70      37.98    40.66    42.68    kHz     schematic
-Phase margin, pseudo-resistor replica loop  at least 45   77.28    87.12    88.97    deg     extracted
-Replica loop gain at 1 mHz                  at least 10   492.3    884.6    1845             extracted
-Replica node rep_e at rest                  0.1 to 1.5    0.4453   0.4948   0.5295   V       extracted
-Recovery after +10 mV step, high range      at most 2     0.8895   1.016    1.21     ms      extracted
-Recovery after -10 mV step, high range      at most 2     0.8923   1.019    1.213    ms      extracted
-Recovery after +100 mV step, high range     at most 2     0.8772   1.005    1.198    ms      extracted
-Recovery after -100 mV step, high range     at most 2     0.8788   1.006    1.199    ms      extracted
+Least folded branch, high range             at least 0.5  0.7365   0.9118   1.145            schematic
+Least folded branch, low range              at least 0.5  0.5868   0.8323   1.354            schematic
+Settle pulse after enable                   0.4 to 0.65   0.5242   0.5579   0.5963   ms      extracted
+Settle discharge pulse                      at least 1    2.999    3.326    3.713    us      extracted
+Settle timer current after its pulse        at most 30    16.53    18.08    19.36    nA      extracted
+Antialias corner                            25 to 70      37.26    39.81    41.61    kHz     extracted
+Phase margin, pseudo-resistor replica loop  at least 45   67.21    85.24    88.73    deg     extracted
+Replica loop gain at 1 mHz                  at least 10   393.2    884.6    2030             extracted
+Replica node rep_e at rest                  0.1 to 1.5    0.4424   0.4948   0.5312   V       extracted
+Recovery after +10 mV step, high range      at most 2     1.053    1.096    1.176    ms      extracted
+Recovery after -10 mV step, high range      at most 2     1.057    1.099    1.18     ms      extracted
+Recovery after +100 mV step, high range     at most 2     1.04     1.084    1.163    ms      extracted
+Recovery after -100 mV step, high range     at most 2     1.044    1.087    1.166    ms      extracted
 Recovery after 100 mV CM step, high range   at most 2     0        0        0        ms      extracted
-Recovery after +10 mV step, low range       at most 2     0.9262   1.058    1.252    ms      extracted
-Recovery after -10 mV step, low range       at most 2     0.93     1.061    1.254    ms      extracted
-Recovery after +100 mV step, low range      at most 2     0.9116   1.043    1.239    ms      extracted
-Recovery after -100 mV step, low range      at most 2     0.914    1.046    1.24     ms      extracted
+Recovery after +10 mV step, low range       at most 2     1.092    1.134    1.222    ms      extracted
+Recovery after -10 mV step, low range       at most 2     1.097    1.137    1.226    ms      extracted
+Recovery after +100 mV step, low range      at most 2     1.077    1.12     1.208    ms      extracted
+Recovery after -100 mV step, low range      at most 2     1.08     1.123    1.211    ms      extracted
 Recovery after 100 mV CM step, low range    at most 2     0        0        0        ms      extracted
-Recovery after blank falls, high range      at most 1     0.4358   0.521    0.6416   ms      extracted
-Recovery after blank falls, low range       at most 1     0.4703   0.5597   0.6815   ms      extracted
+Recovery after blank falls, high range      at most 1     0.4982   0.5526   0.6234   ms      extracted
+Recovery after blank falls, low range       at most 1     0.5337   0.588    0.6682   ms      extracted
 Settle pulses, 3 mV tone, high range        at most 0     0        0        0                extracted
 Settle pulses, 3 mV tone, low range         at most 0     0        0        0                extracted
 Settle pulses during the spike run          at most 0     0        0        0                extracted
-Detector window margin                      at least 0    0.1074   0.1456   0.1728   V       extracted
-Detector current                            at most 100   30.63    30.63    30.63    nA      schematic
+Detector window margin                      at least 0    0.1109   0.1479   0.1772   V       extracted
+Detector current                            at most 100   30.63    30.63    30.63    nA      extracted
 ==========================================  ============  =======  =======  =======  ======  =========
 
 .. generated characteristics: end
@@ -319,15 +321,17 @@ the pseudo-resistors were made symmetric the same testbench read 1.2 to 4.5%
 at 200 Hz and shifts of 46 to 56 mV.
 
 The shift at 1 kHz has rows of its own (out1_shift_1khz_high and _low),
-which read 5.9 mV at worst (ss_cold).  Recovery after steps and after blank
+which read 4.6 mV at worst (ff_hot).  Recovery after steps and after blank
 is described in section 3.2.
 
 PSRR drives vdd alone, with vref and iref from quiet bench sources, and its
 mismatch rows run 30 samples at each corner.  The worst sample reads
-76.9 dB (ss_cold).  CMRR's worst sample reads 66.5 dB (low range, ff_hot),
-above the specification's 50 dB but below the 70 dB that it read before the
-pseudo-resistor wells were driven from their followers; the loss and the
-attempts to recover it are in doc/failures.rst entry 34.
+76.7 dB (low range, ff_hot).  CMRR's worst sample reads 73.7 dB (low range,
+tt).  With the first stage alone drawn it had read 66.5 dB (low range,
+ff_hot), below the 70 dB of earlier landings (doc/failures.rst entry 34).
+The drawn bias gives each finger and each replica device a mismatch draw
+of its own, so the samples with every block extracted are new draws, and
+the rise is not shown to come from a change of the design.
 
 5. Typical curves
 -----------------
@@ -441,29 +445,85 @@ out of range and the elements were biased open loop (doc/failures.rst entry
 9. Layout
 ---------
 
-The first stage is drawn in Magic by layout/first_stage.tcl from the kit's
-device generators (``make layout``).  Its devices stand in two rows either
-side of one routing channel.  The input pair is interdigitated in two-finger
-units with a dummy at each end, the tail and sink units are placed about a
-common centroid, the pMOS mirror pair stands in one well between dummies, and
-the pseudo-resistors, their followers (each in its own deep n-well) and the
-settle switches are mirrored about the pair.  The mirror-side nMOS cascode
-has a second, wider cascode stacked on it in the same row, and the tail
-cascode and the tail diode's cascode stand beside the tail units, each in a
-well of its own on its source.  Every in_p riser runs on to the depth of
-in_n's track, so that both inputs carry the same riser length beside the
-pair's drains.  The input and feedback
-capacitors form one common-centroid array of 6.92 um units inside a ring of
-dummy units, with its right half mirrored so that in_p and in_n see the same
-coupling, and the four load segments stand at the far end of the channel.
+Every block is drawn in Magic by its own script in layout/ from the kit's
+device generators (``make layout``), and the scripts share the drawing
+procedures of layout/draw.tcl.  In each block the devices stand in rows
+either side of a routing channel of metal 2 tracks, every terminal rises on
+its own metal 3 riser to its net's track, and the MIM capacitors stand
+beside the rows.  Each block has a configuration of its own,
+signoff/BLOCK.toml, with DRC in both decks, LVS, extraction and one row on
+the block alone, driven by a bench of its own.  The table below gives each
+block's size and extracted wiring capacitance and its own row, from the
+runs ``signoff run signoff/BLOCK.toml`` that ``make check`` makes, all on
+the extracted layout.
 
-``signoff run signoff/first_stage.toml`` ends SIGNOFF PASS in the CI run:
-zero DRC errors in both decks, an LVS match, extraction, and the core's gain
-alone at 1 kHz in the high range at 39.93 to 39.95 dB.  The cell measures
-561.3 by 191.8 um (107,652 um2) with 4,052 fF of extracted wiring
-capacitance.  The picture below is from ``make layout-png``.
+===========  ================  ========  ========  ======================================  ===================================
+Block        Size (um)         um2       Wiring    Own row and limit                       tt / ss_cold / ff_hot
+===========  ================  ========  ========  ======================================  ===================================
+first_stage  561.3 x 191.9     107,652   4,052 fF  core gain, high range, 39 to 41 dB      39.93 to 39.95 dB
+antialias    156.0 x 72.1      11,244    883 fF    corner alone, 25 to 70 kHz              38.83 / 36.42 / 40.52 kHz
+buffer       90.7 x 23.8       2,162     268 fF    gain into the sampler, 0.95 to 1 V/V    0.976 / 0.977 / 0.975
+bias         358.1 x 84.9      30,402    2,024 fF  tail current ratio, 3.8 to 4.2          3.978 / 3.972 / 3.980
+settle       145.4 x 70.7      10,278    735 fF    pulse after en, 0.4 to 0.65 ms          0.558 / 0.596 / 0.524 ms
+detector     195.3 x 49.5      9,658     592 fF    window edge error, at most 40 mV        5.40 / 7.50 / 6.95 mV
+===========  ================  ========  ========  ======================================  ===================================
+
+The blocks together cover 171,396 um2 before the channel is assembled.
+
+In the first stage the input pair is interdigitated in two-finger units
+with a dummy at each end, the tail and sink units are placed about a common
+centroid, the pMOS mirror pair stands in one well between dummies, and the
+pseudo-resistors, their followers (each in its own deep n-well) and the
+settle switches are mirrored about the pair.  The tail cascode and the tail
+diode's cascode stand beside the tail units, each in a well of its own on
+its source.  Every in_p riser runs on to the depth of in_n's track, so that
+both inputs carry the same riser length beside the pair's drains.  The
+input and feedback capacitors form one common-centroid array of 6.92 um
+units inside a ring of dummy units, with its right half mirrored so that
+in_p and in_n see the same coupling, and the four load segments stand at
+the far end of the channel.
+
+The antialias pair is interdigitated A B B A in units of two 32/8 um
+fingers with a dummy at each end, all in the tail's well, beside the bias
+diode and tail unit between dummies; its four 21 um load units stand in a
+line under the channel.  The buffer's diode stands among its five copies in
+one well between dummies, and the follower has a well of its own on out.
+
+The bias block has two channels.  The upper one serves the mirrors: the
+8/8 um nMOS units stand in one row between dummies, ordered XNr XNr XNt
+XNr XNr XNt XNp XNt XNr XNr XNt XNr XNr so that the reference diode, the
+tail units and the unit into the pMOS diode share one centroid, and the
+pMOS units stand XPs XPs XPd XPn XPs XPs between dummies.  The lower
+channel serves the divider and the replica loop, whose fifty element
+devices stand as 25 two-finger units in one well on rep_w, with the gates
+joined on metal 3 so that rep_g's riser does not run over rep_e.  The hold
+capacitor XCe is four 28 um units, since the kit's deck allows no capacitor
+side over 40 um.
+
+In the settle timer the bias diode stands between its two copies in one
+well with a dummy at each end, the ramp never enters the channel (it runs
+on metal 4 from under the timer's four 30 um units), and the first driver
+stands beside the ramp inverter, so that running stays near 10 fF.  In the
+detector the four tap diodes stand in order in one row, each in its own
+well, each comparator's input pair stands side by side between dummies
+next to the out1 port, and above_b and below carry about 11 fF each, since
+their capacitance delays the comparators on a slow ramp and moves the
+window's edges outward.
+
+Magic's extraction rules for the kit count the metal 4 of a MIM unit's top
+plate over its own metal 3 bottom plate as wiring capacitance, about 4.5%
+of the device, on top of the device model, although the MIM layer lies
+between them.  Every extracted figure carries it, and it makes the settle
+pulse and the detector's hold and release about 5% longer than the
+capacitors alone would (doc/failures.rst entries 37 and 38).
+
+The pictures below are from ``make layout-png``: the first stage, then
+every block side by side at one scale, left to right first_stage,
+antialias, buffer, settle, bias and detector.
 
 .. image:: first_stage_layout.png
+
+.. image:: blocks_layout.png
 
 10. Behavioural model
 ---------------------
@@ -703,22 +763,27 @@ clip, the model at 18 to 24% and the transistors at 27 to 58%.
 11. Verification summary
 ------------------------
 
-Both configurations end SIGNOFF PASS in the sign-off run.  Every locked row
-and every project row of the channel is met, including the two stretch rows,
-and signoff/first_stage.toml passes DRC in both decks, LVS, extraction and
-its core row.  The planted faults are listed below.  A fault is a patch that
-the sign-off applies to a copy, and each was caught in ``signoff run
-signoff/channel.toml`` (signoff/first_stage.toml for cin_unit_swap).
+Every configuration ends SIGNOFF PASS in the sign-off run.  Every locked
+row and every project row of the channel is met with every block extracted,
+including the two stretch rows, and each block's own configuration passes
+DRC in both decks, LVS, extraction and its row (section 9).  The planted
+faults are listed below.  A fault is a patch that the sign-off applies to a
+copy, and each was caught in ``signoff run signoff/channel.toml``
+(signoff/first_stage.toml for cin_unit_swap, signoff/antialias.toml for
+antialias_pair).  A fault in a drawn block patches its schematic and its
+layout script alike, so that the block still matches and the channel's
+extracted netlist carries the fault.
 
 =================  ========================================  ==========================================
 Fault              Patch                                     Caught by
 =================  ========================================  ==========================================
-segment_gates      tests/faults/segment_gates.patch          upper_corner_spread, 256 to 302%
-replica_current    tests/faults/replica_current.patch        pseudo_resistance_n, 0.54 to 4.39 GOhm
+segment_gates      tests/faults/segment_gates.patch          upper_corner_spread, 257 to 303%
+replica_current    tests/faults/replica_current.patch        pseudo_resistance_n, 0.61 to 4.09 GOhm
 cin_unit_swap      tests/faults/cin_unit_swap.patch          LVS of first_stage
 model_noise        tests/faults/model_noise.patch            model_noise_high, 92 to 108%
 detector_side      tests/faults/detector_side.patch          tone_false_triggers_high, 1 pulse
 sink_cascode       tests/faults/sink_cascode.patch           psrr_high_mismatch, 68.9 dB at ss_cold
+antialias_pair     tests/faults/antialias_pair.patch         LVS of antialias
 =================  ========================================  ==========================================
 
 The replica fault runs the replica at 100 times its current.  The replica
@@ -733,8 +798,7 @@ so it is aimed at the mismatch row, which it misses by 6.1 dB against a
 margin of 1.9 dB.
 
 signoff/pending holds the monitor channel and the 16-channel array, which
-are not built, and cmrr_margin: CMRR's worst sample at 66.5 dB against the
-70 dB that it read earlier (section 4).  The items below are also known
+are not built.  The items below are also known
 and carry no row.
 
 - The model carries the size but not the phase of the transistors' second

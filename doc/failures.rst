@@ -468,7 +468,12 @@ attempt had cut the replica loop's phase margin at ss_hot_low to 47.1
 degrees (``signoff sim sweeps/crossings.toml stability``), which a 12.8 pF
 rep_e capacitor had restored to 68.9 degrees; both went back with it.  The worst
 sample reads 66.5 dB (low range, ff_hot) on the extracted layout.  Larger
-element devices, which would match better, are not tried yet.
+element devices, which would match better, are not tried yet.  With every
+block extracted the worst sample reads 73.7 dB (low range, tt, ``signoff
+run signoff/channel.toml``).  The drawn bias gives each finger and each
+replica device a mismatch draw of its own, so those samples are new draws
+and the rise is not shown to come from the design; the open item left
+signoff/pending with it.
 
 35. Replica loop out of range at ff and 0 C
 -------------------------------------------

@@ -339,6 +339,37 @@ proc resistor {name row x {gap 1.4}} {
     return [expr {$x + $width}]
 }
 
+# follower with its body on its source, alone in a deep n-well
+# left and right are the margins from the device to its neighbours: 6.5 um
+# keeps the deep n-well 4.5 um from a neighbour's n-well, and an nMOS
+# neighbour needs less.
+# The deep n-well is tied to ring, a node that the block chooses.
+set dnwell_margin 2.0
+proc follower {name row x ring left right} {
+    global last_centre dnwell_margin
+    set gap [expr {2 * min($left, $right)}]
+    set x_start [expr {$x + max(0, $left - $right)}]
+    set x_end [device $name $row $x_start $gap]
+    lassign $last_centre xc yc half_w half_h
+    set m $dnwell_margin
+    box values [on_grid [expr {$xc - $half_w - $m}]]um [on_grid [expr {$yc - $half_h - $m}]]um \
+        [on_grid [expr {$xc + $half_w + $m}]]um [on_grid [expr {$yc + $half_h + $m}]]um
+    sky130::deep_nwell_draw
+
+    # ring tap on the side with the wider margin, clear of the device's slots
+    set side [expr {$left > $right ? -1 : 1}]
+    set tx [on_grid [expr {$xc + $side * ($half_w + $m + 0.03)}]]
+    set x_tap [expr {$side > 0 ? $x_end + 1.0 : $x_start - 1.0}]
+    set ty [expr {$yc + 1.0}]
+    square viali $tx $ty 0.17
+    square metal1 $tx $ty 0.32
+    via1 $tx $ty
+    horizontal metal2 $ty [expr {min($x_tap, $tx) - 0.16}] [expr {max($x_tap, $tx) + 0.16}] 0.32
+    via2 $x_tap $ty
+    riser $ring $x_tap $ty
+    return [expr {$x_end + max(0, $right - $left)}]
+}
+
 # ---------------------------------------------------------------- channel tracks
 # Tracks run top to bottom in the given order, one pitch apart.  A net
 # listed twice has a track in each half of the channel, and the halves

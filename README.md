@@ -15,57 +15,60 @@ Petalyn is a two-range neural recording channel for SKY130 (sky130A, 1.8 V devic
 
 ## Results
 
-The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatch samples at each corner where the row has them), from `signoff run signoff/channel.toml`, the command that `.ci/run` runs on each configuration. The first stage is its extracted layout in every row and the other blocks are schematics, except where the source column says otherwise. Supply current is judged at tt, as the specification states it. The datasheet gives the full ranges.
+The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatch samples at each corner where the row has them), from `signoff run signoff/channel.toml`, the command that `.ci/run` runs on each configuration. Every block of the channel is its extracted layout (capacitance only) in every row marked extracted, and only the wires between blocks are estimates; a row marked schematic holds a schematic part of the first stage in its own testbench. Supply current is judged at tt, as the specification states it. The datasheet gives the full ranges.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| mid-band gain, high range | 39 to 41 dB | 39.64 dB | ff_hot, sample 30 | extracted first stage |
-| mid-band gain, low range | 39 to 41 dB | 39.63 dB | ff_hot, sample 26 | extracted first stage |
-| input noise 300 Hz to 5 kHz, high range | at most 5 uV rms | 3.00 uV rms | ff_hot | extracted first stage |
-| input noise 300 Hz to 5 kHz, low range | at most 10 uV rms | 6.31 uV rms | ff_hot | extracted first stage |
-| upper corner, high and low range | 5 to 12 kHz | 6.60 and 6.60 kHz | ss_cold | extracted first stage |
-| upper corner spread | at most 15% | 2.38% (3.67% with mismatch) | ff_hot (ff_hot, sample 21) | extracted first stage |
-| CMRR at 1 kHz, high and low range | at least 50 dB | 67.6 and 66.5 dB | ff_hot, sample 2 | extracted first stage |
-| PSRR at 1 kHz, high and low range | at least 75 dB | 79.9 and 79.3 dB (76.9 and 76.9 with mismatch at every corner) | ss_cold (ss_cold, sample 21) | extracted first stage |
-| supply current, high and low range | at most 15 and 6 uA | 6.96 and 2.61 uA | tt | extracted first stage |
-| phase margin, first stage high and low, antialias | at least 60 deg | 119.3, 108.3, 86.1 deg | ff_hot | extracted first stage |
-| phase margin with settle high, high and low range | at least 60 deg | 65.4, 78.5 deg | ss_cold, tt | extracted first stage |
-| phase margin, pseudo-resistor replica loop | at least 45 deg | 77.3 deg | ff_hot | extracted first stage |
-| replica loop gain at 1 mHz, rep_e at rest | at least 10, 0.1 to 1.5 V | 160 and 0.48 V at the crossings (datasheet section 8) | ff_cold_low, ss_hot_low | extracted first stage |
-| settling after enable, high and low range | at most 5 ms | 0.66, 0.70 ms | ss_cold | extracted first stage |
-| spike gain through the channel, high and low range | 38 to 41 dB | 39.66 to 39.75 dB over all corners | all corners | extracted first stage |
-| THD at 1 mV peak, 200 Hz and 1 kHz | at most 1% | 0.27% and 0.12% | ff_hot | extracted first stage |
-| shift of out1 at 1 mV peak, 200 Hz and 1 kHz | at most 10 mV | 2.01 and 5.90 mV | ss_cold | extracted first stage |
-| recovery after a +/-10 or +/-100 mV or 100 mV common-mode step, to settle's fall and out back within 10 mV | at most 2 ms | 1.25 ms (low range) | ss_cold | extracted first stage |
-| recovery after blank falls, 100 mV artefact | at most 1 ms | 0.68 ms (low range) | ss_cold | extracted first stage |
-| settle pulses during a 3 mV tone and during the spike run | none | 0 | all corners | extracted first stage |
-| detector window margin to linear swing and rails | at least 0 V | 0.107 V | ss_cold | extracted first stage |
-| detector current | at most 100 nA | 30.6 nA | tt | schematic detector |
-| vref current while settle is high | at most 100 nA | 1.28 nA | ss_cold | extracted first stage |
-| least saturation margin over the OTA | at least 0 V | 35 mV | ss_cold | schematic operating point |
-| least folded branch, share of a sink unit | at least 0.5 | 0.53 | ss_cold, sample 3 | schematic operating point |
-| pseudo-resistance a side | 20 to 200 GOhm | 43.9 GOhm | ff_hot | schematic input network |
-| NEF, high range (stretch) | at most 3.5 | 3.46 | ss_cold | extracted first stage |
-| lower corner (stretch) | under 100 Hz | 35.3 Hz | ff_hot | extracted first stage |
-| model noise against the transistors, high and low range | at most 15% | 2.24% and 1.10% | ss_cold | Verilog-A model against the extracted channel |
+| mid-band gain, high range | 39 to 41 dB | 39.63 dB | ff_hot, sample 12 | extracted |
+| mid-band gain, low range | 39 to 41 dB | 39.64 dB | ff_hot, sample 24 | extracted |
+| input noise 300 Hz to 5 kHz, high range | at most 5 uV rms | 3.00 uV rms | ff_hot | extracted |
+| input noise 300 Hz to 5 kHz, low range | at most 10 uV rms | 6.31 uV rms | ff_hot | extracted |
+| upper corner, high and low range | 5 to 12 kHz | 6.58 and 6.55 kHz | ss_cold | extracted |
+| upper corner spread | at most 15% | 2.87% (4.29% with mismatch) | ff_hot (ff_hot, sample 27) | extracted |
+| CMRR at 1 kHz, high and low range | at least 50 dB | 73.9 and 73.7 dB | tt, samples 2 and 10 | extracted |
+| PSRR at 1 kHz, high and low range | at least 75 dB | 79.9 and 79.3 dB (77.3 and 76.7 with mismatch at every corner) | ss_cold (ss_cold sample 19, ff_hot sample 27) | extracted |
+| supply current, high and low range | at most 15 and 6 uA | 6.96 and 2.61 uA | tt | extracted |
+| phase margin, first stage high and low, antialias | at least 60 deg | 118.3, 106.2, 85.5 deg | ff_hot | extracted |
+| phase margin with settle high, high and low range | at least 60 deg | 65.5, 78.6 deg | ss_cold | extracted |
+| phase margin, pseudo-resistor replica loop | at least 45 deg | 67.2 deg | ff_hot | extracted |
+| replica loop gain at 1 mHz, rep_e at rest | at least 10, 0.1 to 1.5 V | 393 and 0.44 V | ss_cold, ff_hot | extracted |
+| settling after enable, high and low range | at most 5 ms | 0.64, 0.68 ms | ss_cold | extracted |
+| spike gain through the channel, high and low range | 38 to 41 dB | 39.66 to 39.75 dB over all corners | all corners | extracted |
+| THD at 1 mV peak, 200 Hz and 1 kHz | at most 1% | 0.26% and 0.11% | ss_cold, ff_hot | extracted |
+| shift of out1 at 1 mV peak, 200 Hz and 1 kHz | at most 10 mV | 1.99 and 4.58 mV | tt, ff_hot | extracted |
+| recovery after a +/-10 or +/-100 mV or 100 mV common-mode step, to settle's fall and out back within 10 mV | at most 2 ms | 1.23 ms (low range) | ss_cold | extracted |
+| recovery after blank falls, 100 mV artefact | at most 1 ms | 0.67 ms (low range) | ss_cold | extracted |
+| settle pulses during a 3 mV tone and during the spike run | none | 0 | all corners | extracted |
+| detector window margin to linear swing and rails | at least 0 V | 0.111 V | ss_cold | extracted |
+| detector current | at most 100 nA | 30.6 nA | tt | extracted |
+| vref current while settle is high | at most 100 nA | 1.29 nA | ss_cold | extracted |
+| least saturation margin over the OTA | at least 0 V | 35 mV | ss_cold | schematic OTA, extracted bias |
+| least folded branch, share of a sink unit | at least 0.5 | 0.59 | ss_cold, sample 12 | schematic OTA, extracted bias |
+| pseudo-resistance a side | 20 to 200 GOhm | 43.8 GOhm | ff_hot | schematic input network, extracted bias |
+| NEF, high range (stretch) | at most 3.5 | 3.46 | ss_cold | extracted |
+| lower corner (stretch) | under 100 Hz | 26.6 Hz | ff_hot | extracted |
+| model noise against the transistors, high and low range | at most 15% | 2.03% and 1.06% | ss_cold | Verilog-A model against the extracted channel |
 
-`signoff run signoff/channel.toml` ends SIGNOFF PASS (74 of 74 rows, and its five planted faults are each caught; datasheet section 11). The overload detector, blank pin, their rows and the channel's dead time after an overload are described in datasheet section 3.2. `signoff run signoff/first_stage.toml` ends SIGNOFF PASS on the redrawn first stage (DRC, LVS, extraction, the core bench, and its planted fault cin_unit_swap caught). signoff/pending lists the two parts of the specification's later work that are not built (the shared monitor channel and the 16-channel array) and cmrr_margin: CMRR's worst sample reads 66.5 dB, above the specification's 50 dB but below the 70 dB it read before the pseudo-resistor wells were driven from their followers (doc/failures.rst entry 34).
+`signoff run signoff/channel.toml` ends SIGNOFF PASS (74 of 74 rows, and its five planted faults are each caught; datasheet section 11). The overload detector, blank pin, their rows and the channel's dead time after an overload are described in datasheet section 3.2. signoff/pending lists the two parts of the specification's later work that are not built: the shared monitor channel and the 16-channel array.
 
 ## Layout
 
-The first stage (input network and OTA) is drawn in Magic by layout/first_stage.tcl from the kit's device generators, and every channel bench runs on its extracted netlist. Its devices stand in two rows either side of one routing channel. The input pair is interdigitated in two-finger units with a dummy at each end, the tail units and the sink units are placed about a common centroid with the tail cascodes beside them, the pMOS mirror pair stands in one well between dummies, and the pseudo-resistors and settle switches are mirrored about the pair. The input and feedback capacitors form one common-centroid array of 6.92 um units inside a ring of dummy units, with its right half mirrored so that in_p and in_n see the same coupling, and the four load segments stand in a second array at the far end of the channel. The picture is [doc/first_stage_layout.png](doc/first_stage_layout.png).
+Every block is drawn in Magic by its own script in layout/ from the kit's device generators, and the scripts share the drawing procedures of layout/draw.tcl. In each block the devices stand in rows either side of a routing channel of metal 2 tracks, with the matched devices in common-centroid or interdigitated groups between dummies (datasheet section 9). Each block has its own configuration, signoff/BLOCK.toml, with DRC in both decks, LVS, extraction and one row on the block alone from a bench of its own; each ends SIGNOFF PASS in the CI run. The figures below are from those runs, on the extracted layout, and the sizes from the GDS that `make layout` writes. The pictures are [doc/first_stage_layout.png](doc/first_stage_layout.png) and [doc/blocks_layout.png](doc/blocks_layout.png).
 
-The figures below come from `signoff run signoff/first_stage.toml` in the same CI run (DRC in both decks, LVS, extraction and the core bench at tt, ss_cold and ff_hot), which ends SIGNOFF PASS, and from the GDS that `make layout` writes.
+| block | size | wiring | own row | tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| first_stage | 561.3 x 191.9 um, 107,652 um2 | 4,052 fF | core gain, high range, 39 to 41 dB | 39.93 to 39.95 dB |
+| antialias | 156.0 x 72.1 um, 11,244 um2 | 883 fF | corner alone, 25 to 70 kHz | 38.8 / 36.4 / 40.5 kHz |
+| buffer | 90.7 x 23.8 um, 2,162 um2 | 268 fF | gain into the ADC sampler, 0.95 to 1 | 0.976 / 0.977 / 0.975 |
+| bias | 358.1 x 84.9 um, 30,402 um2 | 2,024 fF | high-to-low tail current ratio, 3.8 to 4.2 | 3.978 / 3.972 / 3.980 |
+| settle | 145.4 x 70.7 um, 10,278 um2 | 735 fF | settle pulse after en, 0.4 to 0.65 ms | 0.558 / 0.596 / 0.524 ms |
+| detector | 195.3 x 49.5 um, 9,658 um2 | 592 fF | window edge error against vdd/4, at most 40 mV | 5.4 / 7.5 / 7.0 mV |
 
-| figure | value |
-|---|---|
-| cell size (GDS bounding box) | 561.3 x 191.8 um, 107,652 um2 |
-| extracted wiring capacitance | 4,052 fF |
-| gain of the core alone at 1 kHz, high range | 39.93 to 39.95 dB |
+signoff/antialias.toml carries the planted fault antialias_pair (one unit of the input pair wired to the other input in its script), which its LVS catches, and signoff/first_stage.toml carries cin_unit_swap.
 
 ## Model
 
-model/channel.va is a continuous-time Verilog-A model of the enabled channel, compiled by OpenVAF. It carries the gain, the lower corner through saturating pseudo-resistors, two upper poles, a weak second harmonic, the output swing as a soft limit, and white and 1/f input noise for each range. The `model` bench of signoff/channel.toml fits every parameter at each corner from its own runs of the channel with the extracted first stage, then integrates the model's noise from 300 Hz to 5 kHz against the transistors'. `make thd` runs THD against amplitude on the model at each corner, beside the transistors at 0.3, 1, 3 and 10 mV peak. At 1 mV peak the model is within 25% of the transistor THD rows at 200 Hz (where its distortion is fitted) and at 1 kHz (where it is not). It reads three to five times low at 3 mV and 1 kHz in the high range, where the transistors' out1 has shifted (datasheet section 10).
+model/channel.va is a continuous-time Verilog-A model of the enabled channel, compiled by OpenVAF. It carries the gain, the lower corner through saturating pseudo-resistors, two upper poles, a weak second harmonic, the output swing as a soft limit, and white and 1/f input noise for each range. The `model` bench of signoff/channel.toml fits every parameter at each corner from its own runs of the channel with every block extracted, then integrates the model's noise from 300 Hz to 5 kHz against the transistors'. `make thd` runs THD against amplitude on the model at each corner, beside the transistors at 0.3, 1, 3 and 10 mV peak. At 1 mV peak the model is within 25% of the transistor THD rows at 200 Hz (where its distortion is fitted) and at 1 kHz (where it is not). It reads three to five times low at 3 mV and 1 kHz in the high range, where the transistors' out1 has shifted (datasheet section 10).
 
 ## Use
 
@@ -74,8 +77,8 @@ The sign-off command `signoff` is a tool that this project needs. It is installe
 ```
 make             # spike run of the whole channel at tt, figures and doc/spike_tt.png
 make check       # pytest on the measurements and the model, the layout, then signoff run on each configuration
-make layout      # build/layout/first_stage.gds from layout/first_stage.tcl
-make layout-png  # doc/first_stage_layout.png, with PLOT_PYTHON (default $PYTHON_EXE) a Python with klayout
+make layout      # build/layout/BLOCK.gds for every block from layout/BLOCK.tcl
+make layout-png  # doc/first_stage_layout.png and doc/blocks_layout.png, with PLOT_PYTHON (default $PYTHON_EXE) a Python with klayout
 make crossings   # block testbenches at four corner crossings, outside CI (datasheet section 8)
 make model       # build/model/channel.osdi from model/channel.va
 make plots       # doc/gain_tt.png, doc/noise_tt.png and doc/range_tt.png from tt runs
