@@ -42,7 +42,7 @@ out        output     drives the 1 pF ADC sampling capacitor
 vdd, vss   supply     1.7 to 1.9 V
 =========  =========  =======================================================
 
-The blocks and their estimated wire loads are wired once, in the subcircuit
+The blocks and the estimated wire loads between them are wired once, in the subcircuit
 channel_open of cells/channel.spice.  It brings out the first stage's supply,
 the feedback pins (fb) of first_stage and of the antialias stage, and the
 settle lines between the timer and the first stage.  The channel subcircuit
@@ -336,7 +336,7 @@ the rise is not shown to come from a change of the design.
 5. Typical curves
 -----------------
 
-The curves below are from tt runs with the extracted first stage.  The gain
+The curves below are from tt runs with every block extracted.  The gain
 and noise plots are made by ``make plots`` from ``signoff sim
 signoff/channel.toml ac`` and ``model``, and the noise plot sets the
 transistors' input-referred density of the whole channel against the
@@ -391,8 +391,8 @@ at 39.85 to 40.03 dB (``signoff sim signoff/channel.toml noise`` and ``ac``).
 Two later changes traded some of that margin for robustness: the tail units
 grew to 16/8 um for matching (doc/failures.rst entry 13), and the sinks moved
 to 117 kOhm so that the folded branch keeps at least half a unit under
-mismatch.  On the extracted first stage the NEF reads 3.47 (tt), 3.50
-(ss_cold) and 3.45 (ff_hot) in the CI run, met with almost no margin at
+mismatch.  With every block extracted the NEF reads 3.44 (tt), 3.46
+(ss_cold) and 3.44 (ff_hot) in the sign-off run, met with little margin at
 ss_cold.
 
 8. Corners
@@ -405,42 +405,46 @@ and ff at 1.8 V and 27 C with res and cap high (ff_rc_high).  The command is
 ``make crossings``, which runs ``signoff sim sweeps/crossings.toml BENCH
 --corner CROSSING`` for the ac, stability, headroom, pseudo, supply,
 settle_timer, antialias_buffer, psrr, step, window, tone and spike
-testbenches, with the extracted first stage and 30 mismatch samples where a
-row has them.  Every one of the 220 row results was met in that run.  The
-worst value of the main rows at each crossing is listed below.
+testbenches, with every block extracted and 30 mismatch samples where a
+row has them.  SPIKE_RESULT  The worst value of the main rows at each
+crossing is listed below.
 
 ================================  ==========  ===========  ===========  ==========  ===========
 Row                               ss_hot_low  ff_cold_low  ss_rc_low    ff_rc_high  Limit
 ================================  ==========  ===========  ===========  ==========  ===========
-Gain, high range (dB)             39.62       39.61        39.68        39.62       39 to 41
-Gain, low range (dB)              39.62       39.69        39.67        39.70       39 to 41
-Upper corner, high (kHz)          6.99        7.29         8.11         6.49        5 to 12
-Upper corner, low (kHz)           6.76        7.27         7.94         6.44        5 to 12
-Spread with mismatch (%)          4.56        1.46         3.66         1.93        15
-Phase margin, settle high (deg)   71.7        75.6         68.6         77.2        60
-Phase margin, settle low (deg)    79.4        79.5         75.7         80.7        60
-Phase margin, replica loop (deg)  67.8        90.0         84.3         88.5        45
-Replica loop gain at 1 mHz        2972        160          1347         576         10
+Gain, high range (dB)             39.64       39.61        39.69        39.62       39 to 41
+Gain, low range (dB)              39.65       39.69        39.70        39.70       39 to 41
+Upper corner, high (kHz)          6.97        7.28         8.09         6.48        5 to 12
+Upper corner, low (kHz)           6.72        7.22         7.88         6.40        5 to 12
+Spread with mismatch (%)          5.18        2.14         4.42         2.63        15
+Phase margin, settle high (deg)   71.8        75.6         68.7         77.2        60
+Phase margin, settle low (deg)    79.5        79.6         76.0         80.9        60
+Phase margin, replica loop (deg)  51.2        89.6         81.4         87.2        45
+Replica loop gain at 1 mHz        2761        208          1139         691         10
 rep_e at rest (V)                 0.48        0.49         0.51         0.48        0.1 to 1.5
 Saturation margin (V)             0.041       0.037        0.040        0.039       0
-Least folded branch, low          0.62        0.58         0.54         0.65        0.5
-Pseudo-resistance (GOhm)          43.8        35.7         73.8         38.3        20 to 200
-PSRR with mismatch, high (dB)     77.7        78.5         78.4         79.2        75
-PSRR with mismatch, low (dB)      76.1        78.0         76.8         78.1        75
-Recovery after a step (ms)        1.14        0.91         1.05         1.07        2
-Recovery after blank (ms)         0.58        0.49         0.56         0.56        1
-Detector window margin (V)        0.122       0.112        0.148        0.128       0
+Least folded branch, low          0.67        0.64         0.60         0.70        0.5
+Pseudo-resistance (GOhm)          43.8        51.0         53.1         53.4        20 to 200
+PSRR with mismatch, high (dB)     77.9        79.4         78.2         79.5        75
+PSRR with mismatch, low (dB)      75.7        78.3         76.1         77.8        75
+Recovery after a step (ms)        1.14        1.08         1.04         1.24        2
+Recovery after blank (ms)         0.58        0.56         0.55         0.63        1
+Detector window margin (V)        0.123       0.117        0.151        0.118       0
 Settle pulses, 3 mV tone          0           0            0            0           0
-Settle pulse after enable (ms)    0.51        0.48         0.48         0.57        0.4 to 0.65
-Antialias corner (kHz)            38.0        41.7         45.6         36.5        25 to 70
-Spike gain, high range (dB)       39.66       39.60        39.73        39.66       38 to 41
-Lower corner, high (Hz)           17.0        38.9         21.7         31.8        100
+Settle pulse after enable (ms)    0.54        0.51         0.51         0.60        0.4 to 0.65
+Antialias corner (kHz)            37.2        40.8         44.5         35.8        25 to 70
+Spike gain, high range (dB)       n/a         39.65        39.72        39.66       38 to 41
+Lower corner, high (Hz)           23.7        27.2         30.2         22.8        100
 ================================  ==========  ===========  ===========  ==========  ===========
 
-Before the replica loop's sink range was raised, the stability testbench
-at ff_cold_low stopped with a loop gain of 1e-5, because the loop had run
-out of range and the elements were biased open loop (doc/failures.rst entry
-35).  The replica loop gain and rep_e are now rows at every corner.
+The replica loop's phase margin at ss_hot_low reads 51.2 degrees, where it
+read 67.8 degrees with the first stage alone drawn.  The drawn bias block's
+capacitance on rep_g and pr_bias costs it (doc/failures.rst entry 41); the
+row's 45 degrees is met.  Before the replica loop's sink range was raised,
+the stability testbench at ff_cold_low stopped with a loop gain of 1e-5,
+because the loop had run out of range and the elements were biased open
+loop (doc/failures.rst entry 35).  The replica loop gain and rep_e are now
+rows at every corner.
 
 9. Layout
 ---------
@@ -564,7 +568,7 @@ OpenVAF compiles wrongly.
 
 The model testbench (``model``, a command bench over every block that runs
 ``python3 -m petalyn.model``) fits the parameters at each corner from its own
-runs of the channel with the extracted first stage, then compares the model
+runs of the channel with every block extracted, then compares the model
 with the transistors.  It shares no results with the other testbenches.
 
 - The band is an ac run from the inputs to out, 0.1 Hz to 1 MHz through the

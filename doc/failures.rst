@@ -559,3 +559,21 @@ extracted point exactly, so the kit's model of an nf device and of the same
 fingers drawn apart differ at ss.  The schematic keeps nf, since copies made
 with m share one mismatch draw, and the row's limit of 10 leaves the figure
 far inside.
+
+41. Replica loop margin at ss_hot_low lost to the drawn bias
+------------------------------------------------------------
+
+``make crossings`` on every extracted block read the replica loop's phase
+margin at ss_hot_low (ss, 1.7 V, 70 C) as 51.2 degrees, against 67.8
+degrees with the first stage alone drawn, and ff_hot reads 67.2 against
+77.3 degrees in the sign-off run; both stay over the row's 45 degrees.  The
+same bench on the schematic bias without its wire estimates reads 72.7
+degrees at ss_hot_low (``signoff sim`` on a copy of the configuration with
+no layout for bias), so the loss is the drawn block's capacitance.
+Dropping groups of the extracted capacitors from the netlist of that run
+put about 10 degrees on rep_g (41 fF in all, 21 fF of it to rep_w), whose
+follower carries near 0.1 nA at ss and 70 C, and about 10 degrees on
+pr_bias, 7 of them on its 64 fF to pr_well; removing every capacitor on the
+replica's nodes gives back 72.7 degrees.  The layout is not yet redrawn
+for it.  A shorter rep_g bus kept clear of rep_w's strips, and pr_bias
+parted from pr_well by a shield track, are the next attempt.
