@@ -786,11 +786,12 @@ replica_current    tests/faults/replica_current.patch        pseudo_resistance_n
 cin_unit_swap      tests/faults/cin_unit_swap.patch          LVS of first_stage
 model_noise        tests/faults/model_noise.patch            model_noise_high, 92 to 108%
 detector_side      tests/faults/detector_side.patch          tone_false_triggers_high, 1 pulse
-sink_cascode       tests/faults/sink_cascode.patch           psrr_high_mismatch, 68.9 dB at ss_cold
+sink_cascode       tests/faults/sink_cascode.patch           psrr_high_mismatch, 69.2 dB at ss_cold
 antialias_pair     tests/faults/antialias_pair.patch         LVS of antialias
 =================  ========================================  ==========================================
 
-The replica fault runs the replica at 100 times its current.  The replica
+The replica fault runs the replica at 100 times its current.  The fault
+figures are from ``signoff run signoff/channel.toml --only faults``.  The replica
 loop then saturates at tt and ss_cold, so the elements become far more
 conductive, though less than 100 times, and gain_high is still met at
 ss_cold.  The fault is therefore aimed at the pseudo-resistance row, which
@@ -798,8 +799,8 @@ it misses at every corner.  The model fault gives the high range the low
 range's noise density, about twice the transistors' figure.  The
 sink_cascode fault puts the bias's sink cascode gate back on vref, which
 lets the supply reach the sink units' drains; the nominal PSRR stays met,
-so it is aimed at the mismatch row, which it misses by 6.1 dB against a
-margin of 1.9 dB.
+so it is aimed at the mismatch row, which it misses by 5.8 dB against a
+margin of 2.3 dB.
 
 signoff/pending holds the monitor channel and the 16-channel array, which
 are not built.  The items below are also known
