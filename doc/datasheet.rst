@@ -406,7 +406,10 @@ and ff at 1.8 V and 27 C with res and cap high (ff_rc_high).  The command is
 --corner CROSSING`` for the ac, stability, headroom, pseudo, supply,
 settle_timer, antialias_buffer, psrr, step, window, tone and spike
 testbenches, with every block extracted and 30 mismatch samples where a
-row has them.  SPIKE_RESULT  The worst value of the main rows at each
+row has them.  The spike testbench at ss_hot_low stopped at its 30-minute
+limit in that run, while the sign-off's fault runs shared the machine, so
+its five rows were not measured there; the other 215 row results were
+met.  The worst value of the main rows at each
 crossing is listed below.
 
 ================================  ==========  ===========  ===========  ==========  ===========
