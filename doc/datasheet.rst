@@ -407,9 +407,9 @@ and ff at 1.8 V and 27 C with res and cap high (ff_rc_high).  The command is
 settle_timer, antialias_buffer, psrr, step, window, tone and spike
 testbenches, with every block extracted and 30 mismatch samples where a
 row has them.  The spike testbench at ss_hot_low stopped at its 30-minute
-limit in that run, while the sign-off's fault runs shared the machine, so
-its five rows were not measured there; the other 215 row results were
-met.  The worst value of the main rows at each
+limit in that run, while the sign-off's fault runs shared the machine, and
+was run again alone (``signoff sim sweeps/crossings.toml spike --corner
+ss_hot_low``).  Every one of the 220 row results was met.  The worst value of the main rows at each
 crossing is listed below.
 
 ================================  ==========  ===========  ===========  ==========  ===========
@@ -436,7 +436,7 @@ Detector window margin (V)        0.123       0.117        0.151        0.118   
 Settle pulses, 3 mV tone          0           0            0            0           0
 Settle pulse after enable (ms)    0.54        0.51         0.51         0.60        0.4 to 0.65
 Antialias corner (kHz)            37.2        40.8         44.5         35.8        25 to 70
-Spike gain, high range (dB)       n/a         39.65        39.72        39.66       38 to 41
+Spike gain, high range (dB)       39.67       39.65        39.72        39.66       38 to 41
 Lower corner, high (Hz)           23.7        27.2         30.2         22.8        100
 ================================  ==========  ===========  ===========  ==========  ===========
 
