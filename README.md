@@ -49,7 +49,7 @@ The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatc
 | lower corner (stretch) | under 100 Hz | 26.6 Hz | ff_hot | extracted |
 | model noise against the transistors, high and low range | at most 15% | 2.03% and 1.06% | ss_cold | Verilog-A model against the extracted channel |
 
-`signoff run signoff/channel.toml` ends SIGNOFF PASS (74 of 74 rows, and its five planted faults are each caught; datasheet section 11). The overload detector, blank pin, their rows and the channel's dead time after an overload are described in datasheet section 3.2. signoff/pending lists the two parts of the specification's later work that are not built: the shared monitor channel and the 16-channel array.
+`signoff run signoff/channel.toml` ends SIGNOFF PASS (74 of 74 rows, and its five planted faults are each caught; datasheet section 11). The overload detector, blank pin, their rows and the channel's dead time after an overload are described in datasheet section 3.2. signoff/pending lists the two parts of the specification's later work that are not built (the shared monitor channel and the 16-channel array) and ci_cpu, the CI run's CPU time over its 150 minutes (section Use).
 
 ## Layout
 
@@ -86,4 +86,4 @@ make thd         # THD against amplitude, model and transistors, at each corner:
 make characteristics  # datasheet section 4 from the last make check
 ```
 
-Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45, OpenVAF, Magic, netgen and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and then `make`, prints signoff/pending and ends with its wall time and its user and system CPU time, read from bash's `times`. `make` plots from the sign-off's tt spike run when that run is newer than every file it reads, and runs the spike bench otherwise. On a clean clone with an empty HOME, `.ci/run` took 23 min 52 s on 8 cores and printed 111.3 minutes of CPU (109.0 user plus 2.3 system), under the 150 minutes that a 2-core machine allows; an earlier clean-clone run of the same circuits and benches took 21 min 26 s and 97.6 minutes. `make crossings` runs its benches in parallel, one run a core.
+Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45, OpenVAF, Magic, netgen and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and then `make`, prints signoff/pending and ends with its wall time and its user and system CPU time, read from bash's `times`. `make` plots from the sign-off's tt spike run when that run is newer than every file it reads, and runs the spike bench otherwise. On a clean clone with an empty HOME, `.ci/run` took 35 min 3 s on 8 cores and printed 169.0 minutes of CPU (165.9 user plus 3.2 system) with every block extracted. That is over the 150 minutes that a 2-core machine allows, and it stands in signoff/pending as ci_cpu: the spike bench alone took about 40 minutes of it and the sink_cascode fault's 90 psrr runs about 29. With the first stage alone drawn the same command had taken 23 min 52 s and 111.3 minutes. `make crossings` runs its benches in parallel, one run a core.
