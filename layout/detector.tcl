@@ -75,14 +75,6 @@ read_sizes $sizes
 # middles of the stacked inverters touch nothing else
 set local_nets {hold_upper hold_lower rel_upper rel_lower}
 
-# stacked pair on one gate, drawn as two fingers around its middle
-proc stacked {first second row x} {
-    global device
-    lassign [dict get $device $first] model w l nf d1 g s1 b
-    lassign [dict get $device $second] model w l nf d2 g s2 b
-    return [mos $first$second $row $x [list $d2 $g $s1 $b $d1] [list $model $w $l 2] 2.0 1 1]
-}
-
 # a group abutted in one ring, the first unit with the ring's slot
 proc group {names row x {first_inst ""} {first_nets ""} {last_inst ""} {last_nets ""}} {
     set x [expr {$x + 1.0}]
@@ -162,7 +154,7 @@ proc part_width {names row} {
 proc place_part {names row x} {
     foreach name $names {
         if {[llength $name] > 1} {
-            set x [stacked {*}$name $row $x]
+            set x [series_pair {*}$name $row $x]
         } else {
             set x [device $name $row $x]
         }

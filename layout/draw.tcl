@@ -282,6 +282,17 @@ proc device {name row x {gap 2.0} {body 1} {inst ""} {fingers 0} {nets ""}} {
     return [mos $inst $row $x $nets [list $model $w $l $nf] $gap $body]
 }
 
+# two devices in series on one gate, drawn as two fingers whose shared
+# strip is their middle node, so that node needs no wire of its own
+proc series_pair {first second row x} {
+    global device
+    lassign [dict get $device $first] model w l nf d1 g s1 b
+    lassign [dict get $device $second] model w l nf d2 g s2 b
+    if {$d1 eq $s2 || $d1 eq $d2} { set mid $d1; set left $s1 } else { set mid $s1; set left $d1 }
+    if {$d2 eq $mid} { set right $s2 } else { set right $d2 }
+    return [mos $first$second $row $x [list $right $g $left $b $mid] [list $model $w $l 2] 2.0 1 1]
+}
+
 # high-po resistor folded into two halves in series, their far heads
 # joined on metal 2 and their guard rings shared
 proc resistor {name row x {gap 1.4}} {

@@ -118,16 +118,6 @@ proc local_links {} {
     }
 }
 
-# pseudo-resistor element: two devices in series on one gate, their
-# shared strip on the midpoint and their well on the well follower
-proc element {first second row x} {
-    global device
-    lassign [dict get $device $first] model w l nf d1 g s b
-    lassign [dict get $device $second] model w l nf d2 g s b
-    return [mos $first$second $row $x [list $d2 $g $d1 $b $s] [list $model $w $l 2] 2.0 1 1]
-}
-
-
 # ---------------------------------------------------------------- channel tracks
 # Top to bottom.  Row A uses the upper tracks and row B the lower ones,
 # so risers of the two rows never meet.  Nets of both rows have a track
@@ -147,6 +137,8 @@ tracks $track_order
 # input network mirrored about the pair, then the segment logic.  The well
 # followers stand outboard, so that the elements on in_p and in_n stay as
 # near the pair as before.
+# Each pseudo-resistor element is a series pair whose shared strip is
+# its midpoint and whose well is on its well follower.
 
 set x $row_start
 set x [device XIp2 A $x]
@@ -155,8 +147,8 @@ set x [device XIp1 A $x]
 set x [device XWp1 A $x]
 set x [device XBp1 A $x]
 set x [follower XFp1 A $x wp1 3.5 6.5]
-set x [element XRp1 XRp2 A $x]
-set x [element XRp3 XRp4 A $x]
+set x [series_pair XRp1 XRp2 A $x]
+set x [series_pair XRp3 XRp4 A $x]
 set x [follower XFp2 A $x wp2 6.5 3.5]
 set x [device XBp2 A $x]
 set x [device XSpp A $x]
@@ -180,8 +172,8 @@ set x [device XSnn A $x]
 set x [device XSnp A $x]
 set x [device XBn2 A $x]
 set x [follower XFn2 A $x wn2 3.5 6.5]
-set x [element XRn4 XRn3 A $x]
-set x [element XRn2 XRn1 A $x]
+set x [series_pair XRn4 XRn3 A $x]
+set x [series_pair XRn2 XRn1 A $x]
 set x [follower XFn1 A $x wn1 6.5 3.5]
 set x [device XBn1 A $x]
 set x [device XWn1 A $x]

@@ -61,19 +61,6 @@ set delay_unit   3
 source layout/draw.tcl
 read_sizes $sizes
 
-# ---------------------------------------------------------------- series pairs
-# Stacked devices on one gate are drawn as two fingers whose shared
-# strip is their middle node, so that node needs no wire at all.
-
-proc stack {first second row x} {
-    global device
-    lassign [dict get $device $first] model w l nf d1 g s1 b
-    lassign [dict get $device $second] model w l nf d2 g s2 b
-    if {$d1 eq $s2 || $d1 eq $d2} { set mid $d1; set left $s1 } else { set mid $s1; set left $d1 }
-    if {$d2 eq $mid} { set right $s2 } else { set right $d2 }
-    return [mos $first$second $row $x [list $right $g $left $b $mid] [list $model $w $l 2] 2.0 1 1]
-}
-
 # ---------------------------------------------------------------- channel tracks
 # Row A holds the ramp's own devices, the mirror and the ramp inverter
 # with the first driver, so that running stays short.  Row B holds the
@@ -110,10 +97,10 @@ set x [device xdiode A $x 0 0 xdummy_2 0 $vdd_dummy]
 set x [expr {$x + 1.0}]
 set x [device xstarvep A $x]
 
-set x [stack xrampp1 xrampp2 A $x]
+set x [series_pair xrampp1 xrampp2 A $x]
 set x [device xsetbp A $x]
 set x [device xsetbn A $x]
-set x [stack xrampn2 xrampn1 A $x]
+set x [series_pair xrampn2 xrampn1 A $x]
 set end_a $x
 
 # ---------------------------------------------------------------- row B
@@ -129,8 +116,8 @@ foreach name {
 } {
     set x [device $name B $x]
 }
-set x [stack xlagn1 xlagn2 B $x]
-set x [stack xlagp2 xlagp1 B $x]
+set x [series_pair xlagn1 xlagn2 B $x]
+set x [series_pair xlagp2 xlagp1 B $x]
 foreach name {xbypassp xdelayp xdelayn xbypassn xstarven xndiode} {
     set x [device $name B $x]
 }
