@@ -577,3 +577,21 @@ pr_bias, 7 of them on its 64 fF to pr_well; removing every capacitor on the
 replica's nodes gives back 72.7 degrees.  The layout is not yet redrawn
 for it.  A shorter rep_g bus kept clear of rep_w's strips, and pr_bias
 parted from pr_well by a shield track, are the next attempt.
+
+42. Drawing faults met while the blocks were drawn
+--------------------------------------------------
+
+Each was shown by ``signoff extract`` or ``signoff run`` on the block's
+own configuration and mended in its script before any channel run.  In the
+bias block the replica group's body riser stood 0.1 um from XWr's drain
+riser and shorted rep_w to vss in LVS; the group now starts 1 um further
+on.  The rep_e landing via sat 1.2 um from the hold capacitor's metal 3
+(capm.2b_a and capm.11 need 1.34 um) and moved to 2 um, the same rule
+moved the detector's capacitor column 0.7 um away from the hold track's
+via, and the bias's metal 4 bridge over its capacitor array was raised
+clear of the generator's plate stubs (metal 4 spacing).  The bias bench's
+first operating point was lost when a second ``op`` opened a new plot, so
+the bench printed no figure; the value is now held in a variable.  The
+kit's deck allows no capacitor side over 40 um and the generator stops at
+30 um, so XCe is four 28 um units and the settle timer four 30 um units,
+each of the schematic's area.
