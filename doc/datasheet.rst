@@ -806,7 +806,7 @@ so it is aimed at the mismatch row, which it misses by 5.8 dB against a
 margin of 2.3 dB.
 
 signoff/pending holds the monitor channel and the 16-channel array, which
-are not built, and ci_cpu: the CI run took 169 minutes of CPU with every
+are not built, and ci_cpu: the CI run took 165 minutes of CPU with every
 block extracted, over the 150 minutes that a 2-core machine allows.  The items below are also known
 and carry no row.
 

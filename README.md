@@ -86,4 +86,4 @@ make thd         # THD against amplitude, model and transistors, at each corner:
 make characteristics  # datasheet section 4 from the last make check
 ```
 
-Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45, OpenVAF, Magic, netgen and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and then `make`, prints signoff/pending and ends with its wall time and its user and system CPU time, read from bash's `times`. `make` plots from the sign-off's tt spike run when that run is newer than every file it reads, and runs the spike bench otherwise. On a clean clone with an empty HOME, `.ci/run` took 35 min 3 s on 8 cores and printed 169.0 minutes of CPU (165.9 user plus 3.2 system) with every block extracted. That is over the 150 minutes that a 2-core machine allows, and it stands in signoff/pending as ci_cpu: the spike bench alone took about 40 minutes of it and the sink_cascode fault's 90 psrr runs about 29. With the first stage alone drawn the same command had taken 23 min 52 s and 111.3 minutes. `make crossings` runs its benches in parallel, one run a core.
+Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45, OpenVAF, Magic, netgen and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and then `make`, prints signoff/pending and ends with its wall time and its user and system CPU time, read from bash's `times`. `make` plots from the sign-off's tt spike run when that run is newer than every file it reads, and runs the spike bench otherwise. On a clean clone with an empty HOME, `.ci/run` took 34 min 1 s on 8 cores and printed 165.4 minutes of CPU (162.3 user plus 3.1 system) with every block extracted. That is over the 150 minutes that a 2-core machine allows, and it stands in signoff/pending as ci_cpu: the spike bench alone took about 40 minutes of it and the sink_cascode fault's 90 psrr runs about 29. With the first stage alone drawn the same command had taken 23 min 52 s and 111.3 minutes. `make crossings` runs its benches in parallel, one run a core.
