@@ -15,6 +15,14 @@ XCinn  in_n inn  sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 mult=106 m=106
 XCfp   in_p vref sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92                                          $ one unit, 100 fF
 XCfn   in_n out1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
+* pseudo-resistors and settle switches
+Xfb    in_p in_n vref out1 pr_bias pr_well settle settle_b vdd vss feedback_network
+.ends input_network
+
+* ---------------------------------------------------------------- feedback network
+* The monitor's smaller input network uses the same elements and switches.
+.subckt feedback_network in_p in_n vref out1 pr_bias pr_well settle settle_b vdd vss
+
 * pseudo-resistors
 * Each side is two elements in series, each element two pMOS whose shared
 * source is the midpoint.  A follower holds each element's gate a fixed Vgs
@@ -59,4 +67,4 @@ XSpp   vref settle_b in_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XSnn   out1 settle   in_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSnp   out1 settle_b in_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.ends input_network
+.ends feedback_network
