@@ -21,7 +21,7 @@ PLOT_PYTHON ?= $(PYTHON_EXE)
 # the Verilog-A model, compiled for ngspice
 OSDI := build/model/channel.osdi
 
-.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots characteristics clean
+.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots characteristics logic flow clean
 
 # main job: the whole channel on spikes at tt
 all: spike
@@ -152,6 +152,64 @@ layout-png: layout
 # regenerates the committed spike stimulus
 stimulus: $(STAMP)
 	$(PYTHON) -m petalyn.spikegen tests/cases/spike.pwl
+
+# ---------------------------------------------------------------- monitor logic
+# range_ctrl against its reference model in Icarus, as RTL and then as the
+# flow's synthesised netlist on the kit's cell models.
+LOGIC_DIR   := build/logic
+LOGIC_RTL   := rtl/range_ctrl.sv
+LOGIC_BENCH := benches/logic/range_model.sv benches/logic/range_ctrl_tb.sv
+HD_VERILOG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+FLOW_MAKE   := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk
+FLOW_BASE   := sky130hd/range_ctrl/base
+LOGIC_SYNTH := $(CURDIR)/$(LOGIC_DIR)/synth
+LOGIC_GATES := $(LOGIC_SYNTH)/results/$(FLOW_BASE)/1_2_yosys.v
+
+# The gate run gives every flop of the kit's primitives a power-up state of
+# 0. They start unknown otherwise, and gates keep an unknown signature's
+# range bits unknown where the RTL takes its power-up branch.
+GATE_PRIMITIVES := $(LOGIC_DIR)/primitives.v
+
+# one compiled testbench: its log, then its figures; a run that stops
+# before its last figure fails
+define run_bench
+	@vvp -n $(1) $(2) > $(3) 2>&1 || { cat $(3); echo "error: $(1) failed, see $(3)"; exit 1; }
+	@grep -q 'cases = ' $(3) || { cat $(3); echo "error: $(1) ended before its figures, see $(3)"; exit 1; }
+	@grep -E '^[a-z_]+ = ' $(3)
+endef
+
+logic: $(LOGIC_GATES) $(GATE_PRIMITIVES)
+	@iverilog -g2012 -o $(LOGIC_DIR)/rtl.vvp $(LOGIC_RTL) $(LOGIC_BENCH) > $(LOGIC_DIR)/rtl_build.log 2>&1 \
+	    || { cat $(LOGIC_DIR)/rtl_build.log; exit 1; }
+	$(call run_bench,$(LOGIC_DIR)/rtl.vvp,,$(LOGIC_DIR)/rtl.log)
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_DIR)/gate.vvp $(GATE_PRIMITIVES) \
+	    $(HD_VERILOG)/sky130_fd_sc_hd.v $(LOGIC_GATES) $(LOGIC_BENCH) > $(LOGIC_DIR)/gate_build.log 2>&1 \
+	    || { cat $(LOGIC_DIR)/gate_build.log; exit 1; }
+	$(call run_bench,$(LOGIC_DIR)/gate.vvp,+prefix=gate_,$(LOGIC_DIR)/gate.log)
+
+$(LOGIC_GATES): $(LOGIC_RTL) flow/config.mk flow/range_ctrl.sdc
+	@rm -rf $(LOGIC_SYNTH)
+	@mkdir -p $(LOGIC_SYNTH)
+	@$(FLOW_MAKE) WORK_HOME=$(LOGIC_SYNTH) synth > $(LOGIC_SYNTH)/synth.log 2>&1 \
+	    || { tail -n 30 $(LOGIC_SYNTH)/synth.log; echo "error: synthesis failed, see $(LOGIC_SYNTH)/synth.log"; exit 1; }
+
+$(GATE_PRIMITIVES): $(HD_VERILOG)/primitives.v
+	@mkdir -p $(LOGIC_DIR)
+	@sed -E "s/^([[:space:]]*)reg Q[[:space:]]*;/&\n\1initial Q = 1'b0;/" $< > $@
+	@grep -q "initial Q" $@ || { echo "error: no flop primitive found in $<"; exit 1; }
+
+# OpenROAD-flow-scripts on sky130hd into build/flow, then each corner's
+# worst slacks from the routed block and the figures from the flow's reports
+FLOW_WORK := $(CURDIR)/build/flow
+
+flow: $(STAMP)
+	@rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@$(FLOW_MAKE) WORK_HOME=$(FLOW_WORK) > $(FLOW_WORK)/flow.log 2>&1 \
+	    || { tail -n 30 $(FLOW_WORK)/flow.log; echo "error: the flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
+	@$(FLOW_MAKE) WORK_HOME=$(FLOW_WORK) run RUN_SCRIPT=$(CURDIR)/flow/slacks.tcl RUN_LOG_NAME_STEM=slacks \
+	    > $(FLOW_WORK)/slacks.log 2>&1
+	@$(PYTHON) -m petalyn.flowreport $(FLOW_WORK)/logs/$(FLOW_BASE) $(FLOW_WORK)/reports/$(FLOW_BASE)
 
 clean:
 	rm -rf build
