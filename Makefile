@@ -159,6 +159,7 @@ stimulus: $(STAMP)
 LOGIC_DIR   := build/logic
 LOGIC_RTL   := rtl/range_ctrl.sv
 LOGIC_BENCH := benches/logic/range_model.sv benches/logic/range_ctrl_tb.sv
+LOGIC_LOGS  := $(LOGIC_DIR)/rtl.log $(LOGIC_DIR)/gate.log
 HD_VERILOG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 FLOW_MAKE   := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk
 FLOW_BASE   := sky130hd/range_ctrl/base
@@ -170,22 +171,30 @@ LOGIC_GATES := $(LOGIC_SYNTH)/results/$(FLOW_BASE)/1_2_yosys.v
 # range bits unknown where the RTL takes its power-up branch.
 GATE_PRIMITIVES := $(LOGIC_DIR)/primitives.v
 
-# one compiled testbench: its log, then its figures; a run that stops
-# before its last figure fails
+# signoff starts a command once for each corner, all at the same time, so
+# the runs take a lock and the later ones find the logs up to date
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	@flock $(LOGIC_DIR).lock $(MAKE) --no-print-directory -s $(LOGIC_LOGS)
+	@cat $(LOGIC_LOGS) | grep -E '^[a-z_]+ = '
+
+# one testbench run into its log, kept only when it reached its figures
 define run_bench
-	@vvp -n $(1) $(2) > $(3) 2>&1 || { cat $(3); echo "error: $(1) failed, see $(3)"; exit 1; }
-	@grep -q 'cases = ' $(3) || { cat $(3); echo "error: $(1) ended before its figures, see $(3)"; exit 1; }
-	@grep -E '^[a-z_]+ = ' $(3)
+	@vvp -n $(1) $(2) > $(3).part 2>&1 || { cat $(3).part; echo "error: $(1) failed, see $(3).part"; exit 1; }
+	@grep -q 'cases = ' $(3).part || { cat $(3).part; echo "error: $(1) ended before its figures, see $(3).part"; exit 1; }
+	@mv $(3).part $(3)
 endef
 
-logic: $(LOGIC_GATES) $(GATE_PRIMITIVES)
+$(LOGIC_DIR)/rtl.log: $(LOGIC_RTL) $(LOGIC_BENCH)
 	@iverilog -g2012 -o $(LOGIC_DIR)/rtl.vvp $(LOGIC_RTL) $(LOGIC_BENCH) > $(LOGIC_DIR)/rtl_build.log 2>&1 \
 	    || { cat $(LOGIC_DIR)/rtl_build.log; exit 1; }
-	$(call run_bench,$(LOGIC_DIR)/rtl.vvp,,$(LOGIC_DIR)/rtl.log)
+	$(call run_bench,$(LOGIC_DIR)/rtl.vvp,,$@)
+
+$(LOGIC_DIR)/gate.log: $(LOGIC_GATES) $(GATE_PRIMITIVES) $(LOGIC_BENCH)
 	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_DIR)/gate.vvp $(GATE_PRIMITIVES) \
 	    $(HD_VERILOG)/sky130_fd_sc_hd.v $(LOGIC_GATES) $(LOGIC_BENCH) > $(LOGIC_DIR)/gate_build.log 2>&1 \
 	    || { cat $(LOGIC_DIR)/gate_build.log; exit 1; }
-	$(call run_bench,$(LOGIC_DIR)/gate.vvp,+prefix=gate_,$(LOGIC_DIR)/gate.log)
+	$(call run_bench,$(LOGIC_DIR)/gate.vvp,+prefix=gate_,$@)
 
 $(LOGIC_GATES): $(LOGIC_RTL) flow/config.mk flow/range_ctrl.sdc
 	@rm -rf $(LOGIC_SYNTH)
@@ -198,18 +207,25 @@ $(GATE_PRIMITIVES): $(HD_VERILOG)/primitives.v
 	@sed -E "s/^([[:space:]]*)reg Q[[:space:]]*;/&\n\1initial Q = 1'b0;/" $< > $@
 	@grep -q "initial Q" $@ || { echo "error: no flop primitive found in $<"; exit 1; }
 
-# OpenROAD-flow-scripts on sky130hd into build/flow, then each corner's
-# worst slacks from the routed block and the figures from the flow's reports
-FLOW_WORK := $(CURDIR)/build/flow
+# OpenROAD-flow-scripts on sky130hd into build/flow, each corner's worst
+# slacks from the routed block, then the figures from the flow's reports
+FLOW_WORK   := $(CURDIR)/build/flow
+FLOW_DONE   := $(FLOW_WORK)/flow.done
+FLOW_INPUTS := $(LOGIC_RTL) flow/config.mk flow/range_ctrl.sdc flow/slacks.tcl
 
 flow: $(STAMP)
+	@mkdir -p build
+	@flock build/flow.lock $(MAKE) --no-print-directory -s $(FLOW_DONE)
+	@$(PYTHON) -m petalyn.flowreport $(FLOW_WORK)/logs/$(FLOW_BASE) $(FLOW_WORK)/reports/$(FLOW_BASE)
+
+$(FLOW_DONE): $(FLOW_INPUTS)
 	@rm -rf $(FLOW_WORK)
 	@mkdir -p $(FLOW_WORK)
 	@$(FLOW_MAKE) WORK_HOME=$(FLOW_WORK) > $(FLOW_WORK)/flow.log 2>&1 \
 	    || { tail -n 30 $(FLOW_WORK)/flow.log; echo "error: the flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
 	@$(FLOW_MAKE) WORK_HOME=$(FLOW_WORK) run RUN_SCRIPT=$(CURDIR)/flow/slacks.tcl RUN_LOG_NAME_STEM=slacks \
 	    > $(FLOW_WORK)/slacks.log 2>&1
-	@$(PYTHON) -m petalyn.flowreport $(FLOW_WORK)/logs/$(FLOW_BASE) $(FLOW_WORK)/reports/$(FLOW_BASE)
+	@touch $@
 
 clean:
 	rm -rf build
