@@ -23,7 +23,8 @@ module range_ctrl (
     output logic        swap,
     output logic        tneg,
     output logic        mon_en,
-    output logic [15:0] range
+    output logic [15:0] range,
+    output logic [13:0] count_last
 );
 
     // ------------------------------------------------------------ constants
@@ -136,6 +137,7 @@ module range_ctrl (
             swap      <= 1'b0;
             tneg      <= 1'b0;
             mon_en    <= 1'b0;
+            count_last <= 14'd0;
 
             // An unknown signature fails the equality, so Icarus takes the
             // power-up branch as well.
@@ -163,6 +165,7 @@ module range_ctrl (
 
             // decision
             if (state == DRAIN && at_end) begin
+                count_last <= count;
                 if (count >= count_up)
                     range_decided[channel] <= 1'b0;
                 else if (count <= count_down)

@@ -33,11 +33,12 @@ module range_ctrl_tb;
     wire        tneg,   model_tneg;
     wire        mon_en, model_mon_en;
     wire [15:0] range,  model_range;
+    wire [13:0] count_last, model_count_last;
 
     range_ctrl dut (
         .clk, .rst_n, .auto, .range_manual, .n_shift, .count_up, .count_down,
         .pre_length, .sweep_interval, .cmp,
-        .sel, .pre, .conn, .blank, .strobe, .swap, .tneg, .mon_en, .range
+        .sel, .pre, .conn, .blank, .strobe, .swap, .tneg, .mon_en, .range, .count_last
     );
 
     range_model model (
@@ -51,7 +52,8 @@ module range_ctrl_tb;
         .swap   (model_swap),
         .tneg   (model_tneg),
         .mon_en (model_mon_en),
-        .range  (model_range)
+        .range  (model_range),
+        .count_last (model_count_last)
     );
 
     // ------------------------------------------------------------ comparator
@@ -121,9 +123,9 @@ module range_ctrl_tb;
     bit    released        = 0;
     string prefix          = "";
 
-    wire [26:0] shown    = {sel, pre, conn, blank, strobe, swap, tneg, mon_en, range};
-    wire [26:0] expected = {model_sel, model_pre, model_conn, model_blank, model_strobe,
-                            model_swap, model_tneg, model_mon_en, model_range};
+    wire [40:0] shown    = {sel, pre, conn, blank, strobe, swap, tneg, mon_en, range, count_last};
+    wire [40:0] expected = {model_sel, model_pre, model_conn, model_blank, model_strobe,
+                            model_swap, model_tneg, model_mon_en, model_range, model_count_last};
 
     always @(posedge rst_n)
         if (model.powered)
@@ -131,7 +133,7 @@ module range_ctrl_tb;
 
     always @(negedge clk) begin
         if (model.powered) begin
-            model.adopt(range);
+            model.adopt(range, count_last);
             #1;
             compared++;
             if (shown !== expected) begin

@@ -23,12 +23,15 @@ module range_model (
     output logic        swap,
     output logic        tneg,
     output logic        mon_en,
-    output logic [15:0] range
+    output logic [15:0] range,
+    output logic [13:0] count_last
 );
 
     // ------------------------------------------------------------ state
     logic [15:0] decided;
     logic [15:0] open;          // bits whose last decision could go either way
+    int          count_low  = 0;
+    int          count_high = 0;
     bit          powered   = 0; // first reset seen
     bit          aborted   = 1;
     bit          edge_held = 0; // the edge that ended a reset starts the sweep
@@ -57,8 +60,11 @@ module range_model (
 
     // ------------------------------------------------------------ clock steps
     task automatic enter_reset();
-        aborted = 1;
-        sel     = 4'd0;
+        aborted    = 1;
+        sel        = 4'd0;
+        count_last = 14'd0;
+        count_low  = 0;
+        count_high = 0;
         {pre, conn, blank, strobe, swap, tneg, mon_en} = 7'd0;
         if (!powered) begin
             decided = 16'hFFFF;
@@ -93,6 +99,9 @@ module range_model (
     task automatic decide(input int channel, input int low, input int high);
         bit can_low, can_high, can_hold;
 
+        count_last = 14'(low);
+        count_low  = low;
+        count_high = high;
         can_low  = 0;
         can_high = 0;
         can_hold = 0;
@@ -132,7 +141,13 @@ module range_model (
 
     // Called by the checker before each compare: an open bit takes the
     // value that the design shows, which must then be kept.
-    task automatic adopt(input logic [15:0] shown);
+    task automatic adopt(input logic [15:0] shown, input logic [13:0] shown_count);
+        if (count_low != count_high && !$isunknown(shown_count)
+            && shown_count >= count_low && shown_count <= count_high) begin
+            count_last = shown_count;
+            count_low  = shown_count;
+            count_high = shown_count;
+        end
         for (int bit_index = 0; bit_index < 16; bit_index++) begin
             if (open[bit_index] && auto && !$isunknown(shown[bit_index])) begin
                 decided[bit_index] = shown[bit_index];
@@ -256,6 +271,7 @@ module range_model (
     initial begin
         sel     = 4'bx;
         {pre, conn, blank, strobe, swap, tneg, mon_en} = 7'bx;
+        count_last = 14'bx;
         decided = 16'bx;
         open    = 16'h0000;
 
