@@ -21,7 +21,7 @@ PLOT_PYTHON ?= $(PYTHON_EXE)
 # the Verilog-A model, compiled for ngspice
 OSDI := build/model/channel.osdi
 
-.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots characteristics logic flow clean
+.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots characteristics logic flow cosim floors clean
 
 # main job: the whole channel on spikes at tt
 all: spike
@@ -45,7 +45,7 @@ spike: $(STAMP) layout
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP) layout model
+signoff: $(STAMP) layout model cosim
 	@mkdir -p build
 	@set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -148,6 +148,20 @@ layout-png: layout
 	@test -n "$(PLOT_PYTHON)" || { echo "error: set PLOT_PYTHON to a Python with the klayout module"; exit 1; }
 	$(PLOT_PYTHON) layout/plot.py doc/first_stage_layout.png build/layout/first_stage.gds
 	$(PLOT_PYTHON) layout/plot.py doc/blocks_layout.png $(LAYOUT)
+
+# ---------------------------------------------------------------- monitor
+# range_ctrl for ngspice's d_cosim, which the visit bench loads
+COSIM := build/cosim/range_ctrl.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/range_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# regenerates the committed floors of the visit bench
+floors: $(STAMP)
+	$(PYTHON) -m petalyn.floors tests/cases
 
 # regenerates the committed spike stimulus
 stimulus: $(STAMP)

@@ -33,8 +33,11 @@ vrst      rst_drive   0 pulse(0 {vdd} 35u 20n 20n 10u 50u)
 rrst      rst_drive   rst 1k
 xrst      adc rst 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The file source sets no breakpoints, so the step is held at 5 us.
-.options method=gear
+* The file source sets no breakpoints, so the step is held at 5 us.  KLU
+* runs this deck in four fifths of the time with the same figures to four
+* digits at tt; it slowed the linearity deck severalfold, so it is set
+* here alone.
+.options method=gear klu
 .tran 1u 55m 0 5u
 
 .control
