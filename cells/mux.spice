@@ -35,12 +35,15 @@ XNd    nc d  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * the follower's source is what the select switch takes to the sense bus.
 * The main switch is a lone minimum nMOS.  Its channel charge is what
 * channel k sees when conn rises, and a transmission gate would double
-* the part of it that follows the electrode's offset.
-.subckt mux_pin pin mon sense pick_b link source_bias vdd vss
+* the part of it that follows the electrode's offset.  A dummy of the
+* same size on the pin, driven the other way, gives that charge back
+* at the same level, so the offset no longer shows in it.
+.subckt mux_pin pin mon sense pick_b link link_b source_bias vdd vss
 XF     vss    pin    source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1   ad=0.15 as=0.15 pd=1.6 ps=1.6   $ low Vt for headroom, well on its source so no body effect follows the electrode
 XI     source source_bias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.4 ps=1.4   $ a fifth of the 10 nA diode, 2 nA
 XS     source pick_b sense  vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ source sits near 1.3 V, where a pMOS alone conducts
 XM     pin    link   mon    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum, a few kOhm at mid-rail
+XD     pin    link_b pin    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ dummy, same size, returns XM's channel charge
 .ends mux_pin
 
 * ---------------------------------------------------------------- follower
@@ -55,22 +58,22 @@ XRI    replica source_bias vdd vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.
 XT     tail   sink_bias vss  vss     sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ 10 nA
 XM1    mirror replica tail vss       sky130_fd_pr__nfet_01v8     w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ inputs near 1.2 V, tail near 0.65 V
 XM2    first  sense   tail vss       sky130_fd_pr__nfet_01v8     w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XL1    mirror mirror  vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ low Vt leaves first room above the tail
-XL2    first  mirror  vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XL1    mirror mirror  vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ low Vt leaves first room above the tail, long L for gain
+XL2    first  mirror  vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * second stage
 * Eight units of XL1 carry 40 nA at XL1's current density, so first sits
 * level with mirror and the offset is small.  One wide device differs in
 * Vt from the narrow diode and gave 2 mV.
-XO1    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ unit
-XO2    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XO3    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XO4    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XO5    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XO6    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XO7    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XO8    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XK     out    sink_bias vss  vss     sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6   $ 40 nA
+XO1    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ unit
+XO2    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XO3    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XO4    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XO5    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XO6    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XO7    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XO8    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XK     out    sink_bias vss  vss     sky130_fd_pr__nfet_01v8     w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ about 40 nA, long L for gain
 XCc    out    first   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                         $ 1 pF, second pole stays above 60 kHz with mon's 2.65 pF
 
 * precharge switch
@@ -95,39 +98,39 @@ Xfp    sense_p mon_p pre pre_b ibias sink_bias vdd vss mux_follower
 Xfn    sense_n mon_n pre pre_b ibias sink_bias vdd vss mux_follower
 
 * ---------------------------------------------------------------- electrode pins
-Xpinp0   inp0   mon_p sense_p pick_b0   link0     ibias vdd vss mux_pin
-Xpinp1   inp1   mon_p sense_p pick_b1   link1     ibias vdd vss mux_pin
-Xpinp2   inp2   mon_p sense_p pick_b2   link2     ibias vdd vss mux_pin
-Xpinp3   inp3   mon_p sense_p pick_b3   link3     ibias vdd vss mux_pin
-Xpinp4   inp4   mon_p sense_p pick_b4   link4     ibias vdd vss mux_pin
-Xpinp5   inp5   mon_p sense_p pick_b5   link5     ibias vdd vss mux_pin
-Xpinp6   inp6   mon_p sense_p pick_b6   link6     ibias vdd vss mux_pin
-Xpinp7   inp7   mon_p sense_p pick_b7   link7     ibias vdd vss mux_pin
-Xpinp8   inp8   mon_p sense_p pick_b8   link8     ibias vdd vss mux_pin
-Xpinp9   inp9   mon_p sense_p pick_b9   link9     ibias vdd vss mux_pin
-Xpinp10  inp10  mon_p sense_p pick_b10  link10    ibias vdd vss mux_pin
-Xpinp11  inp11  mon_p sense_p pick_b11  link11    ibias vdd vss mux_pin
-Xpinp12  inp12  mon_p sense_p pick_b12  link12    ibias vdd vss mux_pin
-Xpinp13  inp13  mon_p sense_p pick_b13  link13    ibias vdd vss mux_pin
-Xpinp14  inp14  mon_p sense_p pick_b14  link14    ibias vdd vss mux_pin
-Xpinp15  inp15  mon_p sense_p pick_b15  link15    ibias vdd vss mux_pin
+Xpinp0   inp0   mon_p sense_p pick_b0   link0     link_b0     ibias vdd vss mux_pin
+Xpinp1   inp1   mon_p sense_p pick_b1   link1     link_b1     ibias vdd vss mux_pin
+Xpinp2   inp2   mon_p sense_p pick_b2   link2     link_b2     ibias vdd vss mux_pin
+Xpinp3   inp3   mon_p sense_p pick_b3   link3     link_b3     ibias vdd vss mux_pin
+Xpinp4   inp4   mon_p sense_p pick_b4   link4     link_b4     ibias vdd vss mux_pin
+Xpinp5   inp5   mon_p sense_p pick_b5   link5     link_b5     ibias vdd vss mux_pin
+Xpinp6   inp6   mon_p sense_p pick_b6   link6     link_b6     ibias vdd vss mux_pin
+Xpinp7   inp7   mon_p sense_p pick_b7   link7     link_b7     ibias vdd vss mux_pin
+Xpinp8   inp8   mon_p sense_p pick_b8   link8     link_b8     ibias vdd vss mux_pin
+Xpinp9   inp9   mon_p sense_p pick_b9   link9     link_b9     ibias vdd vss mux_pin
+Xpinp10  inp10  mon_p sense_p pick_b10  link10    link_b10    ibias vdd vss mux_pin
+Xpinp11  inp11  mon_p sense_p pick_b11  link11    link_b11    ibias vdd vss mux_pin
+Xpinp12  inp12  mon_p sense_p pick_b12  link12    link_b12    ibias vdd vss mux_pin
+Xpinp13  inp13  mon_p sense_p pick_b13  link13    link_b13    ibias vdd vss mux_pin
+Xpinp14  inp14  mon_p sense_p pick_b14  link14    link_b14    ibias vdd vss mux_pin
+Xpinp15  inp15  mon_p sense_p pick_b15  link15    link_b15    ibias vdd vss mux_pin
 
-Xpinn0   inn0   mon_n sense_n pick_b0   link0     ibias vdd vss mux_pin
-Xpinn1   inn1   mon_n sense_n pick_b1   link1     ibias vdd vss mux_pin
-Xpinn2   inn2   mon_n sense_n pick_b2   link2     ibias vdd vss mux_pin
-Xpinn3   inn3   mon_n sense_n pick_b3   link3     ibias vdd vss mux_pin
-Xpinn4   inn4   mon_n sense_n pick_b4   link4     ibias vdd vss mux_pin
-Xpinn5   inn5   mon_n sense_n pick_b5   link5     ibias vdd vss mux_pin
-Xpinn6   inn6   mon_n sense_n pick_b6   link6     ibias vdd vss mux_pin
-Xpinn7   inn7   mon_n sense_n pick_b7   link7     ibias vdd vss mux_pin
-Xpinn8   inn8   mon_n sense_n pick_b8   link8     ibias vdd vss mux_pin
-Xpinn9   inn9   mon_n sense_n pick_b9   link9     ibias vdd vss mux_pin
-Xpinn10  inn10  mon_n sense_n pick_b10  link10    ibias vdd vss mux_pin
-Xpinn11  inn11  mon_n sense_n pick_b11  link11    ibias vdd vss mux_pin
-Xpinn12  inn12  mon_n sense_n pick_b12  link12    ibias vdd vss mux_pin
-Xpinn13  inn13  mon_n sense_n pick_b13  link13    ibias vdd vss mux_pin
-Xpinn14  inn14  mon_n sense_n pick_b14  link14    ibias vdd vss mux_pin
-Xpinn15  inn15  mon_n sense_n pick_b15  link15    ibias vdd vss mux_pin
+Xpinn0   inn0   mon_n sense_n pick_b0   link0     link_b0     ibias vdd vss mux_pin
+Xpinn1   inn1   mon_n sense_n pick_b1   link1     link_b1     ibias vdd vss mux_pin
+Xpinn2   inn2   mon_n sense_n pick_b2   link2     link_b2     ibias vdd vss mux_pin
+Xpinn3   inn3   mon_n sense_n pick_b3   link3     link_b3     ibias vdd vss mux_pin
+Xpinn4   inn4   mon_n sense_n pick_b4   link4     link_b4     ibias vdd vss mux_pin
+Xpinn5   inn5   mon_n sense_n pick_b5   link5     link_b5     ibias vdd vss mux_pin
+Xpinn6   inn6   mon_n sense_n pick_b6   link6     link_b6     ibias vdd vss mux_pin
+Xpinn7   inn7   mon_n sense_n pick_b7   link7     link_b7     ibias vdd vss mux_pin
+Xpinn8   inn8   mon_n sense_n pick_b8   link8     link_b8     ibias vdd vss mux_pin
+Xpinn9   inn9   mon_n sense_n pick_b9   link9     link_b9     ibias vdd vss mux_pin
+Xpinn10  inn10  mon_n sense_n pick_b10  link10    link_b10    ibias vdd vss mux_pin
+Xpinn11  inn11  mon_n sense_n pick_b11  link11    link_b11    ibias vdd vss mux_pin
+Xpinn12  inn12  mon_n sense_n pick_b12  link12    link_b12    ibias vdd vss mux_pin
+Xpinn13  inn13  mon_n sense_n pick_b13  link13    link_b13    ibias vdd vss mux_pin
+Xpinn14  inn14  mon_n sense_n pick_b14  link14    link_b14    ibias vdd vss mux_pin
+Xpinn15  inn15  mon_n sense_n pick_b15  link15    link_b15    ibias vdd vss mux_pin
 
 * ---------------------------------------------------------------- decoder
 Xinv0  sel0 sel0_b vdd vss mux_inv
