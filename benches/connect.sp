@@ -4,10 +4,14 @@
 
 .include cells/channel.spice
 .include cells/monitor.spice
+.include benches/channel_rest.inc
 .include benches/fixture.inc
 
 * Channel 10 is visited after channel 5, so every select bit changes.
-xdut      inp10 inn10 range en blank iref vref out vdd 0 channel
+* Every block starts at its enabled operating point, so that channel 10
+* is at rest and no settling after enable adds to the artefact.  The
+* detector loop is open, since the artefact stays far inside its window.
+xdut      inp10 inn10 range en blank iref vref out vdd 0 channel_rest
 xmon      mon_p mon_n en blank_mon iref_mon vref mon_out1 ibias_gain ibias_cmp vdd 0 monitor
 xmux      inp0 inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inp9 inp10 inp11 inp12 inp13 inp14 inp15
 +         inn0 inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8 inn9 inn10 inn11 inn12 inn13 inn14 inn15
@@ -69,18 +73,18 @@ relec_n14  cm inn14  800k
 relec_n15  cm inn15  800k
 
 * ---------------------------------------------------------------- sequence
-* One clock is 30.52 us.  Channel 5 is connected until 1.5 ms; one clock
+* One clock is 30.52 us.  Channel 5 is connected until 0.5 ms; one clock
 * later sel moves to 10 with blank and pre high, pre lasts 32 clocks, then
 * conn, and blank falls 33 clocks after conn rises.  The runs stop 3 ms
 * after blank falls.
 .param clock      = 30.5176u
 .param edge       = 20n
-.param visit      = {1.5m + clock}
+.param visit      = {0.5m + clock}
 .param conn_on    = {visit + 32*clock}
 .param blank_off  = {conn_on + 33*clock}
 .param range_on   = 1
 
-ven       en_drive    0 pulse(0 {vdd} 0 {edge} {edge} 1 2)
+ven       en_drive    0 {vdd}
 ren       en_drive    en 1k
 vrange    range_drive 0 {range_on*vdd}
 rrange    range_drive range 1k
@@ -99,7 +103,7 @@ vsel3     sel3_drive  0 pwl(0 0 {visit} 0 {visit+edge} {vdd})
 rsel3     sel3_drive  sel3 1k
 vpre      pre_drive   0 pwl(0 0 {visit} 0 {visit+edge} {vdd} {conn_on} {vdd} {conn_on+edge} 0)
 rpre      pre_drive   pre 1k
-vconn     conn_drive  0 pwl(0 {vdd} 1.5m {vdd} {1.5m+edge} 0 {conn_on} 0 {conn_on+edge} {vdd})
+vconn     conn_drive  0 pwl(0 {vdd} 0.5m {vdd} {0.5m+edge} 0 {conn_on} 0 {conn_on+edge} {vdd})
 rconn     conn_drive  conn 1k
 vblank_m  blank_m_drive 0 pwl(0 0 {visit} 0 {visit+edge} {vdd} {blank_off} {vdd} {blank_off+edge} 0)
 rblank_m  blank_m_drive blank_mon 1k
@@ -107,27 +111,46 @@ rblank_m  blank_m_drive blank_mon 1k
 .options method=gear reltol=1e-5
 
 .control
-save v(out) v(inp10) v(inn10) v(mon_p) v(mon_n) v(pre) v(conn) v(vdd) v(xdut.settle)
+save v(out) v(inp10) v(inn10) v(mon_p) v(mon_n) v(pre) v(conn) v(vdd) v(xdut.settle) v(xmon.settle)
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
+* Element currents of picoamperes leave ngspice's gmin steps fragile, and
+* an operating point that falls back to its short transient leaves a
+* settle timer high.  The point is then retried with other factors of the
+* gmin steps, and the transient's own point uses the factor that worked.
+* The post script stops the run if either timer is high before pre.
 foreach range high low
-  alterparam prev_p = 50m
+  * both pins 50 mV below vdd/2, after both 50 mV above
   alterparam prev_n = 50m
-  alterparam next_p = -50m
   alterparam next_n = -50m
   reset
-  tran 1u 6.52m 0 2u
-  wrdata connect_common_{$range}.txt v(out) v(inp10) v(inn10) v(mon_p) v(mon_n) v(pre) v(conn) v(vdd)
+  op
+  foreach aid gminfactor=4 gminfactor=3 gminfactor=5 gminfactor=2 gminfactor=7 gminfactor=1.5 gminfactor=9
+    if v(xdut.settle) > 0.5*v(vdd) or v(xmon.settle) > 0.5*v(vdd)
+      echo "note: the operating point fell back to a short transient; retried with $aid"
+      option $aid
+      op
+    end
+  end
+  tran 1u 5.52m 0 2u
+  wrdata connect_common_{$range}.txt v(out) v(inp10) v(inn10) v(mon_p) v(mon_n) v(pre) v(conn) v(vdd) v(xdut.settle) v(xmon.settle)
 
-  alterparam prev_p = 50m
+  * (-50, +50) mV after (+50, -50) mV
   alterparam prev_n = -50m
-  alterparam next_p = -50m
   alterparam next_n = 50m
   reset
-  tran 1u 6.52m 0 2u
-  wrdata connect_differential_{$range}.txt v(out) v(inp10) v(inn10) v(mon_p) v(mon_n) v(pre) v(conn) v(vdd)
+  op
+  foreach aid gminfactor=4 gminfactor=3 gminfactor=5 gminfactor=2 gminfactor=7 gminfactor=1.5 gminfactor=9
+    if v(xdut.settle) > 0.5*v(vdd) or v(xmon.settle) > 0.5*v(vdd)
+      echo "note: the operating point fell back to a short transient; retried with $aid"
+      option $aid
+      op
+    end
+  end
+  tran 1u 5.52m 0 2u
+  wrdata connect_differential_{$range}.txt v(out) v(inp10) v(inn10) v(mon_p) v(mon_n) v(pre) v(conn) v(vdd) v(xdut.settle) v(xmon.settle)
   alterparam range_on = 0
 end
 .endc

@@ -33,17 +33,20 @@ XNd    nc d  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * Nothing switched touches the pin during the precharge.  The pin drives
 * only the gate of its own source follower, biased at every moment, and
 * the follower's source is what the select switch takes to the sense bus.
-* The main switch is a lone minimum nMOS.  Its channel charge is what
-* channel k sees when conn rises, and a transmission gate would double
-* the part of it that follows the electrode's offset.  A dummy of the
-* same size on the pin, driven the other way, gives that charge back
-* at the same level, so the offset no longer shows in it.
+* The main switch is a transmission gate of minimum devices, so that it
+* stays under 100 kOhm at ss_cold where an nMOS alone nearly turns off
+* at mid-rail.  Its channel charge is what channel k sees when conn
+* rises, and part of it follows the electrode's offset.  A dummy of
+* each device on the pin, driven the other way, gives that charge back
+* at the same level.
 .subckt mux_pin pin mon sense pick_b link link_b source_bias vdd vss
-XF     vss    pin    source source sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1   ad=0.15 as=0.15 pd=1.6 ps=1.6   $ low Vt for headroom, well on its source so no body effect follows the electrode
-XI     source source_bias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.4 ps=1.4   $ a fifth of the 10 nA diode, 2 nA
-XS     source pick_b sense  vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ source sits near 1.3 V, where a pMOS alone conducts
-XM     pin    link   mon    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum, a few kOhm at mid-rail
-XD     pin    link_b pin    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ dummy, same size, returns XM's channel charge
+XF     vss    pin    source source sky130_fd_pr__pfet_01v8_lvt w=0.5  l=1    ad=0.15 as=0.15 pd=1.6 ps=1.6   $ low Vt for headroom, well on its source so no body effect follows the electrode
+XI     source source_bias vdd vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.12 as=0.12 pd=1.4 ps=1.4   $ a fifth of the 10 nA diode, 2 nA
+XS     source pick_b sense  vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ source sits near 1.2 V, where a pMOS alone conducts
+XMn    pin    link   mon    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum
+XMp    pin    link_b mon    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ minimum, low Vt to conduct at mid-rail at ss_cold
+XDn    pin    link_b pin    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ dummy of XMn
+XDp    pin    link   pin    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.4 ps=1.4   $ dummy of XMp
 .ends mux_pin
 
 * ---------------------------------------------------------------- follower
@@ -62,9 +65,9 @@ XL1    mirror mirror  vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29
 XL2    first  mirror  vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * second stage
-* Eight units of XL1 carry 40 nA at XL1's current density, so first sits
-* level with mirror and the offset is small.  One wide device differs in
-* Vt from the narrow diode and gave 2 mV.
+* Eight units of XL1 carry the 40 nA of four sink units at XL1's current
+* density, so first sits level with mirror and the offset is small.  A
+* single wide device differs in Vt from the narrow diode and gave 2 mV.
 XO1    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ unit
 XO2    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XO3    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -73,7 +76,10 @@ XO5    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29
 XO6    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XO7    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XO8    out    first   vdd  vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XK     out    sink_bias vss  vss     sky130_fd_pr__nfet_01v8     w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ about 40 nA, long L for gain
+XK1    out    sink_bias vss  vss     sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6   $ four units of the sink diode, 40 nA
+XK2    out    sink_bias vss  vss     sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XK3    out    sink_bias vss  vss     sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XK4    out    sink_bias vss  vss     sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XCc    out    first   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                         $ 1 pF, second pole stays above 60 kHz with mon's 2.65 pF
 
 * precharge switch

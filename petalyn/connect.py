@@ -17,8 +17,10 @@ OUT     = "v(out)"
 PRE     = "v(pre)"
 CONN    = "v(conn)"
 SUPPLY  = "v(vdd)"
+SETTLES = ("v(xdut.settle)", "v(xmon.settle)")
 PINS    = (("v(mon_p)", "v(inp10)"), ("v(mon_n)", "v(inn10)"))
-COLUMNS = ["time", OUT, PRE, CONN, SUPPLY] + [name for pair in PINS for name in pair]
+COLUMNS = (["time", OUT, PRE, CONN, SUPPLY] + [name for pair in PINS for name in pair]
+           + list(SETTLES))
 
 
 # ------------------------------------------------------------------ edges
@@ -73,10 +75,20 @@ def residues(table, conn_rise):
             for mon, pin in PINS]
 
 
+def check_rest(table, pre_rise, vdd):
+    """Both settle timers low up to pre's rise, as at the enabled rest point."""
+    before = table["time"] <= pre_rise
+    for name in SETTLES:
+        if np.max(table[name][before]) > vdd / 2:
+            raise DataError(f"{name} is high before pre rises, so the run did not "
+                            f"start at rest")
+
+
 def connect_figures(table):
     t = table["time"]
     vdd = float(np.median(table[SUPPLY]))
     pre_rise, conn_rise = sequence_edges(t, table[PRE], table[CONN], vdd)
+    check_rest(table, pre_rise, vdd)
     return artefact(t, table[OUT], pre_rise), residues(table, conn_rise)
 
 

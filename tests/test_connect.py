@@ -2,6 +2,8 @@
 # test_connect.py   connect artefact and residue on known traces
 # ------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -50,7 +52,8 @@ def table(t, out, residue_p=0.0, residue_n=0.0):
             "v(conn)": logic(t, [CONN_RISE], [1.5e-3], start=1.0),
             "v(vdd)": VDD + 0 * t,
             "v(mon_p)": mon_p, "v(inp10)": PIN + 0 * t,
-            "v(mon_n)": mon_n, "v(inn10)": PIN + 0 * t}
+            "v(mon_n)": mon_n, "v(inn10)": PIN + 0 * t,
+            "v(xdut.settle)": 0 * t, "v(xmon.settle)": 0 * t}
 
 
 # ------------------------------------------------------------------ edges
@@ -127,6 +130,22 @@ def test_residue_each_side_with_sign(residue_p, residue_n):
     assert found == pytest.approx([residue_p, residue_n], abs=1e-9)
 
 
+@pytest.mark.parametrize("name", ["v(xdut.settle)", "v(xmon.settle)"])
+def test_settle_high_before_pre_is_an_error(name):
+    t = time_axis()
+    columns = table(t, LEVEL + 0 * t)
+    columns[name] = logic(t, [], [0.4e-3], start=1.0)
+    with pytest.raises(DataError, match=re.escape(f"{name} is high before pre rises")):
+        connect_figures(columns)
+
+
+def test_settle_high_after_pre_is_allowed():
+    t = time_axis()
+    columns = table(t, LEVEL + 0 * t)
+    columns["v(xmon.settle)"] = logic(t, [CONN_RISE + 1e-3], [CONN_RISE + 1.5e-3])
+    assert connect_figures(columns)[0] == 0
+
+
 # ------------------------------------------------------------------ main
 
 def artefact_of(index):
@@ -176,16 +195,17 @@ def test_main_missing_file(tmp_path, write_table, run_module, name):
     assert f"{name}: cannot read" in result.stderr
 
 
-HEADER = " time v(out) v(pre) v(conn) v(vdd) v(mon_p) v(inp10) v(mon_n) v(inn10)"
+HEADER = (" time v(out) v(pre) v(conn) v(vdd) v(mon_p) v(inp10) v(mon_n) v(inn10)"
+          " v(xdut.settle) v(xmon.settle)")
 
 
 @pytest.mark.parametrize("name, text, problem", [
     ("connect_common_low.txt", "", "empty file"),
-    ("connect_common_high.txt", f"{HEADER}\n 0 1 0 0 1.8 1 1 1 1\n 1e-3 1 x 0 1.8 1 1 1 1\n",
+    ("connect_common_high.txt", f"{HEADER}\n 0 1 0 0 1.8 1 1 1 1 0 0\n 1e-3 1 x 0 1.8 1 1 1 1 0 0\n",
      "non-numeric"),
     ("connect_differential_high.txt", " time v(out) v(pre) v(conn) v(vdd) v(mon_p) v(inp10)\n"
      " 0 1 0 0 1.8 1 1\n 1e-3 1 0 0 1.8 1 1\n", "missing column v(mon_n)"),
-    ("connect_differential_low.txt", f"{HEADER}\n 0 1 0 0 1.8 1 1 1 1\n 1e-3 1 0 0 1.8 1 1 1 1\n",
+    ("connect_differential_low.txt", f"{HEADER}\n 0 1 0 0 1.8 1 1 1 1 0 0\n 1e-3 1 0 0 1.8 1 1 1 1 0 0\n",
      "pre rises 0 times"),
 ])
 def test_main_garbled_file(tmp_path, write_table, run_module, name, text, problem):
