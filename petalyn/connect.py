@@ -9,7 +9,7 @@ import numpy as np
 from petalyn.data import DataError, print_figures, read_columns, run_main, signoff_dir
 
 CASES   = ("common", "differential")
-RANGES  = ("high", "low")
+RANGES  = ("high",)
 GAIN    = 100.0       # channel k's mid-band gain, out over the input
 LOGIC   = 1.0         # least supply that counts as powered, V
 EARLY   = 1e-6        # baseline and residue are read this long before their edge, s

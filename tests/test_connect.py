@@ -148,44 +148,32 @@ def test_settle_high_after_pre_is_allowed():
 
 # ------------------------------------------------------------------ main
 
-def artefact_of(index):
-    # Unequal values, a different case worst in each range
-    return [(2e-6, 4e-6), (3.5e-6, 1e-6)][index // 2][index % 2]
-
-
-def residue_of(index):
-    return [(0.1e-3, -0.3e-3), (0.25e-3, 0.05e-3)][index // 2][index % 2]
-
-
-def write_runs(write_table, folder):
+def write_runs(write_table, folder, artefacts=(2e-6, 4e-6), residues_p=(0.1e-3, -0.3e-3)):
     t = time_axis()
-    index = 0
-    for range_name in RANGES:
-        for case in CASES:
-            out = LEVEL + bump(t, artefact_of(index) * 100)
-            columns = table(t, out, residue_of(index), -residue_of(index) / 2)
-            write_table(folder / f"connect_{case}_{range_name}.txt", columns)
-            index += 1
+    for index, case in enumerate(CASES):
+        out = LEVEL + bump(t, artefacts[index] * 100)
+        columns = table(t, out, residues_p[index], -residues_p[index] / 2)
+        write_table(folder / f"connect_{case}_{RANGES[0]}.txt", columns)
 
 
-def test_main(tmp_path, write_table, run_module, figures):
-    write_runs(write_table, tmp_path)
+# Unequal values in both orders, so the worst is taken from either case
+@pytest.mark.parametrize("artefacts, residues_p", [((2e-6, 4e-6), (0.1e-3, -0.3e-3)),
+                                                   ((4e-6, 2e-6), (-0.3e-3, 0.1e-3))])
+def test_main(tmp_path, write_table, run_module, figures, artefacts, residues_p):
+    write_runs(write_table, tmp_path, artefacts, residues_p)
     result = run_module("connect", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    index = 0
-    for range_name in RANGES:
-        for case in CASES:
-            assert printed[f"connect_artefact_{case}_{range_name}_uv"] == \
-                pytest.approx(artefact_of(index) * 1e6, rel=1e-3)
-            assert printed[f"connect_residue_{case}_{range_name}_mv"] == \
-                pytest.approx(residue_of(index) * 1e3, rel=1e-3)
-            index += 1
+    for index, case in enumerate(CASES):
+        assert printed[f"connect_artefact_{case}_high_uv"] == \
+            pytest.approx(artefacts[index] * 1e6, rel=1e-3)
+        assert printed[f"connect_residue_{case}_high_mv"] == \
+            pytest.approx(residues_p[index] * 1e3, rel=1e-3)
     assert printed["connect_artefact_uv"] == pytest.approx(4.0, rel=1e-3)
     assert printed["connect_residue_mv"] == pytest.approx(0.3, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["connect_common_high.txt", "connect_differential_low.txt"])
+@pytest.mark.parametrize("name", ["connect_common_high.txt", "connect_differential_high.txt"])
 def test_main_missing_file(tmp_path, write_table, run_module, name):
     write_runs(write_table, tmp_path)
     (tmp_path / name).unlink()
@@ -200,12 +188,12 @@ HEADER = (" time v(out) v(pre) v(conn) v(vdd) v(mon_p) v(inp10) v(mon_n) v(inn10
 
 
 @pytest.mark.parametrize("name, text, problem", [
-    ("connect_common_low.txt", "", "empty file"),
+    ("connect_common_high.txt", "", "empty file"),
     ("connect_common_high.txt", f"{HEADER}\n 0 1 0 0 1.8 1 1 1 1 0 0\n 1e-3 1 x 0 1.8 1 1 1 1 0 0\n",
      "non-numeric"),
     ("connect_differential_high.txt", " time v(out) v(pre) v(conn) v(vdd) v(mon_p) v(inp10)\n"
      " 0 1 0 0 1.8 1 1\n 1e-3 1 0 0 1.8 1 1\n", "missing column v(mon_n)"),
-    ("connect_differential_low.txt", f"{HEADER}\n 0 1 0 0 1.8 1 1 1 1 0 0\n 1e-3 1 0 0 1.8 1 1 1 1 0 0\n",
+    ("connect_differential_high.txt", f"{HEADER}\n 0 1 0 0 1.8 1 1 1 1 0 0\n 1e-3 1 0 0 1.8 1 1 1 1 0 0\n",
      "pre rises 0 times"),
 ])
 def test_main_garbled_file(tmp_path, write_table, run_module, name, text, problem):
