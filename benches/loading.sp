@@ -8,17 +8,13 @@
 .include benches/fixture.inc
 
 xdut      inp10 inn10 range en blank iref vref out vdd 0 channel_rest
-xmon      mon_p mon_n en blank_mon iref_mon vref mon_out1 ibias_gain ibias_cmp vdd 0 monitor
+xmon      mon_p mon_n en blank_mon iref_mon vref mon_out1 ibias_gain ibias_cmp ibias_mux vdd 0 monitor
 xmux      inp0 inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inp9 inp10 inp11 inp12 inp13 inp14 inp15
 +         inn0 inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8 inn9 inn10 inn11 inn12 inn13 inn14 inn15
 +         mon_p mon_n sel0 sel1 sel2 sel3 pre conn ibias_mux vdd 0 mux
 
 * ---------------------------------------------------------------- monitor bias
-* The mux takes a 10 nA sink, the detector output of a bias cell.
-xbias_mux iref_mux vref vdd en tail_spare sink_spare aa_spare buf_spare settle_spare
-+         pr_spare well_spare rep_spare rep_spare vdd 0 ibias_mux bias
 iref_mon  iref_sup iref_mon 1u
-iref_mux  iref_sup iref_mux 1u
 xdiode_gain ibias_gain ibias_gain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdiode_cmp  ibias_cmp  ibias_cmp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -3,11 +3,12 @@
 * ------------------------------------------------------------------
 
 * The range is held high.  ibias_gain and ibias_cmp are the bias cell's
-* spare 100 nA outputs, for the gain stage and the comparator.  No
-* detector is fitted, since blank alone restarts the monitor.
-.subckt monitor inp inn en blank iref vref out1 ibias_gain ibias_cmp vdd vss
+* spare 100 nA outputs, for the gain stage and the comparator, and
+* ibias_mux its 10 nA detector output, for the mux.  No detector is
+* fitted, since blank alone restarts the monitor.
+.subckt monitor inp inn en blank iref vref out1 ibias_gain ibias_cmp ibias_mux vdd vss
 Xbias  iref vref vdd en ibias_tail ibias_sink ibias_gain ibias_cmp ibias_settle pr_bias pr_well rep rep vdd vss
-+ ibias_spare bias
++ ibias_mux bias
 Xset   en vdd blank vss ibias_settle settle settle_b vdd vss settle
 Xstage inp inn vref out1 out1 vdd settle settle_b pr_bias pr_well ibias_tail ibias_sink vdd vss monitor_stage
 
