@@ -21,7 +21,7 @@ PLOT_PYTHON ?= $(PYTHON_EXE)
 # the Verilog-A model, compiled for ngspice
 OSDI := build/model/channel.osdi
 
-.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots characteristics logic flow cosim floors clean
+.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots characteristics logic flow cosim floors path-files sweep clean
 
 # main job: the whole channel on spikes at tt
 all: spike
@@ -158,6 +158,26 @@ cosim: $(COSIM)
 $(COSIM): rtl/range_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# regenerates the committed path files of the estimator: the band and
+# comparator benches at each corner give the path's response, its own
+# noise at the comparator and the threshold T
+PATH_CORNERS := tt ss_cold ff_hot
+
+path-files: $(STAMP) layout
+	@for corner in $(PATH_CORNERS); do \
+	    signoff sim signoff/monitor.toml band --corner $$corner --samples 0 --out build/path/band_$$corner \
+	        > build/path_band_$$corner.log 2>&1 & \
+	    signoff sim signoff/monitor.toml comparator --corner $$corner --samples 0 --out build/path/comparator_$$corner \
+	        > build/path_comparator_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(PATH_CORNERS); do \
+	    $(PYTHON) -m petalyn.estimator path-file build/path/band_$$corner/spec/band/$$corner \
+	        build/path/comparator_$$corner/spec/comparator/$$corner/post.log \
+	        tests/cases/monitor_path_$$corner.txt $$corner || exit 1; \
+	done
+	$(PYTHON) -m petalyn.estimator thresholds tests/cases/monitor_path_*.txt
+	$(PYTHON) -m petalyn.estimator thresholds --samples 64 tests/cases/monitor_path_*.txt
 
 # regenerates the committed floors of the visit bench
 floors: $(STAMP)

@@ -18,14 +18,14 @@
 .param n_shift      = 0
 .param count_up     = 14
 .param count_down   = 10
-.param pre_length   = 20
+.param pre_length   = 1
 .param sweep_period = 1
 .csparam floor_uv   = {floor_uv}
 .csparam count_up   = {count_up}
 .csparam count_down = {count_down}
 .csparam samples    = {64*pow(2, n_shift)}
 .csparam visit_vdd  = {vdd}
-.csparam stop       = {(6 + 32*pre_length + 33 + 64 + 256*pow(2, n_shift) + 6)/32768}
+.csparam stop       = {(6 + 32*pre_length + 104 + 256*pow(2, n_shift))/32768}
 
 * ---------------------------------------------------------------- channel 0
 xch       inp0 inn0 range0 en blank_ch iref vref out vdd 0 channel
@@ -52,7 +52,7 @@ relec_r   cm rest 50k
 * ---------------------------------------------------------------- monitor path
 xmux      inp0 rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
 +         inn0 rest rest rest rest rest rest rest rest rest rest rest rest rest rest rest
-+         mon_p mon_n sel0 sel1 sel2 sel3 pre conn vdd 0 mux
++         mon_p mon_n sel0 sel1 sel2 sel3 pre conn ibias_mux vdd 0 mux
 
 * The monitor's own input noise, which ngspice's transient leaves out,
 * sized from the band bench's .noise figure.
@@ -61,7 +61,7 @@ amonitor  %vd([mon_in mon_p]) monitor_noise
 
 viref_m   iref_m_sup 0 {vdd}
 iref_m    iref_m_sup iref_m 1u
-xmon      mon_in mon_n mon_en blank iref_m vref out1m ibias_gain ibias_cmp vdd 0 monitor
+xmon      mon_in mon_n mon_en blank iref_m vref out1m ibias_gain ibias_cmp ibias_mux vdd 0 monitor
 xgain     out1m gout vref blank ibias_gain vdd 0 gain
 xcmp      gout vref vref strobe swap tneg dec ibias_cmp vdd 0 comparator
 
@@ -174,6 +174,9 @@ echo "count_down = $&count_down" >> visit_config.txt
 echo "samples = $&samples" >> visit_config.txt
 echo "floor_uv = $&floor_uv" >> visit_config.txt
 echo "vdd = $&visit_vdd" >> visit_config.txt
+save v(strobe) v(swap) v(tneg) v(dec) v(range0) v(out) v(pre) v(conn) v(gout) v(out1m)
++ v(count13) v(count12) v(count11) v(count10) v(count9) v(count8) v(count7)
++ v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 tran 2u $&stop 0 5u
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,8 @@ from petalyn import estimator
 from petalyn.data import DataError, read_table, read_text
 
 CLOCK = 1 / 32768.0
-GAIN  = 100.0                  # channel k, out per differential input
+GAIN    = 100.0                # channel k, out per differential input
+SETTLED = 1.5e-3               # channel k's settle pulse after en has ended
 
 
 # ---------------------------------------------------------------- inputs
@@ -37,14 +38,19 @@ def read_config(path):
     return values
 
 
-def logic_level(values, vdd, name, path):
+def logic_level(values, vdd, name, path, time=None, longest=2e-6):
+    """Logic levels of a line; a stay between the rails longer than an edge is a fault."""
     high, low = values > 0.7 * vdd, values < 0.3 * vdd
-    if not np.all(high | low):
-        index = int(np.nonzero(~(high | low))[0][0])
-        # A logic line passes mid-rail only on its edges; a level held there
-        # is a fault of the bench.
-        if index + 1 < len(values) and not (high[index + 1] or low[index + 1]):
-            raise DataError(f"{path}: {name} sits between the rails at row {index + 1}")
+    between = ~(high | low)
+    if time is not None and np.any(between):
+        index = np.nonzero(between)[0]
+        breaks = np.nonzero(np.diff(index) > 1)[0]
+        for first, last in zip(np.r_[index[0], index[breaks + 1]], np.r_[index[breaks], index[-1]]):
+            start = time[max(first - 1, 0)]
+            stop = time[min(last + 1, len(time) - 1)]
+            if stop - start > longest:
+                raise DataError(f"{path}: {name} sits between the rails for {1e6 * (stop - start):.1f} us "
+                                f"from {1e3 * start:.4f} ms")
     return values > 0.5 * vdd
 
 
@@ -62,7 +68,17 @@ def value_at(time, level, at):
 def decisions(table, vdd, path):
     """(swap, tneg, dec) at each strobe, read half a clock after strobe falls."""
     time = table["time"]
-    levels = {name: logic_level(table[name], vdd, name, path) for name in ("strobe", "swap", "tneg", "dec")}
+    strobe = logic_level(table["strobe"], vdd, "strobe", path, time)
+    rises = np.nonzero(~strobe[:-1] & strobe[1:])[0]
+    if len(rises) == 0:
+        raise DataError(f"{path}: strobe never rises")
+
+    # The comparator's output means nothing before its first strobe.
+    first = rises[0]
+    levels = {"strobe": strobe}
+    for name in ("swap", "tneg", "dec"):
+        levels[name] = np.zeros(len(time), dtype=bool)
+        levels[name][first:] = logic_level(table[name][first:], vdd, name, path, time[first:])
     edges = falling_edges(time, levels["strobe"])
     if len(edges) == 0:
         raise DataError(f"{path}: strobe never falls")
@@ -113,8 +129,14 @@ def analyse(table, config, path, model_path=None):
         rms = model.comparator_rms(config["floor_uv"] * 1e-6)
         figures["count_expected"] = samples * estimator.beyond_fraction(rms, model.threshold)
 
-    # channel k referred to its input, floor and field included
-    out = table["out"]
+    # Channel k referred to its input, floor and field included, from
+    # SETTLED on (its own enable is still settling before then) to the
+    # visit's last sample.
+    time = table["time"]
+    window = (time >= SETTLED) & (time <= falling_edges(time, table["strobe"] > 0.5 * vdd)[samples - 1])
+    if not np.any(window):
+        raise DataError(f"{path}: no rows between {SETTLED * 1e3:g} ms and the last sample")
+    out = table["out"][window]
     figures["channel_excursion_uv"] = float(np.max(np.abs(out - np.median(out)))) / GAIN * 1e6
     return figures
 

@@ -67,7 +67,8 @@ def test_a_wrong_decision_is_a_disagreement():
 def test_excursion_is_referred_to_the_input():
     beyond = [False] * 64
     table = trace(beyond, range_bit=1)
-    table["out"] = np.where(table["time"] > 1e-3, 0.9 + 0.5e-3, 0.9)
+    table["out"] = np.where(table["time"] > 3e-3, 0.9 + 0.5e-3, 0.9)
+    table["out"][table["time"] < 1e-3] = 1.5
     assert visit.analyse(table, CONFIG, "visit.txt")["channel_excursion_uv"] == pytest.approx(5.0, rel=1e-6)
 
 
@@ -79,7 +80,7 @@ def test_too_few_strobes():
 def test_a_level_between_rails_is_refused():
     table = trace([True] * 64)
     table["dec"][100:200] = 0.9
-    with pytest.raises(DataError, match="between the rails"):
+    with pytest.raises(DataError, match="between the rails for 10"):
         visit.analyse(table, CONFIG, "visit.txt")
 
 
@@ -94,3 +95,22 @@ def test_missing_outputs_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert visit.main([]) == 1
     assert "visit_config.txt" in capsys.readouterr().err
+
+
+def test_an_edge_through_mid_rail_is_accepted():
+    table = trace([True] * 64, range_bit=0)
+    table["dec"][300:303] = [0.5, 0.9, 1.3]
+    assert visit.analyse(table, CONFIG, "visit.txt")["count_model"] == 64
+
+
+def test_dec_before_the_first_strobe_is_ignored():
+    table = trace([True] * 64, range_bit=0)
+    table["dec"][:20] = 0.9
+    assert visit.analyse(table, CONFIG, "visit.txt")["count_model"] == 64
+
+
+def test_no_strobe_at_all():
+    table = trace([True] * 64)
+    table["strobe"][:] = 0.0
+    with pytest.raises(DataError, match="never rises"):
+        visit.analyse(table, CONFIG, "visit.txt")
