@@ -104,6 +104,7 @@ plots: $(STAMP) layout model
 	$(PYTHON) -m petalyn.plots gain $(PLOT_RUNS)/ac/spec/ac/tt doc/gain_tt.png
 	$(PYTHON) -m petalyn.plots noise $(PLOT_RUNS)/model/spec/model/tt doc/noise_tt.png
 	$(PYTHON) -m petalyn.plots range $(PLOT_RUNS)/range/spec/range_change/tt doc/range_tt.png
+	$(PYTHON) -m petalyn.plots estimate tests/cases/monitor_path_tt.txt doc/estimate_tt.png
 
 # the datasheet's table of characteristics, from the last channel sign-off;
 # it rewrites the table's generated block in doc/datasheet.rst

@@ -166,7 +166,10 @@ rtneg   tneg_d   tneg   1k
 rmon_en mon_en_d mon_en 1k
 rrange0 range0_d range0 1k
 
-.options method=gear
+* KLU took this run from 13.4 to 9.6 minutes at tt.  The two solvers
+* flip a few decisions that land within microvolts of T, so the count
+* moves between them, while the logic and the model still agree.
+.options method=gear klu
 
 .control
 echo "count_up = $&count_up" > visit_config.txt

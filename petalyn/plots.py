@@ -17,6 +17,8 @@ from petalyn.rangechange import FALL_AT, RISE_AT
 from petalyn.spike import DEFAULT_SPIKE, WINDOWS, adc_samples
 from petalyn.spikegen import read_pwl
 
+ESTIMATE_VISITS = 120
+
 SPIKE_AT = {"high": 13.5e-3, "low": 43.5e-3}
 HALF_SPAN = 1.2e-3
 
@@ -124,13 +126,45 @@ def range_plot(folder, output):
     figure.savefig(output, dpi=80)
 
 
-PLOTS = {"spike": spike_plot, "gain": gain_plot, "noise": noise_plot, "range": range_plot}
+def estimate_plot(path_file, output):
+    from petalyn import estimator
+
+    path = estimator.read_path(path_file)
+    ratios = np.geomspace(0.3, 3.0, 13)
+    means, lows, highs = [], [], []
+    for index, ratio in enumerate(ratios):
+        floor = ratio * estimator.FLOOR_THRESHOLD
+        found = estimator.counts(path, estimator.Electrode(floor), ESTIMATE_VISITS, 4096, estimator.SEED + index, 2e-3, 2e-3)
+        estimate = estimator.estimate_floor(found, 4096, path) * 1e6
+        means.append(np.mean(estimate))
+        lows.append(np.mean(estimate) - 2 * np.std(estimate))
+        highs.append(np.mean(estimate) + 2 * np.std(estimate))
+
+    floors = ratios * estimator.FLOOR_THRESHOLD * 1e6
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.plot(floors, floors, "k:", linewidth=0.8, label="true floor")
+    axis.fill_between(floors, lows, highs, alpha=0.3, label="mean +/- 2 sigma")
+    axis.plot(floors, means, "o-", markersize=3, label="estimate, mean")
+    for ratio, style in ((1 - estimator.HYSTERESIS, "--"), (1 + estimator.HYSTERESIS, "--")):
+        axis.axhline(ratio * estimator.FLOOR_THRESHOLD * 1e6, color="grey", linestyle=style, linewidth=0.8)
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    axis.set_xlabel("electrode floor, 300 Hz to 5 kHz (uV rms)")
+    axis.set_ylabel("estimate (uV rms)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+PLOTS = {"spike": spike_plot, "gain": gain_plot, "noise": noise_plot, "range": range_plot,
+         "estimate": estimate_plot}
 
 
 def main():
     if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
         raise DataError(f"usage: python3 -m petalyn.plots {{{'|'.join(PLOTS)}}} "
-                        "RUN_FOLDER OUTPUT.png")
+                        "RUN_FOLDER_OR_PATH_FILE OUTPUT.png")
     PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])
 
 
