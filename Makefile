@@ -180,6 +180,13 @@ path-files: $(STAMP) layout
 	$(PYTHON) -m petalyn.estimator thresholds tests/cases/monitor_path_*.txt
 	$(PYTHON) -m petalyn.estimator thresholds --samples 64 tests/cases/monitor_path_*.txt
 
+# sixteen visits at N = 64 on the monitor path, each electrode pair with a
+# channel's input capacitance in place of the channel; outside CI
+sweep: $(STAMP) layout cosim
+	@mkdir -p build/sweep
+	$(PYTHON) -m petalyn.floors --monitor build/sweep/monitor.pwl 0.2
+	signoff sim sweeps/monitor_sweep.toml sweep --corner tt --out build/sweep/run | tee build/sweep/sweep.log
+
 # regenerates the committed floors of the visit bench
 floors: $(STAMP)
 	$(PYTHON) -m petalyn.floors tests/cases

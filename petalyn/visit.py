@@ -19,7 +19,7 @@ SETTLED = 1.5e-3               # channel k's settle pulse after en has ended
 
 # ---------------------------------------------------------------- inputs
 
-def read_config(path):
+def read_config(path, required=("count_up", "count_down", "samples", "floor_uv", "vdd")):
     """'name = value' lines that the deck writes for its post script."""
     values = {}
     for number, line in enumerate(read_text(path).splitlines(), start=1):
@@ -32,7 +32,7 @@ def read_config(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise DataError(f"{path}: line {number} is not 'name = value'") from None
-    for name in ("count_up", "count_down", "samples", "floor_uv", "vdd"):
+    for name in required:
         if name not in values:
             raise DataError(f"{path}: no '{name} = ...' line")
     return values
@@ -141,9 +141,44 @@ def analyse(table, config, path, model_path=None):
     return figures
 
 
+def analyse_sweep(table, config, path):
+    """Each visit of a sweep: the count read back and the range bit against the model."""
+    vdd = config["vdd"]
+    samples = int(config["samples"])
+    time = table["time"]
+    found = decisions(table, vdd, path).astype(bool)
+    if len(found) < 16 * samples:
+        raise DataError(f"{path}: {len(found)} strobes, a sweep needs {16 * samples}")
+
+    conn = logic_level(table["conn"], vdd, "conn", path, time)
+    ends = falling_edges(time, conn)
+    if len(ends) < 16:
+        raise DataError(f"{path}: conn falls {len(ends)} times, a sweep needs 16")
+
+    figures = {}
+    disagreements = 0
+    for channel in range(16):
+        swap, tneg, dec = found[channel * samples:(channel + 1) * samples].T
+        count_model = int(np.sum(dec ^ tneg))
+        decision_model = estimator.decide(count_model, config["count_up"], config["count_down"], 1)
+        at = ends[channel] + 2 * CLOCK
+        row = min(np.searchsorted(time, at), len(time) - 1)
+        count_logic = 0
+        for bit in range(14):
+            count_logic |= int(table[f"count{bit}"][row] > 0.5 * vdd) << bit
+        decision_logic = int(table[f"range{channel}"][-1] > 0.5 * vdd)
+        figures[f"count_{channel}"] = count_logic
+        figures[f"decision_{channel}"] = decision_logic
+        disagreements += int(count_logic != count_model) + int(decision_logic != decision_model)
+    figures["sweep_disagreements"] = disagreements
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if argv and argv[0] == "sweep":
+        return sweep_main(folder)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     model_path = Path(argv[0].replace("{corner}", corner)) if argv else None
     try:
@@ -159,6 +194,24 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+def sweep_main(folder):
+    try:
+        config = read_config(folder / "sweep_config.txt", ("count_up", "count_down", "samples", "vdd"))
+        table = {name[2:-1] if name.startswith("v(") else name: values
+                 for name, values in read_table(folder / "sweep.txt").items()}
+        for name in ["strobe", "swap", "tneg", "dec", "conn"] + [f"range{k}" for k in range(16)] \
+                + [f"count{k}" for k in range(14)]:
+            if name not in table:
+                raise DataError(f"{folder / 'sweep.txt'}: no {name} column")
+        figures = analyse_sweep(table, config, folder / "sweep.txt")
+    except DataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 

@@ -114,3 +114,50 @@ def test_no_strobe_at_all():
     table["strobe"][:] = 0.0
     with pytest.raises(DataError, match="never rises"):
         visit.analyse(table, CONFIG, "visit.txt")
+
+
+def sweep_trace(beyond_per_visit, counts, ranges):
+    """Sixteen visits of four samples, conn falling after each visit."""
+    samples = len(beyond_per_visit[0])
+    beyond = [answer for visit_answers in beyond_per_visit for answer in visit_answers]
+    table = trace(beyond)
+    time = table["time"]
+    clock = visit.CLOCK
+    conn = np.zeros_like(time)
+    count_value = np.zeros_like(time, dtype=int)
+    for channel in range(16):
+        start = (4 * channel * samples) * clock
+        end = (4 * (channel + 1) * samples - 1) * clock
+        conn[(time >= start + 0.5 * clock) & (time < end)] = VDD
+        count_value[time >= end] = counts[channel]
+    table["conn"] = conn
+    for bit in range(14):
+        table[f"count{bit}"] = VDD * ((count_value >> bit) & 1).astype(float)
+    for channel in range(16):
+        table[f"range{channel}"] = np.full_like(time, VDD * ranges[channel])
+    return table
+
+
+SWEEP = {"count_up": 3, "count_down": 1, "samples": 4, "vdd": VDD}
+
+
+def test_a_sweep_that_agrees():
+    answers = [[index < channel % 5 for index in range(4)] for channel in range(16)]
+    counts = [min(channel % 5, 4) for channel in range(16)]
+    ranges = [estimator_decision(count) for count in counts]
+    figures = visit.analyse_sweep(sweep_trace(answers, counts, ranges), SWEEP, "sweep.txt")
+    assert figures["sweep_disagreements"] == 0
+    assert [figures[f"count_{channel}"] for channel in range(16)] == counts
+
+
+def test_a_sweep_with_one_wrong_bit():
+    answers = [[index < channel % 5 for index in range(4)] for channel in range(16)]
+    counts = [min(channel % 5, 4) for channel in range(16)]
+    ranges = [estimator_decision(count) for count in counts]
+    ranges[7] ^= 1
+    figures = visit.analyse_sweep(sweep_trace(answers, counts, ranges), SWEEP, "sweep.txt")
+    assert figures["sweep_disagreements"] == 1
+
+
+def estimator_decision(count):
+    return 0 if count >= SWEEP["count_up"] else 1 if count <= SWEEP["count_down"] else 1
