@@ -15,8 +15,8 @@
 * Ratios are copies of one geometry in each mirror.  Fingers of one
 * device did not track a single finger at ff_hot (three times the current).
 XPb    ibias ibias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=8 m=10  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ten units of 10 nA
-XPt1   tail1 ibias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=8 m=14  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 140 nA, first stage tail
-XPt2   tail2 ibias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=8 m=5   ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 50 nA, second stage tail
+XPt1   tail1 ibias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=8 m=16  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 160 nA, first stage tail
+XPt2   tail2 ibias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=8 m=10  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 100 nA, second stage tail
 XPn    nb    ibias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1  l=8       ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 10 nA
 
 * nanoampere and picoampere steps
@@ -43,8 +43,9 @@ XIp    blank_b blank vdd vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 a
 Xs1    in  mid ref blank blank_b tail1 gfb vdd vss gain_first
 Xs2    mid out ref blank blank_b tail2 nb  vdd vss gain_second
 
-* The second stage's 50 nA against this load sets the pole near 5 kHz.
-XCL    out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                      $ about 0.5 pF
+* The second stage's 100 nA against the comparator's 2 pF hold capacitor
+* sets the pole near 9 kHz, and with the monitor's own pole near 6.6 kHz
+* the path's upper corner near 5 kHz.
 .ends gain
 
 * ---------------------------------------------------------------- first stage
