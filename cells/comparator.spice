@@ -38,7 +38,7 @@ XNd    ng    st_b  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 a
 
 * ---------------------------------------------------------------- threshold ladder
 * T is vref times 35 um over 3220 um of one width (vref / 92); each end
-* adds under 1 kOhm to 200 kOhm.  About 50 nA flows from vref.
+* adds under 1 kOhm to 200 kOhm.  About 40 nA flows from vref.
 XRx    vref  t_hi  vss  sky130_fd_pr__res_xhigh_po_0p35 l=35                                         $ tenth unit
 XRt    t_hi  t_lo  vss  sky130_fd_pr__res_xhigh_po_0p35 l=35                                         $ tenth unit, sets T
 XRb1   t_lo  r1    vss  sky130_fd_pr__res_xhigh_po_0p35 l=350                                        $ unit, 2 MOhm
@@ -113,8 +113,8 @@ XCr    dr    vss   sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * threshold; that side's output rises first and the latch takes it.  The
 * first output up cuts the tails, so that the pairs stop near saturation
 * and do not pull their hold capacitors down by the charge of a fully
-* turned-on channel.  Released at ol or or, a pMOS threshold at the race
-* nodes let both outputs rise together.
+* turned-on channel.  A pMOS threshold at the race nodes, tried first, let
+* both outputs rise together once both pMOS reached their tail current.
 XGl    ol    dl    vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 um2, its offset over the race gain near 15
 XGr    or    dr    vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLnl   ol    or    vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,6 +122,7 @@ XLnr   or    ol    vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29 as
 XLpl   ol    or    lt   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLpr   or    ol    lt   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPt    lt    pg    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=8 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 nA
+
 XNcl   ng    ol    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4    $ tail cut
 XNcr   ng    or    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
