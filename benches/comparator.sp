@@ -68,7 +68,7 @@ let gain_supply_na = -i(vgain)*1e9
 let half_vdd = v(vdd)/2
 
 * ---------------------------------------------------------------- trip points
-* Each phase is found by bisection on vdelta, 11 steps from +/-30 mV.  dec
+* Each phase is found by bisection on vdelta, 9 steps from +/-20 mV.  dec
 * is read 28 us after its strobe rises, and the input 2 us after it rises.
 * Steps stay at 0.1 us: at 0.5 us the latch's regeneration, a few tens of
 * nanoseconds, was not resolved and decisions near the trip came out at
@@ -100,8 +100,8 @@ while phase lt 4
   let const.t_read = strobe_at[phase] + 28e-6
   let const.t_input = strobe_at[phase] + 2e-6
   let const.t_stop = strobe_at[phase] + 30e-6
-  let const.lo = -0.03
-  let const.hi = 0.03
+  let const.lo = -0.02
+  let const.hi = 0.02
   alter vdelta dc = $&const.lo
   tran 0.1u $&const.t_stop 0 0.1u
   meas tran d_end find v(dec) at=$&const.t_read
@@ -117,11 +117,11 @@ while phase lt 4
   let const.side_hi = d_end gt 0.9
   let const.x_hi = x_end - n_end
   if const.side_lo eq const.side_hi
-    echo "error: phase $&const.phase does not trip within +/-30 mV"
+    echo "error: phase $&const.phase does not trip within +/-20 mV"
     quit 1
   end
   let const.step = 0
-  while const.step lt 11
+  while const.step lt 9
     let const.mid = (const.lo + const.hi)/2
     alter vdelta dc = $&const.mid
     tran 0.1u $&const.t_stop 0 0.1u

@@ -122,7 +122,6 @@ XLnr   or    ol    vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.5  ad=0.29 as
 XLpl   ol    or    lt   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLpr   or    ol    lt   vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPt    lt    pg    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=8 m=2  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 nA
-
 XNcl   ng    ol    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4    $ tail cut
 XNcr   ng    or    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
