@@ -21,7 +21,7 @@ PLOT_PYTHON ?= $(PYTHON_EXE)
 # the Verilog-A model, compiled for ngspice
 OSDI := build/model/channel.osdi
 
-.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots characteristics logic flow cosim floors path-files sweep clean
+.PHONY: all spike test check signoff stimulus venv crossings layout layout-png model thd plots characteristics logic flow cosim floors path-files sweep comparator-mismatch clean
 
 # main job: the whole channel on spikes at tt
 all: spike
@@ -179,6 +179,12 @@ path-files: $(STAMP) layout
 	done
 	$(PYTHON) -m petalyn.estimator thresholds tests/cases/monitor_path_*.txt
 	$(PYTHON) -m petalyn.estimator thresholds --samples 64 tests/cases/monitor_path_*.txt
+
+# the comparator's trip points over 30 mismatch samples at tt, outside CI
+# for its 3.5 hours of CPU; four runs at a time
+comparator-mismatch: $(STAMP) layout
+	signoff sim signoff/monitor.toml comparator --corner tt --samples 30 -j 4 \
+	    --out build/comparator_mismatch | tee build/comparator_mismatch.log
 
 # sixteen visits at N = 64 on the monitor path, each electrode pair with a
 # channel's input capacitance in place of the channel; outside CI

@@ -9,8 +9,10 @@
 * ---------------------------------------------------------------- devices
 * Each block has its own supply, so that the gain stage's current reads
 * alone.  The comparator tracks between strobes, so its hold capacitors
-* load the gain stage's output as they do in use.
-xmon      inp inn en blank iref vref out1 ibias_gain ibias_cmp vdd_mon 0 monitor
+* load the gain stage's output as they do in use, and the mux's bias
+* diode loads ibias_mux.
+xmon      inp inn en blank iref vref out1 ibias_gain ibias_cmp ibias_mux vdd_mon 0 monitor
+xmux_load ibias_mux ibias_mux vdd_mon vdd_mon sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xgain     out1 out vref blank ibias_gain vdd_gain 0 gain
 xcmp      out vref vref strobe swap tneg dec ibias_cmp vdd_cmp 0 comparator
 cdec      dec 0 10f

@@ -14,8 +14,8 @@
 * N = 64 thresholds of the datasheet's monitor section at tt.
 .param monitor_uv   = 4.6
 .param n_shift      = 0
-.param count_up     = 14
-.param count_down   = 10
+.param count_up     = 16
+.param count_down   = 13
 .param pre_length   = 1
 .param sweep_period = 1
 .csparam count_up   = {count_up}

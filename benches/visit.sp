@@ -16,8 +16,8 @@
 .param field_uv     = 100
 .param monitor_uv   = 4.6
 .param n_shift      = 0
-.param count_up     = 14
-.param count_down   = 10
+.param count_up     = 16
+.param count_down   = 13
 .param pre_length   = 1
 .param sweep_period = 1
 .csparam floor_uv   = {floor_uv}
@@ -166,9 +166,9 @@ rtneg   tneg_d   tneg   1k
 rmon_en mon_en_d mon_en 1k
 rrange0 range0_d range0 1k
 
-* KLU took this run from 13.4 to 9.6 minutes at tt.  The two solvers
-* flip a few decisions that land within microvolts of T, so the count
-* moves between them, while the logic and the model still agree.
+* KLU took this run from 13.4 to 9.6 minutes at tt.  Five of the 64
+* decisions differ between the two solvers, so the count moves between
+* them, while the logic and the model still agree.
 .options method=gear klu
 
 .control

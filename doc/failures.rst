@@ -595,3 +595,72 @@ the bench printed no figure; the value is now held in a variable.  The
 kit's deck allows no capacitor side over 40 um and the generator stops at
 30 um, so XCe is four 28 um units and the settle timer four 30 um units,
 each of the schematic's area.
+
+43. Monitor logic: counter width, signature and clock edges
+------------------------------------------------------------
+
+``make logic`` read wrong_outputs = 49353, all with n_shift at 7, because
+the sample-clock count of range_ctrl was 15 bits and 256 << 7 wrapped to
+zero; it is now 16 bits and the run reads 0.  Synthesis then replaced the
+power-up signature's flops, which only ever loaded one constant, by that
+constant, and (* keep *) did not stop it, so the gate-level run lost the
+power-up test; the signature now rotates by a byte each clock, which leaves
+its pattern in place, and its sixteen flops survive in the flow's netlist.
+In ngspice's d_cosim an adc_bridge with in_low 0.5 V and in_high 1.2 V
+passed the clock through an unknown level, and Icarus counted two rising
+edges for one (a counter probe rose by two on most clocks); the visit and
+sweep benches give every bridge one threshold at vdd/2.
+
+44. Monitor path: gain stage and comparator
+-------------------------------------------
+
+In the gain stage the transconductors' mirror pole sat near the high-pass
+corner and peaked the path by up to 3 dB, and the mirror's drain voltages
+left -2.2 mV of output offset; composite devices (a long device under a
+short wide one), a 1 pF feedback capacitor and 5 pF on the mirror gate
+give a flat band and -0.15 mV (``band`` bench at tt).  An lvt diode at
+25 pA sat 10 mV under vdd at ff_hot and ran three to four times its
+current; the picoampere chain is regular-Vt.  In the comparator, m= on the
+kit's poly resistor was dropped, so T read 82 mV; the ladder ratio is now
+set by lengths.  The pairs' gate charge moved the gain stage's output by
+20 to 30 mV at each strobe until 2 pF track-and-hold capacitors were put
+ahead of the pairs, and a latch with pMOS thresholds hung both outputs at
+0.45 V until it was replaced by one released from the race nodes.  The
+comparator draws 182 nA at ff_hot against its 100 nA (``comparator``
+bench); non-lvt mirrors gave 166 nA there but 81 nA at tt, and were
+reverted.  The row stands in signoff/pending.
+
+45. Monitor mux: precharge
+--------------------------
+
+Closing the main switch on a monitor input that still holds the previous
+electrode's level shares 265 fC with channel k's pin, and a limited
+precharge of 10 pA through the 800 kOhm electrode already gives 8 uV at
+the pin against the connect row's 3 uV, so the mux precharges the monitor
+input from a follower of the selected pin, which draws no current from
+it.  Regular-Vt followers left the OTA no headroom and mon 125 mV low, an
+undummied nMOS switch gave 2.41 uV at tt and an nMOS-only switch hardly
+conducted at mid-rail at ss_cold; lvt followers, a transmission gate with
+dummies and unit loads give 1.06 uV at tt (``connect`` bench).  Over 30
+mismatch samples at tt (``precharge`` bench) the follower chain leaves up
+to 82.9 mV across the monitor's inputs when pre ends (sigma 24 mV a side),
+against the 0.023 mV that the connect row allows, so the connect row holds
+only at nominal.  Followers of 4/4 um, sources of 1/10 um and an OTA pair
+of 8/8 um gave 18.6 mV (sigma 5.8 mV) but raised the nominal artefact to
+41.8 uV at tt with 0.003 mV left at conn, and were reverted; the cause of
+that artefact was not traced.  The row stands in signoff/pending with
+these two attempts.
+
+46. Monitor visit: readout and solver
+-------------------------------------
+
+The first transistor-level visit stopped in its readout: the comparator's
+held output sits near mid-rail until its first strobe, and the edges of
+the logic lines pass through mid-rail on a few time points.  The readout
+now reads dec only from the first strobe on and refuses a line that stays
+between the rails for more than 2 us.  Without a save list the visit held
+every node and grew past 2 GB; it now saves the lines it reads.  KLU ran
+the visit in 9.6 minutes against 13.4 at tt and read a count of 31 against
+26 for the same seeded input, so five of the 64 decisions differ between
+the solvers; the cause was not traced.  The logic and the model agreed in
+both runs (``signoff sim signoff/monitor.toml visit --corner tt``).

@@ -6,7 +6,7 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+import pathlib
 
 import numpy as np
 from scipy.special import ndtr, ndtri
@@ -102,7 +102,7 @@ def write_path(band_folder, threshold_file, out, corner):
     from petalyn.band import total_rms
     from petalyn.data import read_columns
 
-    band_folder = Path(band_folder)
+    band_folder = pathlib.Path(band_folder)
     table = read_columns(band_folder / "ac_band.txt", ["frequency", "v(out)"], ["v(out)"])
     noise = read_columns(band_folder / "noise_out.txt", ["frequency", "onoise_spectrum"])
     threshold = threshold_figure(threshold_file)
@@ -112,7 +112,7 @@ def write_path(band_folder, threshold_file, out, corner):
              f"threshold_mv = {threshold:.6g}",
              f"own_noise_mv = {own * 1e3:.6g}"]
     lines += [f"{f:.6g} {abs(h):.6g}" for f, h in zip(table["frequency"], table["v(out)"])]
-    Path(out).write_text("\n".join(lines) + "\n")
+    pathlib.Path(out).write_text("\n".join(lines) + "\n")
 
 
 def threshold_figure(path):
