@@ -12,7 +12,7 @@
 * ---------------------------------------------------------------- configuration
 * N = 64 for a transistor-level visit; count_up and count_down are the
 * N = 64 thresholds of the datasheet's monitor section at tt.
-.param monitor_uv   = 4.6
+.param monitor_uv   = 3.25
 .param n_shift      = 0
 .param count_up     = 16
 .param count_down   = 13

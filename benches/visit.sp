@@ -14,7 +14,7 @@
 * N = 64 thresholds of the datasheet's monitor section at tt.
 .param floor_uv     = 22.6
 .param field_uv     = 100
-.param monitor_uv   = 4.6
+.param monitor_uv   = 3.25
 .param n_shift      = 0
 .param count_up     = 16
 .param count_down   = 13

@@ -767,17 +767,251 @@ compressed.  The model carries neither the
 shift nor that compression, so it reads low there.  At 10 mV peak both
 clip, the model at 18 to 24% and the transistors at 27 to 58%.
 
-11. Verification summary
+11. Monitor path
+----------------
+
+The monitor path is the shared part of the 16-channel array.  It measures
+the noise floor of each electrode pair in turn and writes that channel's
+range bit, so that a channel whose electrode is noisier than its low range
+runs in the low range at a quarter of the first stage's current.  Its
+blocks are schematic and are judged by ``signoff run signoff/monitor.toml``
+(kind models), in which the channel's own blocks are their extracted
+layouts.  Figures below are from that configuration's runs at tt, ss_cold
+and ff_hot unless a line names another run.
+
+11.1 Decision rule
+~~~~~~~~~~~~~~~~~~
+
+With A_H and A_L the channel's input noise in the high and low range
+(300 Hz to 5 kHz, worst corner 3.0 and 6.3 uV) and s_e the electrode's own
+floor in the same band, the low range costs at most 10% of total noise when
+sqrt(s_e^2 + A_L^2) <= 1.1 sqrt(s_e^2 + A_H^2), which holds for s_e at or
+above 11.3 uV.  The monitor amplifies the electrode by about 60 dB through
+the decision band, and a comparator asks at each sample whether the gain
+stage's output lies beyond a threshold T of about 10 mV.  For a Gaussian
+floor of rms s at the comparator the share of samples beyond T is Q(T/s),
+so the count over N samples estimates s.  This is the median rule of spike
+detection (Quiroga, Nadasdy and Ben-Shaul, "Unsupervised spike detection
+and sorting with wavelets and superparamagnetic clustering", 2004) in
+another form, and it is little moved by spikes that occupy a few percent of
+the samples.
+
+The logic compares the count with two registers.  A count of at least
+count_up selects the low range and a count of at most count_down the high
+range, and a count between them keeps the bit.  count_up and count_down sit
+at 1.1 and 0.9 times the 11.3 uV threshold, from the path's gain, noise
+bandwidth and own noise and the comparator's T at each corner
+(tests/cases/monitor_path_CORNER.txt, written by ``make path-files``).  The
+table below gives them for N = 4096 and for the N = 64 of the
+transistor-level benches.
+
+==========  ================  ==================  ===============  ===============
+Corner      T (mV)            own noise (mV rms)  N = 4096         N = 64
+                                                  up / down        up / down
+==========  ================  ==================  ===============  ===============
+tt          9.75              3.49                1024 / 852       16 / 13
+ss_cold     9.20              3.06                1035 / 861       17 / 13
+ff_hot      10.67             4.08                951 / 777        15 / 12
+==========  ================  ==================  ===============  ===============
+
+The registers hold one pair of values, so a part set from the tt column
+reads high at ff_hot and low at ss_cold by the spread of the columns
+(about 7% of the count).
+
+11.2 Blocks
+~~~~~~~~~~~
+
+The blocks of the path are listed below, each one subcircuit or module.
+
+=============  =====================================================  =============
+Block          Function                                               Supply
+=============  =====================================================  =============
+mux            selects electrode pair sel; during pre a follower of   190 nA
+               each selected pin drives the monitor input, then conn
+               closes a transmission gate with dummies
+monitor        the first stage with Cin of 106 units of 25 fF and     as the
+               Cf of one (40 dB), range held high, with its own bias  channel's
+               and settle cells; blank holds its settle               high range
+gain           two capacitive-feedback stages (20 dB) whose output    0.39 uA
+               transconductors give a second-order high-pass near
+               350 Hz; the comparator's hold capacitors set the
+               upper pole
+comparator     track and hold, four-phase switches, a race of a       51 nA at tt
+               signal and a threshold pair into a latch, and a held
+               decision; T is vref/92 from a poly ladder
+range_ctrl     visit sequence, four-phase count, decisions (rtl/)     logic
+=============  =====================================================  =============
+
+The mux's follower draws no current from the electrode.  A precharge
+limited near 10 pA, as first planned, would move channel k's pin by 8 uV
+through the 800 kOhm electrode, against a connect row of 3 uV.
+
+11.3 range_ctrl
+~~~~~~~~~~~~~~~
+
+range_ctrl runs from a 32.768 kHz clock with a synchronous active-low
+reset.  Its ports are listed below.  The configuration inputs must change
+only while rst_n is low.
+
+==============  =====  =====  ================================================
+Port            Dir.   Bits   Function
+==============  =====  =====  ================================================
+clk, rst_n      in     1, 1   clock, synchronous reset
+auto            in     1      1: decided bits; 0: range = range_manual at once
+range_manual    in     16     manual range bits
+n_shift         in     3      N = 64 << n_shift samples a visit
+count_up        in     14     count_up and above selects the low range
+count_down      in     14     count_down and below selects the high range
+pre_length      in     8      precharge in units of 32 clocks, 0 read as 1
+sweep_interval  in     12     idle time between sweeps in units of 1024 clocks
+cmp             in     1      comparator's dec, through a two-flop synchroniser
+sel             out    4      channel under visit
+pre, conn       out    1, 1   precharge, then main switch
+blank           out    1      holds the monitor's and gain stage's settle
+strobe          out    1      starts a decision, one clock long
+swap, tneg      out    1, 1   phase of the sample
+mon_en          out    1      monitor and gain stage enabled through a sweep
+range           out    16     range bits (1 is the high range)
+count_last      out    14     count of the last visit, for readback
+==============  =====  =====  ================================================
+
+A visit of channel k counts clocks from its first edge, with P =
+32 max(pre_length, 1) and N samples, as the next table shows.  Sample i
+uses phase i mod 4: upper direct (swap 0, tneg 0), upper swapped (1, 1),
+lower direct (0, 1) and lower swapped (1, 0), and is counted when dec xor
+tneg is 1.  The gain stage's offset moves the two tails oppositely and the
+comparator's offset moves the direct and swapped phases oppositely.
+
+===============  =============================================================
+Edge             Event
+===============  =============================================================
+0                sel = k; pre, blank and mon_en rise
+P                pre falls, conn rises
+P + 33           blank falls
+P + 97 + 4i      swap and tneg set for sample i
+P + 98 + 4i      strobe rises, and falls one clock later
+P + 100 + 4i     the synchroniser takes dec, counted two clocks later
+P + 99 + 4N      decision and count_last written, conn falls
+P + 100 + 4N     next channel; after channel 15, mon_en falls for the interval
+===============  =============================================================
+
+A reset in the middle of a sweep stops it at once, restarts it from
+channel 0 and keeps every decided bit.  After power-up the first reset sets
+every bit high.  A 16-bit signature register that no reset clears tells the
+two apart, and a random power-up state matches it with a chance of 2^-16.
+
+11.4 Characteristics
+~~~~~~~~~~~~~~~~~~~~
+
+The rows of signoff/monitor.toml are listed below, with the worst figure
+over the three corners (and over 30 mismatch samples at tt where the row
+has them).  Every row is the project's own.  A row marked unmet stands in
+signoff/pending.
+
+.. generated monitor table: begin
+
+.. generated monitor table: end
+
+The estimator's rows come from its statistics bench, a seeded model of the
+four-phase count (petalyn/estimator.py) fed the path's measured response at
+tt, with both offsets at 2 mV, spikes of 100 uV peak at 3% occupancy and a
+100 uV rms field potential under 100 Hz, over 240 visits at N = 4096 for
+each floor.  Its bias and spread are listed below.
+
+=========================  ============  ============  ============  ============
+Floor / threshold          0.5           0.9           1.1           2.0
+=========================  ============  ============  ============  ============
+bias, offsets 2 mV (%)     19.8          8.1           6.3           3.1
+spread, offsets 2 mV (%)   3.7           3.5           4.0           5.9
+bias, offsets 3 mV (%)     30.7          11.9          8.6           3.9
+spread, offsets 3 mV (%)   3.6           3.6           4.1           5.9
+=========================  ============  ============  ============  ============
+
+The row takes the largest bias plus twice the spread, which reads 27.3%
+against 25% at half the threshold.  There the offsets' second-order
+residue and the spikes each read about 9% high, and subtracting the
+monitor's own noise enlarges both.  A channel at the threshold changed its
+range in 1 of 1999 sweeps.  The plot below (doc/estimate_tt.png, from
+``make plots``) shows the estimate against the true floor.
+
+.. image:: estimate_tt.png
+
+11.5 Visit and sweep
+~~~~~~~~~~~~~~~~~~~~
+
+The visit bench runs one visit of channel 0 at transistor level: the mux,
+the monitor, the gain stage, the comparator and channel 0 itself, with
+range_ctrl through ngspice's d_cosim (Icarus), N = 64, pre_length 1 and the
+N = 64 thresholds of tt.  Channel 0's electrodes carry a seeded floor of
+22.6 uV (twice the threshold) and a 100 uV field potential, and the
+monitor's input carries its own noise (3.25 uV in the band, from the band
+bench), all from tests/cases/visit_*.pwl (``make floors``), since ngspice's
+transient has no device noise.  The readout compares range_ctrl's count and
+decision with the estimator's rule fed the same comparator decisions.
+
+.. generated visit table: begin
+
+.. generated visit table: end
+
+``make sweep`` runs sixteen visits on the same path at tt, each electrode
+pair with a channel's 10.6 pF input capacitance in place of the channel,
+with floors from 0.3 to 3 times the threshold.
+
+.. generated sweep: begin
+
+.. generated sweep: end
+
+11.6 Logic and flow
+~~~~~~~~~~~~~~~~~~~
+
+``make logic`` compares range_ctrl with a reference model written apart
+from it (benches/logic/) on every clock of 30 scenarios in Icarus, as RTL
+and as the flow's synthesised netlist on the kit's cell models: every
+n_shift, equal and inverted threshold pairs, pre_length of 0, 1 and 255,
+manual mode switched in a sweep, reset in a visit and in the idle
+interval, power-up, and decision streams of all zeros, all ones, random
+densities, band-limited noise and dec moving on the synchroniser's edge.
+Both runs read 0 wrong and 0 unknown outputs over 359,892 clocks.  The gate
+run starts every flop at 0, since the kit's flops start unknown.
+
+``make flow`` takes range_ctrl through OpenROAD's flow on sky130hd at its
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5%
+derate, and reads the routed block: setup slack 9.41 ns (slow), hold slack
+0.10 ns (fast), no detailed-route DRC, antenna or global-route overflow,
+8,159 um2 of cells (986 with taps).  The setup slack is set by the 10 ns
+bound on cmp into its synchroniser; the register paths have microseconds.
+Hold repair adds about 150 buffers, since every input's hold budget is 0.
+
+11.7 Not met or not run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- Over 30 mismatch samples at tt the mux's precharge follower leaves up to
+  82.9 mV across the monitor's inputs, against the 0.023 mV that the
+  connect row allows, so the connect figure holds at nominal only
+  (doc/failures.rst entry 45).
+- The comparator draws 182 nA at ff_hot against 100 nA (entry 44).
+- The estimate row reads 27.3% against 25% (section 11.4).
+- The comparator's trip points over 30 mismatch samples run outside CI,
+  as ``make comparator-mismatch``, for their 3.5 hours of CPU.
+- The connect bench runs in the high range alone.  In the low range no gmin
+  factor reached the operating point at ss_cold.  The artefact of the
+  disconnect at a visit's end and the charge on every pin as the mux's
+  bias starts at a sweep's start are not run.
+
+12. Verification summary
 ------------------------
 
-Every configuration ends SIGNOFF PASS in the sign-off run.  Every locked
+Every configuration of the channel ends SIGNOFF PASS in the sign-off run,
+and signoff/monitor.toml ends SIGNOFF OPEN with the rows of section 11.7
+in signoff/pending.  Every locked
 row and every project row of the channel is met with every block extracted,
 including the two stretch rows, and each block's own configuration passes
 DRC in both decks, LVS, extraction and its row (section 9).  The planted
 faults are listed below.  A fault is a patch that the sign-off applies to a
 copy, and each was caught in ``signoff run signoff/channel.toml``
 (signoff/first_stage.toml for cin_unit_swap, signoff/antialias.toml for
-antialias_pair).  A fault in a drawn block patches its schematic and its
+antialias_pair, signoff/monitor.toml for lower_tail_sign and
+no_precharge).  A fault in a drawn block patches its schematic and its
 layout script alike, so that the block still matches and the channel's
 extracted netlist carries the fault.
 
@@ -791,6 +1025,8 @@ model_noise        tests/faults/model_noise.patch            model_noise_high, 9
 detector_side      tests/faults/detector_side.patch          tone_false_triggers_high, 1 pulse
 sink_cascode       tests/faults/sink_cascode.patch           psrr_high_mismatch, 69.2 dB at ss_cold
 antialias_pair     tests/faults/antialias_pair.patch         LVS of antialias
+lower_tail_sign    tests/faults/lower_tail_sign.patch        logic_wrong_outputs, 326036 clocks
+no_precharge       tests/faults/no_precharge.patch           connect_artefact, 4759 uV at tt
 =================  ========================================  ==========================================
 
 The replica fault runs the replica at 100 times its current.  The fault
@@ -805,8 +1041,13 @@ lets the supply reach the sink units' drains; the nominal PSRR stays met,
 so it is aimed at the mismatch row, which it misses by 5.8 dB against a
 margin of 2.3 dB.
 
-signoff/pending holds the monitor channel and the 16-channel array, which
-are not built, and ci_cpu: the CI run took 165 minutes of CPU with every
+The lower_tail_sign fault makes range_ctrl read every sample through dec
+xor swap, so the two lower phases count the wrong side of their
+threshold.  The no_precharge fault leaves the mux's precharge switch on an
+open node, so conn shares the whole offset with channel k's pins.
+
+signoff/pending holds the monitor rows of section 11.7, the 16-channel
+array, which is not built, and ci_cpu: the CI run took 165 minutes of CPU with every
 block extracted, over the 150 minutes that a 2-core machine allows.  The items below are also known
 and carry no row.
 

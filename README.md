@@ -1,6 +1,6 @@
 # Petalyn
 
-Petalyn is a two-range neural recording channel for SKY130 (sky130A, 1.8 V devices), designed at transistor level in hand-written SPICE. A capacitively coupled first stage gives 40 dB over the spike band, a gm-C antialias stage and a source follower drive the sampling capacitor of the channel's ADC, and one range pin scales the first stage's bias current and its MIM load capacitance together by 4. The upper corner therefore stays put while the high range buys lower noise with more current. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Petalyn is a two-range neural recording channel for SKY130 (sky130A, 1.8 V devices), designed at transistor level in hand-written SPICE. A capacitively coupled first stage gives 40 dB over the spike band, a gm-C antialias stage and a source follower drive the sampling capacitor of the channel's ADC, and one range pin scales the first stage's bias current and its MIM load capacitance together by 4. The upper corner therefore stays put while the high range buys lower noise with more current. A shared monitor path, for the 16-channel array, measures each electrode's noise floor and sets that channel's range bit. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
  inp --[Cin]--+---------------+
@@ -11,6 +11,16 @@ Petalyn is a two-range neural recording channel for SKY130 (sky130A, 1.8 V devic
                  ^   ^   ^                   | trigger
  iref --> bias --+---+---|-------------------+----+------------+
  range, en, blank --> settle ---+ (settle, settle_b)
+```
+
+The monitor path is shared by the channels of the array. range_ctrl visits one channel at a time, counts the comparator's decisions over N samples and writes that channel's range bit.
+
+```
+ inp_k, inn_k --> mux --> monitor --> gain --> comparator --> range_ctrl --> range[15:0]
+ (16 pairs)        ^     (Cin 2.65 pF,  (20 dB,    (T = vref/92,     |
+                   |      own bias and   300 Hz to  four phases)      |
+                   |      settle)        5 kHz)                       |
+                   +---- sel, pre, conn, blank, strobe, swap, tneg ---+
 ```
 
 ## Results
@@ -49,7 +59,25 @@ The figures below are the worst over tt, ss_cold and ff_hot (and over 30 mismatc
 | lower corner (stretch) | under 100 Hz | 26.6 Hz | ff_hot | extracted |
 | model noise against the transistors, high and low range | at most 15% | 2.03% and 1.06% | ss_cold | Verilog-A model against the extracted channel |
 
-`signoff run signoff/channel.toml` ends SIGNOFF PASS (74 of 74 rows, and its five planted faults are each caught; datasheet section 11). The overload detector, blank pin, their rows and the channel's dead time after an overload are described in datasheet section 3.2. signoff/pending lists the two parts of the specification's later work that are not built (the shared monitor channel and the 16-channel array) and ci_cpu, the CI run's CPU time over its 150 minutes (section Use).
+`signoff run signoff/channel.toml` ends SIGNOFF PASS (74 of 74 rows, and its five planted faults are each caught; datasheet section 12). The overload detector, blank pin, their rows and the channel's dead time after an overload are described in datasheet section 3.2.
+
+The monitor path's rows are the project's own, in signoff/monitor.toml (kind models: the new cells are schematic and the channel's blocks their extracted layouts). The figures below are from its run, worst over tt, ss_cold and ff_hot; the logic and the estimator's model have no corners. Three rows are unmet and stand in signoff/pending, so that configuration ends SIGNOFF OPEN.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| path gain, electrode to the comparator | 59.5 to 61.5 dB | 60.07 dB | ff_hot | schematic |
+| path high-pass and low-pass corners | 200 to 450 Hz, 4 to 7 kHz | 369 Hz, 4.35 kHz | ff_hot, ss_cold | schematic |
+| path noise bandwidth | 4.5 to 6.5 kHz | 5.77 kHz | ff_hot | schematic |
+| path input noise, 300 Hz to 5 kHz | at most 5 uV rms | 3.83 uV rms | ff_hot | schematic |
+| channel k's gain and upper corner with the monitor attached | 39 to 41 dB, 5 to 12 kHz | 39.66 dB, 6.05 kHz | ff_hot, ss_cold | schematic monitor and mux, extracted channel |
+| connect artefact, +/-50 mV offsets, high range | at most 3 uV | 1.08 uV | ss_cold | schematic monitor and mux, extracted channel |
+| precharge residue over 30 mismatch samples | at most 0.023 mV | 82.9 mV (unmet) | tt | schematic |
+| mux leakage into an idle pin | at most 1 pA | 0.17 pA | ff_hot | schematic |
+| comparator mean current at 8.192 kS/s | at most 100 nA | 182 nA (unmet) | ff_hot | schematic |
+| visit at N = 64: range_ctrl against the estimator's rule | 0 disagreements | 0 | every corner | transistors and RTL through d_cosim |
+| range_ctrl against its reference model, RTL and gates | 0 wrong, 0 unknown | 0, 0 | | Icarus |
+| range_ctrl routed on sky130hd: setup, hold slack | at least 0 ns | 9.41, 0.10 ns | slow, fast | OpenROAD |
+| floor estimate, bias plus two sigma, 0.5 to 2 times the threshold | at most 25% | 27.3% (unmet) | half the threshold | seeded model |
 
 ## Layout
 
@@ -83,7 +111,12 @@ make crossings   # block testbenches at four corner crossings, outside CI (datas
 make model       # build/model/channel.osdi from model/channel.va
 make plots       # doc/gain_tt.png, doc/noise_tt.png and doc/range_tt.png from tt runs
 make thd         # THD against amplitude, model and transistors, at each corner: doc/thd.png and datasheet section 10
+make logic       # range_ctrl against its reference model in Icarus, RTL and synthesised gates
+make flow        # range_ctrl through OpenROAD's flow on sky130hd, slack, DRC and area
+make path-files  # tests/cases/monitor_path_*.txt from the band and comparator benches at each corner
+make sweep       # sixteen transistor-level visits of the monitor path at tt (datasheet section 11.5)
+make comparator-mismatch  # the comparator's trip points over 30 mismatch samples at tt
 make characteristics  # datasheet section 4 from the last make check
 ```
 
-Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45, OpenVAF, Magic, netgen and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and then `make`, prints signoff/pending and ends with its wall time and its user and system CPU time, read from bash's `times`. `make` plots from the sign-off's tt spike run when that run is newer than every file it reads, and runs the spike bench otherwise. On a clean clone with an empty HOME, `.ci/run` took 34 min 1 s on 8 cores and printed 165.4 minutes of CPU (162.3 user plus 3.1 system) with every block extracted. That is over the 150 minutes that a 2-core machine allows, and it stands in signoff/pending as ci_cpu: the spike bench alone took about 40 minutes of it and the sink_cascode fault's 90 psrr runs about 29. With the first stage alone drawn the same command had taken 23 min 52 s and 111.3 minutes. `make crossings` runs its benches in parallel, one run a core.
+Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45 with d_cosim's Icarus library, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and then `make`, prints signoff/pending and ends with its wall time and its user and system CPU time, read from bash's `times`. `make` plots from the sign-off's tt spike run when that run is newer than every file it reads, and runs the spike bench otherwise. On a clean clone with an empty HOME, `.ci/run` took 34 min 1 s on 8 cores and printed 165.4 minutes of CPU (162.3 user plus 3.1 system) with every block extracted. That is over the 150 minutes that a 2-core machine allows, and it stands in signoff/pending as ci_cpu: the spike bench alone took about 40 minutes of it and the sink_cascode fault's 90 psrr runs about 29. With the first stage alone drawn the same command had taken 23 min 52 s and 111.3 minutes. `make crossings` runs its benches in parallel, one run a core.
