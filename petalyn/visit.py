@@ -73,10 +73,14 @@ def decisions(table, vdd, path):
     if len(rises) == 0:
         raise DataError(f"{path}: strobe never rises")
 
-    # The comparator's output means nothing before its first strobe.
-    first = rises[0]
+    # The phase lines are read from the first strobe on.  The comparator's
+    # output means nothing before its first decision, which resolves from
+    # wherever the latch started and must be valid when strobe falls.
+    falls = np.nonzero(strobe[:-1] & ~strobe[1:])[0] + 1
+    if len(falls) == 0:
+        raise DataError(f"{path}: strobe never falls")
     levels = {"strobe": strobe}
-    for name in ("swap", "tneg", "dec"):
+    for name, first in (("swap", rises[0]), ("tneg", rises[0]), ("dec", falls[0])):
         levels[name] = np.zeros(len(time), dtype=bool)
         levels[name][first:] = logic_level(table[name][first:], vdd, name, path, time[first:])
     edges = falling_edges(time, levels["strobe"])

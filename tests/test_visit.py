@@ -103,9 +103,10 @@ def test_an_edge_through_mid_rail_is_accepted():
     assert visit.analyse(table, CONFIG, "visit.txt")["count_model"] == 64
 
 
-def test_dec_before_the_first_strobe_is_ignored():
+def test_dec_before_the_first_decision_is_ignored():
     table = trace([True] * 64, range_bit=0)
-    table["dec"][:20] = 0.9
+    first_fall = np.nonzero(np.diff(table["strobe"]) < 0)[0][0]
+    table["dec"][:first_fall] = 0.9
     assert visit.analyse(table, CONFIG, "visit.txt")["count_model"] == 64
 
 
