@@ -908,9 +908,33 @@ over the three corners (and over 30 mismatch samples at tt where the row
 has them).  Every row is the project's own.  A row marked unmet stands in
 signoff/pending.
 
-.. generated monitor table: begin
-
-.. generated monitor table: end
+=============================  ==================  ==================  ===========  ==================
+Row                            Limit               Worst               Where        Source
+=============================  ==================  ==================  ===========  ==================
+path_gain                      59.5 to 61.5 dB     60.07 dB            ff_hot       schematic
+path_high_pass                 200 to 450 Hz       369 Hz              ff_hot       schematic
+path_low_pass                  4 to 7 kHz          4.35 kHz            ss_cold      schematic
+path_noise_bandwidth           4.5 to 6.5 kHz      5.77 kHz            ff_hot       schematic
+path_input_noise               at most 5 uV        3.83 uV             ff_hot       schematic
+gain_supply                    at most 0.5 uA      0.39 uA             tt           schematic
+gain_offset_mismatch           -2 to 2 mV          -1.20 mV            tt sample    schematic
+threshold                      9 to 11 mV          10.67 mV            ff_hot       schematic
+count_residue                  -5 to 5%            0.021%              ff_hot       schematic
+decision_time (0.1 mV)         at most 20 us       9.02 us             ff_hot       schematic
+comparator_supply              at most 100 nA      182 nA, unmet       ff_hot       schematic
+comparator_vref_load           at most 100 nA      47 nA               ff_hot       schematic
+loading_gain_high, _low        39 to 41 dB         39.66 dB            ff_hot       extracted channel
+loading_upper_high, _low       5 to 12 kHz         6.05 kHz            ss_cold      extracted channel
+connect_artefact               at most 3 uV        1.08 uV             ss_cold      extracted channel
+precharge_residue_mismatch     at most 0.023 mV    82.9 mV, unmet      tt sample    schematic
+mux_leakage                    at most 1 pA        0.17 pA             ff_hot       schematic
+visit_disagreements            0                   0                   every corner transistors and RTL
+logic_wrong_outputs, _unknown  0                   0                   RTL, gates   Icarus
+flow slack, setup and hold     at least 0 ns       9.41 and 0.10 ns    slow, fast   OpenROAD
+flow DRC, antenna, overflow    0                   0                                OpenROAD
+flow_cell_area                 at most 20,000 um2  8,159 um2                        OpenROAD
+estimate_error                 at most 25%         27.3%, unmet        0.5 x        seeded model
+=============================  ==================  ==================  ===========  ==================
 
 The estimator's rows come from its statistics bench, a seeded model of the
 four-phase count (petalyn/estimator.py) fed the path's measured response at
@@ -992,7 +1016,10 @@ Hold repair adds about 150 buffers, since every input's hold budget is 0.
 - The comparator draws 182 nA at ff_hot against 100 nA (entry 44).
 - The estimate row reads 27.3% against 25% (section 11.4).
 - The comparator's trip points over 30 mismatch samples run outside CI,
-  as ``make comparator-mismatch``, for their 3.5 hours of CPU.
+  as ``make comparator-mismatch``, for their 3.5 hours of CPU.  That run
+  read a chopped offset of -0.23 to -0.11 mV, but a direct offset of
+  -4.45 to +3.30 mV (sigma 1.55 mV) against about 2 mV, an estimate
+  residue of up to 9.7% against 5%, and one sample that drew 7.2 uA.
 - The connect bench runs in the high range alone.  In the low range no gmin
   factor reached the operating point at ss_cold.  The artefact of the
   disconnect at a visit's end and the charge on every pin as the mux's

@@ -628,7 +628,12 @@ ahead of the pairs, and a latch with pMOS thresholds hung both outputs at
 0.45 V until it was replaced by one released from the race nodes.  The
 comparator draws 182 nA at ff_hot against its 100 nA (``comparator``
 bench); non-lvt mirrors gave 166 nA there but 81 nA at tt, and were
-reverted.  The row stands in signoff/pending.
+reverted.  The row stands in signoff/pending.  Over 30 mismatch samples at
+tt (``make comparator-mismatch``) the direct offset reached -4.45 mV
+(sigma 1.55 mV), the four trip points put the estimate up to 9.7% high,
+and one sample drew 7.2 uA.  The direct offset is beyond the 2 mV that the
+count allows, and the causes of the offset and of that sample's current
+were not traced.
 
 45. Monitor mux: precharge
 --------------------------

@@ -79,6 +79,8 @@ The monitor path's rows are the project's own, in signoff/monitor.toml (kind mod
 | range_ctrl routed on sky130hd: setup, hold slack | at least 0 ns | 9.41, 0.10 ns | slow, fast | OpenROAD |
 | floor estimate, bias plus two sigma, 0.5 to 2 times the threshold | at most 25% | 27.3% (unmet) | half the threshold | seeded model |
 
+The comparator's 30 mismatch samples take 3.5 hours of CPU and run outside CI (`make comparator-mismatch`). That run misses the comparator's direct offset and residue limits and found one sample drawing 7.2 uA; it stands in signoff/pending with the figures (datasheet section 11.7).
+
 ## Layout
 
 Every block is drawn in Magic by its own script in layout/ from the kit's device generators, and the scripts share the drawing procedures of layout/draw.tcl. In each block the devices stand in rows either side of a routing channel of metal 2 tracks, with the matched devices in common-centroid or interdigitated groups between dummies (datasheet section 9). Each block has its own configuration, signoff/BLOCK.toml, with DRC in both decks, LVS, extraction and one row on the block alone from a bench of its own; each ends SIGNOFF PASS in the CI run. The figures below are from those runs, on the extracted layout, and the sizes from the GDS that `make layout` writes. The pictures are [doc/first_stage_layout.png](doc/first_stage_layout.png) and [doc/blocks_layout.png](doc/blocks_layout.png).
