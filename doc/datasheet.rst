@@ -917,7 +917,7 @@ path_low_pass                  4 to 7 kHz          4.35 kHz            ss_cold  
 path_noise_bandwidth           4.5 to 6.5 kHz      5.77 kHz            ff_hot       schematic
 path_input_noise               at most 5 uV        3.83 uV             ff_hot       schematic
 gain_supply                    at most 0.5 uA      0.39 uA             tt           schematic
-gain_offset_mismatch           -2 to 2 mV          -1.20 mV            tt sample    schematic
+gain_offset_mismatch           -2 to 2 mV          -1.01 mV            tt sample    schematic
 threshold                      9 to 11 mV          10.67 mV            ff_hot       schematic
 count_residue                  -5 to 5%            0.021%              ff_hot       schematic
 decision_time (0.1 mV)         at most 20 us       9.02 us             ff_hot       schematic
@@ -973,9 +973,27 @@ bench), all from tests/cases/visit_*.pwl (``make floors``), since ngspice's
 transient has no device noise.  The readout compares range_ctrl's count and
 decision with the estimator's rule fed the same comparator decisions.
 
-.. generated visit table: begin
+The table below gives the visit's figures at each corner from the CI
+run.  One visit at N = 64 has a count with a standard deviation near 4,
+and the same seeded input runs at every corner, so the counts lie on the
+same side of the expected value, which comes from the path model of that
+corner for a white floor of 22.6 uV alone.  The channel's excursion is
+referred to its input and includes the floor and the field potential, so
+it does not show the connect artefact, which the connect bench measures
+alone.  The sign-off notes that the bench's operating point was reached
+only through ngspice's transient fallback, so a node may start unsettled;
+the visit's precharge and blank lie ahead of its samples.
 
-.. generated visit table: end
+=====================  ========  ========  ========
+Figure                 tt        ss_cold   ff_hot
+=====================  ========  ========  ========
+count, range_ctrl      30        32        24
+count, model           30        32        24
+count, expected        22.6      22.7      21.7
+decision               low       low       low
+disagreements          0         0         0
+excursion (uV)         169       150       159
+=====================  ========  ========  ========
 
 ``make sweep`` runs sixteen visits on the same path at tt, each electrode
 pair with a channel's 10.6 pF input capacitance in place of the channel,
