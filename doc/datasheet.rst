@@ -1070,8 +1070,8 @@ model_noise        tests/faults/model_noise.patch            model_noise_high, 9
 detector_side      tests/faults/detector_side.patch          tone_false_triggers_high, 1 pulse
 sink_cascode       tests/faults/sink_cascode.patch           psrr_high_mismatch, 69.2 dB at ss_cold
 antialias_pair     tests/faults/antialias_pair.patch         LVS of antialias
-lower_tail_sign    tests/faults/lower_tail_sign.patch        logic_wrong_outputs, 326036 clocks
-no_precharge       tests/faults/no_precharge.patch           connect_artefact, 4759 uV at tt
+lower_tail_sign    tests/faults/lower_tail_sign.patch        logic_wrong_outputs, 326036
+no_precharge       tests/faults/no_precharge.patch           connect_artefact, 3850 to 4858 uV
 =================  ========================================  ==========================================
 
 The replica fault runs the replica at 100 times its current.  The fault
@@ -1092,8 +1092,9 @@ threshold.  The no_precharge fault leaves the mux's precharge switch on an
 open node, so conn shares the whole offset with channel k's pins.
 
 signoff/pending holds the monitor rows of section 11.7, the 16-channel
-array, which is not built, and ci_cpu: the CI run took 165 minutes of CPU with every
-block extracted, over the 150 minutes that a 2-core machine allows.  The items below are also known
+array, which is not built, and ci_cpu: the CI run took 261.8 minutes of
+CPU with the monitor path added, over the 150 minutes that a 2-core
+machine allows.  The items below are also known
 and carry no row.
 
 - The model carries the size but not the phase of the transistors' second

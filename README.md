@@ -121,4 +121,4 @@ make comparator-mismatch  # the comparator's trip points over 30 mismatch sample
 make characteristics  # datasheet section 4 from the last make check
 ```
 
-Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45 with d_cosim's Icarus library, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and then `make`, prints signoff/pending and ends with its wall time and its user and system CPU time, read from bash's `times`. `make` plots from the sign-off's tt spike run when that run is newer than every file it reads, and runs the spike bench otherwise. On a clean clone with an empty HOME, `.ci/run` took 34 min 1 s on 8 cores and printed 165.4 minutes of CPU (162.3 user plus 3.1 system) with every block extracted. That is over the 150 minutes that a 2-core machine allows, and it stands in signoff/pending as ci_cpu: the spike bench alone took about 40 minutes of it and the sink_cascode fault's 90 psrr runs about 29. With the first stage alone drawn the same command had taken 23 min 52 s and 111.3 minutes. `make crossings` runs its benches in parallel, one run a core.
+Both commands first build the pinned Python environment in build/venv from requirements.txt (once, and again when that file changes) and put it first on the PATH, so the post scripts of the signoff runs use it too. They need python3 with venv, ngspice 45 with d_cosim's Icarus library, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff` on the PATH, and the kit under `$PDK_ROOT`. `.ci/run` installs make and python3-venv with apt-get where they are missing, runs `make check` and then `make`, prints signoff/pending and ends with its wall time and its user and system CPU time, read from bash's `times`. `make` plots from the sign-off's tt spike run when that run is newer than every file it reads, and runs the spike bench otherwise. On a clean clone of f7c7485 with an empty HOME, `.ci/run` took 69 min 6 s on 8 cores, with two other simulations running beside it, and printed 261.8 minutes of CPU (257.3 user plus 4.5 system) with the monitor configuration added. That is over the 150 minutes that a 2-core machine allows, and it stands in signoff/pending as ci_cpu. Before the monitor path the same command took 34 min 1 s and 165.4 minutes, of which the spike bench took about 40 (it now runs on KLU, a fifth faster) and the sink_cascode fault's 90 psrr runs about 29; the monitor's visit bench takes about 10 minutes of CPU a corner. `make crossings` runs its benches in parallel, one run a core.
