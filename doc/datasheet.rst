@@ -955,8 +955,10 @@ The row takes the largest bias plus twice the spread, which reads 27.3%
 against 25% at half the threshold.  There the offsets' second-order
 residue and the spikes each read about 9% high, and subtracting the
 monitor's own noise enlarges both.  A channel at the threshold changed its
-range in 1 of 1999 sweeps.  The plot below (doc/estimate_tt.png, from
-``make plots``) shows the estimate against the true floor.
+range in 1 of 1999 sweeps.  The plot below (doc/estimate_tt.png, written
+by ``python3 -m petalyn.plots estimate tests/cases/monitor_path_tt.txt``,
+which ``make plots`` runs) shows the estimate against the true floor over
+120 visits a floor, with the same offsets, spikes and field.
 
 .. image:: estimate_tt.png
 
