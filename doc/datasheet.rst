@@ -1001,9 +1001,8 @@ excursion (uV)         169       150       159
 pair with a channel's 10.6 pF input capacitance in place of the channel,
 with floors from 0.3 to 3 times the threshold.
 
-Its floors run from 0.3 to 3 times the threshold, one pair each, and its
-readout prints each visit's count and bit and the sweep's disagreements
-between range_ctrl and the estimator's rule.  The one run of ``make
+Its readout prints each visit's count and bit and the sweep's
+disagreements between range_ctrl and the estimator's rule.  The one run of ``make
 sweep`` (190 ms of simulated time) had used 87 minutes of CPU without
 finishing when this section was written, so no sweep figure is given.
 
