@@ -1002,9 +1002,41 @@ pair with a channel's 10.6 pF input capacitance in place of the channel,
 with floors from 0.3 to 3 times the threshold.
 
 Its readout prints each visit's count and bit and the sweep's
-disagreements between range_ctrl and the estimator's rule.  The one run of ``make
-sweep`` (190 ms of simulated time) had used 87 minutes of CPU without
-finishing when this section was written, so no sweep figure is given.
+disagreements between range_ctrl and the estimator's rule.  The one run of
+``make sweep`` (190 ms of simulated time, 88 minutes of CPU) read the
+counts below.  Every range bit equals the rule's decision, but in 8 of the
+16 visits the count read back from range_ctrl differs by one, in either
+direction, from the count of dec xor tneg read from the waveforms half a
+clock after each strobe falls, so the readout prints 8 disagreements.
+Each visit has 64 strobes and dec does not move between a strobe's fall
+and the next strobe; the cause was not traced, and the single-visit bench
+agreed exactly at all three corners.
+
+========================  ====  ====  ====  ====  ====  ====  ====  ====
+Floor / threshold         0.3   0.5   0.7   0.8   0.9   0.95  1.0   1.05
+========================  ====  ====  ====  ====  ====  ====  ====  ====
+count, range_ctrl         20    11    15    15    12    16    15    15
+count, waveforms          21    10    15    14    13    16    15    15
+range bit (1 = high)      0     1     1     1     1     0     1     1
+========================  ====  ====  ====  ====  ====  ====  ====  ====
+
+========================  ====  ====  ====  ====  ====  ====  ====  ====
+Floor / threshold         1.1   1.2   1.3   1.5   1.7   2.0   2.5   3.0
+========================  ====  ====  ====  ====  ====  ====  ====  ====
+count, range_ctrl         16    19    16    19    19    20    23    24
+count, waveforms          17    18    17    19    19    21    23    24
+range bit (1 = high)      0     0     0     0     0     0     0     0
+========================  ====  ====  ====  ====  ====  ====  ====  ====
+
+At N = 64 one count has a standard deviation near 4, so the bits near the
+threshold follow chance, as the estimator's model predicts (its spread at
+N = 64 is about 26%).  The first visit, at 0.3 times the threshold, reads
+20 where the path model expects about 2, and sends its channel to the low
+range.  It is the first visit after mon_en rises, as is the single-visit
+bench's, which also reads high (30, 32 and 24 against about 22), so the
+monitor's start-up may still be in the count; that was not checked.  The
+floor files, delayed to each visit, repeat one seeded sequence for every
+electrode.
 
 11.6 Logic and flow
 ~~~~~~~~~~~~~~~~~~~

@@ -669,3 +669,15 @@ the visit in 9.6 minutes against 13.4 at tt and read a count of 31 against
 26 for the same seeded input, so five of the 64 decisions differ between
 the solvers; the cause was not traced.  The logic and the model agreed in
 both runs (``signoff sim signoff/monitor.toml visit --corner tt``).
+
+47. Monitor sweep: counts off by one, and a high first visit
+------------------------------------------------------------
+
+``make sweep`` ran sixteen visits at tt and read 8 disagreements.  Every
+range bit equals the estimator's rule, but in 8 visits the count that
+range_ctrl reads back differs by one, either way, from dec xor tneg read
+from the waveforms half a clock after each strobe falls, although each
+visit has 64 strobes and dec stays put from a strobe's fall to the next
+strobe.  Its first visit, at 0.3 times the threshold and the first after
+mon_en rises, read 20 where the path model expects about 2.  Neither was
+traced; both stand in signoff/pending as monitor_sweep.
