@@ -2,7 +2,6 @@
 # visit.py   one monitor visit: logic against the estimator model
 # ------------------------------------------------------------------
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from petalyn import estimator
-from petalyn.data import DataError, read_table, read_text
+from petalyn.data import DataError, read_table, read_values
 
 CLOCK = 1 / 32768.0
 GAIN    = 100.0                # channel k, out per differential input
@@ -19,23 +18,19 @@ SETTLED = 1.5e-3               # channel k's settle pulse after en has ended
 
 # ---------------------------------------------------------------- inputs
 
-def read_config(path, required=("count_up", "count_down", "samples", "floor_uv", "vdd")):
-    """'name = value' lines that the deck writes for its post script."""
-    values = {}
-    for number, line in enumerate(read_text(path).splitlines(), start=1):
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        try:
-            if not equals:
-                raise ValueError
-            values[name.strip()] = float(value)
-        except ValueError:
-            raise DataError(f"{path}: line {number} is not 'name = value'") from None
-    for name in required:
-        if name not in values:
-            raise DataError(f"{path}: no '{name} = ...' line")
-    return values
+VISIT = ("count_up", "count_down", "samples", "floor_uv", "vdd")
+SWEEP = ("count_up", "count_down", "samples", "vdd")
+
+
+def read_run(folder, name, columns):
+    """A run's table with v(...) names bare, holding every column asked for."""
+    path = folder / name
+    table = {column[2:-1] if column.startswith("v(") else column: values
+             for column, values in read_table(path).items()}
+    for column in columns:
+        if column not in table:
+            raise DataError(f"{path}: no {column} column")
+    return table
 
 
 def logic_level(values, vdd, name, path, time=None, longest=2e-6):
@@ -66,7 +61,7 @@ def value_at(time, level, at):
 # ---------------------------------------------------------------- visit
 
 def decisions(table, vdd, path):
-    """(swap, tneg, dec) at each strobe, read half a clock after strobe falls."""
+    """(swap, tneg, dec) at each strobe, read half a clock after strobe falls, and the falls."""
     time = table["time"]
     strobe = logic_level(table["strobe"], vdd, "strobe", path, time)
     rises = np.nonzero(~strobe[:-1] & strobe[1:])[0]
@@ -79,26 +74,25 @@ def decisions(table, vdd, path):
     falls = np.nonzero(strobe[:-1] & ~strobe[1:])[0] + 1
     if len(falls) == 0:
         raise DataError(f"{path}: strobe never falls")
-    levels = {"strobe": strobe}
+    levels = {}
     for name, first in (("swap", rises[0]), ("tneg", rises[0]), ("dec", falls[0])):
         levels[name] = np.zeros(len(time), dtype=bool)
         levels[name][first:] = logic_level(table[name][first:], vdd, name, path, time[first:])
-    edges = falling_edges(time, levels["strobe"])
-    if len(edges) == 0:
-        raise DataError(f"{path}: strobe never falls")
+    edges = time[falls]
     at = edges + CLOCK / 2
     at = at[at <= time[-1]]
-    return np.array([[value_at(time, levels[name], at) for name in ("swap", "tneg", "dec")]]).reshape(3, -1).T
+    found = np.array([value_at(time, levels[name], at) for name in ("swap", "tneg", "dec")]).T
+    return found, edges
 
 
-def readback(table, vdd, prefix, path):
+def readback(table, vdd, prefix, path, row=-1):
     bits = sorted((name for name in table if name.startswith(prefix) and name[len(prefix):].isdigit()),
                   key=lambda name: int(name[len(prefix):]))
     if not bits:
         raise DataError(f"{path}: no {prefix}N columns")
     value = 0
     for name in bits:
-        level = logic_level(table[name][-1:], vdd, name, path)[0]
+        level = logic_level(table[name][row:][:1], vdd, name, path)[0]
         value |= int(level) << int(name[len(prefix):])
     return value
 
@@ -106,7 +100,7 @@ def readback(table, vdd, prefix, path):
 def analyse(table, config, path, model_path=None):
     vdd = config["vdd"]
     samples = int(config["samples"])
-    found = decisions(table, vdd, path)
+    found, edges = decisions(table, vdd, path)
     if len(found) < samples:
         raise DataError(f"{path}: {len(found)} strobes, the visit needs {samples}")
     found = found[:samples].astype(bool)
@@ -137,7 +131,7 @@ def analyse(table, config, path, model_path=None):
     # SETTLED on (its own enable is still settling before then) to the
     # visit's last sample.
     time = table["time"]
-    window = (time >= SETTLED) & (time <= falling_edges(time, table["strobe"] > 0.5 * vdd)[samples - 1])
+    window = (time >= SETTLED) & (time <= edges[samples - 1])
     if not np.any(window):
         raise DataError(f"{path}: no rows between {SETTLED * 1e3:g} ms and the last sample")
     out = table["out"][window]
@@ -150,7 +144,7 @@ def analyse_sweep(table, config, path):
     vdd = config["vdd"]
     samples = int(config["samples"])
     time = table["time"]
-    found = decisions(table, vdd, path).astype(bool)
+    found = decisions(table, vdd, path)[0].astype(bool)
     if len(found) < 16 * samples:
         raise DataError(f"{path}: {len(found)} strobes, a sweep needs {16 * samples}")
 
@@ -167,10 +161,8 @@ def analyse_sweep(table, config, path):
         decision_model = estimator.decide(count_model, config["count_up"], config["count_down"], 1)
         at = ends[channel] + 2 * CLOCK
         row = min(np.searchsorted(time, at), len(time) - 1)
-        count_logic = 0
-        for bit in range(14):
-            count_logic |= int(table[f"count{bit}"][row] > 0.5 * vdd) << bit
-        decision_logic = int(table[f"range{channel}"][-1] > 0.5 * vdd)
+        count_logic = readback(table, vdd, "count", path, row)
+        decision_logic = int(logic_level(table[f"range{channel}"][-1:], vdd, f"range{channel}", path)[0])
         figures[f"count_{channel}"] = count_logic
         figures[f"decision_{channel}"] = decision_logic
         disagreements += int(count_logic != count_model) + int(decision_logic != decision_model)
@@ -181,41 +173,23 @@ def analyse_sweep(table, config, path):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if argv and argv[0] == "sweep":
-        return sweep_main(folder)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    model_path = Path(argv[0].replace("{corner}", corner)) if argv else None
     try:
-        config = read_config(folder / "visit_config.txt")
-        table = {name[2:-1] if name.startswith("v(") else name: values
-                 for name, values in read_table(folder / "visit.txt").items()}
-        for name in ("strobe", "swap", "tneg", "dec", "range0", "out"):
-            if name not in table:
-                raise DataError(f"{folder / 'visit.txt'}: no {name} column")
-        figures = analyse(table, config, folder / "visit.txt", model_path)
+        if argv and argv[0] == "sweep":
+            config = read_values(folder / "sweep_config.txt", SWEEP)
+            columns = ["strobe", "swap", "tneg", "dec", "conn"] + [f"range{k}" for k in range(16)] \
+                + [f"count{k}" for k in range(14)]
+            figures = analyse_sweep(read_run(folder, "sweep.txt", columns), config, folder / "sweep.txt")
+        else:
+            model_path = Path(argv[0].replace("{corner}", corner)) if argv else None
+            config = read_values(folder / "visit_config.txt", VISIT)
+            table = read_run(folder, "visit.txt", ("strobe", "swap", "tneg", "dec", "range0", "out"))
+            figures = analyse(table, config, folder / "visit.txt", model_path)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
-
-
-def sweep_main(folder):
-    try:
-        config = read_config(folder / "sweep_config.txt", ("count_up", "count_down", "samples", "vdd"))
-        table = {name[2:-1] if name.startswith("v(") else name: values
-                 for name, values in read_table(folder / "sweep.txt").items()}
-        for name in ["strobe", "swap", "tneg", "dec", "conn"] + [f"range{k}" for k in range(16)] \
-                + [f"count{k}" for k in range(14)]:
-            if name not in table:
-                raise DataError(f"{folder / 'sweep.txt'}: no {name} column")
-        figures = analyse_sweep(table, config, folder / "sweep.txt")
-    except DataError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
     return 0
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from petalyn import visit
-from petalyn.data import DataError
+from petalyn.data import DataError, read_values
 
 VDD = 1.8
 
@@ -88,7 +88,7 @@ def test_config_without_thresholds(tmp_path):
     name = tmp_path / "visit_config.txt"
     name.write_text("samples = 64\nvdd = 1.8\n")
     with pytest.raises(DataError, match="count_up"):
-        visit.read_config(name)
+        read_values(name, visit.VISIT)
 
 
 def test_missing_outputs_fail(tmp_path, monkeypatch, capsys):
