@@ -33,7 +33,11 @@ Port       Direction  Function
 =========  =========  =======================================================
 inp, inn   input      electrode pins, each behind 800 kOhm in the testbenches
 range      input      1 selects the high range (low noise), 0 the low range
-en         input      1 enables the channel; 0 turns every bias current off
+en         input      1 enables the channel; 0 turns every bias current off.
+                      Raise en only once vdd is within 1.7 to 1.9 V.  With
+                      en tied to a supply that ramps over milliseconds the
+                      settle pulse ends before the first stage is biased,
+                      and out fails to settle within 5 ms.
 blank      input      1 holds settle high (a stimulator raises it around each
                       pulse); the usual settle pulse follows its fall
 iref       input      1.0 uA reference current, sunk from its own source
@@ -308,8 +312,9 @@ Detector current                            at most 100   30.63    30.63    30.6
 
 CMRR is the ratio of the output at 1 kHz under a 1 V differential drive to
 the output under a 1 V common-mode drive, both through the electrode models.
-The settling figures run from the edge to the later of the settle pulse's end
-and the last entry of out into a 10 mV band about its final mean.  The
+The settling figures run from the edge (en rising, with the supply already
+up, or a range edge) to the later of the settle pulse's end and the last
+entry of out into a 10 mV band about its final mean.  The
 folded-branch figure is the smaller mirror device current over one sink unit
 (the nominal branch current).
 
@@ -604,9 +609,8 @@ with the transistors.  It shares no results with the other testbenches.
   noise testbench does it and compared with the whole channel's integrated
   noise from the same testbench's run.
 
-The parameters and the noise comparison at each corner are given in
-section 10.3 with the THD tables.  They were written by ``make thd``, which
-runs the same testbench at each corner with ``signoff sim``.
+``make thd`` runs the same testbench at each corner with ``signoff sim`` and
+runs the model with the parameters fitted there (section 10.3).
 
 10.3 Noise agreement and THD against amplitude
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -628,26 +632,13 @@ testbench's thd_peak parameter.
 
 .. generated model: begin
 
-The parameters fitted by the model testbench at each corner, and its noise from 300 Hz to 5 kHz against the transistors', are listed below.
+The model testbench fits the parameters at each corner in each sign-off
+run, and they are not listed here.
 
-===============================  ========  =======  =============  ============  ============  ===========
-Parameter                        tt, high  tt, low  ss_cold, high  ss_cold, low  ff_hot, high  ff_hot, low
-===============================  ========  =======  =============  ============  ============  ===========
-Gain (V/V)                       98.13     99.08    98.23          99.27         97.76         97.40
-Lower pole (Hz)                  30.0      30.3     18.5           18.7          42.5          42.3
-First upper pole (kHz)           7.59      7.86     6.87           7.14          8.27          8.86
-Second upper pole (kHz)          36.8      28.0     34.2           26.9          38.5          27.7
-White density (nV/rtHz)          28.3      63.2     26.0           57.3          32.2          75.4
-1/f density at 1 Hz (nV/rtHz)    985       1487     920            1334          1096          1833
-Rest level above vref (mV)       308.7     308.7    449.3          449.4         137.8         137.9
-Swing above rest (mV)            611       585      414            398           647           669
-Swing below rest (mV)            506       516      486            569           438           436
-Knee                             5.2       15.0     4.5            15.9          6.0           9.4
-Curvature (1/V)                  -0.0222   -0.0233  0.0185         -0.0195       -0.0238       -0.0252
-Pseudo-resistor saturation (mV)  106       106      95             96            125           125
-Transistor noise (uV rms)        2.594     5.057    2.413          4.576         2.908         6.078
-Model noise (uV rms)             2.547     5.001    2.356          4.522         2.874         6.012
-===============================  ========  =======  =============  ============  ============  ===========
+The THD tables below, the plot under them (doc/thd.png) and the
+comparison that follows it were made by ``make thd`` on an earlier design
+of the channel and have not been run again.  Section 4 gives the
+channel's THD rows at 1 mV peak from the latest sign-off run.
 
 The model's THD in % at tt, with the parameters fitted at tt, is listed below.
 
@@ -800,7 +791,8 @@ The logic compares the count with two registers.  A count of at least
 count_up selects the low range and a count of at most count_down the high
 range, and a count between them keeps the bit.  count_up and count_down sit
 at 1.1 and 0.9 times the 11.3 uV threshold, from the path's gain, noise
-bandwidth and own noise and the comparator's T at each corner
+bandwidth (measured with no channel on the electrode pair) and own noise
+and the comparator's T at each corner
 (tests/cases/monitor_path_CORNER.txt, written by ``make path-files``).  The
 table below gives them for N = 4096 and for the N = 64 of the
 transistor-level benches.
@@ -907,6 +899,11 @@ The rows of signoff/monitor.toml are listed below, with the worst figure
 over the three corners (and over 30 mismatch samples at tt where the row
 has them).  Every row is the project's own.  A row marked unmet stands in
 signoff/pending.
+
+The path's band rows are measured with no channel on the electrode pair.
+With channel k's inputs on the same pins, as in the array, the low-pass
+corner and the noise bandwidth are lower and miss their rows at ss_cold,
+and the count thresholds of section 11.1 do not allow for it.
 
 =============================  ==================  ==================  ===========  ==================
 Row                            Limit               Worst               Where        Source

@@ -79,6 +79,8 @@ The monitor path's rows are the project's own, in signoff/monitor.toml (kind mod
 | range_ctrl routed on sky130hd: setup, hold slack | at least 0 ns | 9.41, 0.10 ns | slow, fast | OpenROAD |
 | floor estimate, bias plus two sigma, 0.5 to 2 times the threshold | at most 25% | 27.3% (unmet) | half the threshold | seeded model |
 
+The path's band rows are measured with no channel on the electrode pair. With channel k's inputs on the same pins, as in the array, the low-pass corner and the noise bandwidth are lower and miss their rows at ss_cold, and the count thresholds of datasheet section 11.1 do not allow for it.
+
 The comparator's 30 mismatch samples take 3.5 hours of CPU and run outside CI (`make comparator-mismatch`). That run misses the comparator's direct offset and residue limits and found one sample drawing 7.2 uA; it stands in signoff/pending with the figures (datasheet section 11.7). `make sweep`, sixteen transistor-level visits at tt, read every range bit as the estimator's rule but 8 counts off by one against the waveforms, and a high count on its first visit; both stand in signoff/pending as monitor_sweep (datasheet section 11.5).
 
 ## Layout
