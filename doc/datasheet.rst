@@ -632,13 +632,36 @@ testbench's thd_peak parameter.
 
 .. generated model: begin
 
-The model testbench fits the parameters at each corner in each sign-off
-run, and they are not listed here.
+The model testbench fits the parameters at each corner afresh in each
+sign-off run, against the channel with every block extracted.  Those of
+``signoff run signoff/channel.toml`` in the .ci/run of d1dc8a7 on a clean
+clone, and the model's noise from 300 Hz to 5 kHz against the
+transistors' in the same run, are listed below.
+
+===============================  ========  =======  =============  ============  ============  ===========
+Parameter                        tt, high  tt, low  ss_cold, high  ss_cold, low  ff_hot, high  ff_hot, low
+===============================  ========  =======  =============  ============  ============  ===========
+Gain (V/V)                       97.60     98.13    97.92          98.60         97.08         97.22
+Lower pole (Hz)                  26.7      26.9     24.5           24.7          27.0          27.0
+First upper pole (kHz)           7.43      7.55     6.73           6.90          8.08          8.26
+Second upper pole (kHz)          34.2      25.0     32.1           24.3          35.2          24.2
+White density (nV/rtHz)          29.6      67.2     26.8           60.1          34.6          79.6
+1/f density at 1 Hz (nV/rtHz)    978       1536     928            1375          1058          1815
+Rest level above vref (mV)       304.7     304.7    446.7          446.6         132.6         132.5
+Swing above rest (mV)            595       590      409            401           656           713
+Swing below rest (mV)            510       516      506            568           441           436
+Knee                             5.5       16.8     4.7            15.6          5.4           11.3
+Curvature (1/V)                  -0.0273   -0.0296  -0.0281        -0.0306       -0.0272       -0.0287
+Pseudo-resistor saturation (mV)  111       111      99             99            132           131
+Transistor noise (uV rms)        2.656     5.333    2.459          4.771         3.003         6.311
+Model noise (uV rms)             2.609     5.277    2.409          4.721         2.962         6.248
+===============================  ========  =======  =============  ============  ============  ===========
 
 The THD tables below, the plot under them (doc/thd.png) and the
 comparison that follows it were made by ``make thd`` on an earlier design
-of the channel and have not been run again.  Section 4 gives the
-channel's THD rows at 1 mV peak from the latest sign-off run.
+of the channel, with the parameters fitted to that design, and have not
+been run again.  Section 4 gives the channel's THD rows at 1 mV peak
+from the latest sign-off run.
 
 The model's THD in % at tt, with the parameters fitted at tt, is listed below.
 
